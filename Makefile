@@ -1,0 +1,52 @@
+PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+TIMED := scripts/timed
+CELLS := rdx12t_inv_1 rdx12t_tiehi rdx12t_tielo rdx12t_tap rdx12t_fill_1
+GDS := $(CELLS:%=build/gds/%.gds)
+GENERATORS := rdx12t/cells.py rdx12t/canvas.py rdx12t/template.py rdx12t/rules.py rdx12t/layers.py
+
+.PHONY: all venv gds lef views check test signoff picture probe clean
+
+all: gds lef
+
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	rm -rf .venv
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --no-cache-dir -r requirements.txt
+
+gds: $(GDS)
+
+build/gds/%.gds: $(GENERATORS) | $(PYTHON)
+	$(PYTHON) -m rdx12t.cells --out build/gds $*
+
+lef: build/lef/rdx12t.lef
+
+build/lef/rdx12t.lef: $(GDS) rdx12t/lef.py | $(PYTHON)
+	$(PYTHON) -m rdx12t.lef --gds build/gds --out build/lef
+
+# copy the built views over the committed ones, for a commit
+views: lef
+	cp build/lef/rdx12t.lef build/lef/rdx12t_site.lef lef/
+
+check: all
+	$(TIMED) tests $(PYTHON) -m pytest -q tests
+	$(TIMED) signoff signoff run signoff/rdx12t.toml
+
+test: | $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/rdx12t.toml
+
+picture: build/gds/rdx12t_inv_1.gds rdx12t/picture.py
+	$(PYTHON) -m rdx12t.picture build/gds/rdx12t_inv_1.gds doc/images/rdx12t_inv_1.png
+
+probe:
+	$(PYTHON) study/flexcell_probe.py
+
+clean:
+	rm -rf build

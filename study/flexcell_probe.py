@@ -1,0 +1,200 @@
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as kdb
+from pdkmaster.design import library as _lbry
+from pdkmaster.io.klayout import export2db, merge
+from c4m.flexcell import factory as _fab
+from c4m.pdk.ihpsg13g2.pdkmaster import tech, cktfab, layoutfab, gds_layers, textgds_layers
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "probe" / "flexcell"
+DRC_DIR = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+DRC_OPTIONS = ["--no_density"]
+
+HEIGHT = 5.04
+VARIANTS = {"rail1p12": 1.12, "rail0p44": 0.44}
+
+start_wall = time.time()
+summary = []
+
+
+def say(line=""):
+    print(line, flush=True)
+    summary.append(line)
+
+
+def check_layer_numbers():
+    kit = {}
+    for name, layer, datatype in re.findall(
+        r"^(\w+)_drw = get_polygons\((\d+), (\d+)\)",
+        (DRC_DIR / "rule_decks" / "layers_def.drc").read_text(), re.M,
+    ):
+        kit[name] = (int(layer), int(datatype))
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "pSD"):
+        if gds_layers[name] != kit[name.lower()]:
+            sys.exit(f"layer {name}: export {gds_layers[name]}, kit {kit[name.lower()]}")
+
+
+def sites(cell):
+    count = cell.width/0.48
+    return round(count) if abs(count - round(count)) < 1e-6 else f"{count:.3f}"
+
+
+def build(variant, rail):
+    prims = tech.primitives
+    canvas = _fab.StdCellCanvas(
+        tech=tech,
+        nmos=prims["sg13g2_lv_nmos"], nmos_min_w=0.78,
+        pmos=prims["sg13g2_lv_pmos"], pmos_min_w=0.78,
+        cell_height=HEIGHT, cell_horplacement_grid=0.48,
+        m1_vssrail_width=rail, m1_vddrail_width=rail,
+        well_edge_height=2.22,
+    )
+    lib = _lbry.RoutingGaugeLibrary(
+        name=f"flexprobe_{variant}", tech=tech, routinggauge=canvas.routinggauge,
+    )
+    fab = _fab.StdCellFactory(lib=lib, cktfab=cktfab, layoutfab=layoutfab, canvas=canvas)
+
+    cells = [fab.fill(), fab.fill(well_tie=True)]
+    # a one-pitch tie_diff does not fit; fall back to two pitches like add_fillers() does
+    try:
+        cells.append(fab.fill(well_tie=True, max_diff=True))
+    except _fab.NotEnoughRoom:
+        cells.append(fab.fill(well_tie=True, max_diff=True, width=2))
+    cells.append(fab.fill(well_tie=True, max_poly=True))
+    cells.append(fab.inv(drive=1))
+    cells.append(fab.one())
+    cells.append(fab.zero())
+    for cell in cells:
+        cell.layout
+    merge(lib)
+
+    layout = export2db(
+        lib, gds_layers=gds_layers, textgds_layers=textgds_layers,
+        merge=False, add_pin_label=True,
+    )
+    gds_dir = OUT / variant
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        layout.cell(cell.name).write(str(gds_dir / f"{cell.name}.gds"))
+    return cells, layout
+
+
+def run_drc(variant, cell_name):
+    gds = OUT / variant / f"{cell_name}.gds"
+    run_dir = OUT / variant / "drc" / cell_name
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    command = [
+        "python3", str(DRC_DIR / "run_drc.py"), f"--path={gds}", f"--topcell={cell_name}",
+        f"--run_dir={run_dir}", *DRC_OPTIONS,
+    ]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (run_dir / "probe.log").write_text(done.stdout + done.stderr)
+
+    # run_drc.py exits 1 both on violations and on a crash, so trust only a report that parses
+    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if done.returncode not in (0, 1) or len(reports) != 1:
+        return None, f"run_drc.py rc={done.returncode}, reports={[p.name for p in reports]}"
+    try:
+        root = ET.parse(reports[0]).getroot()
+    except ET.ParseError as error:
+        return None, f"{reports[0].name}: {error}"
+    categories = root.findall(".//categories//category")
+    if root.tag != "report-database" or len(categories) < 50:
+        return None, f"{reports[0].name}: {len(categories)} rule categories, deck did not run"
+    counts = Counter(
+        item.findtext("category").strip("'") for item in root.iter("item")
+    )
+    if bool(counts) != (done.returncode == 1):
+        return None, f"rc={done.returncode} disagrees with {sum(counts.values())} markers"
+    return counts, None
+
+
+def inverter_findings(layout, cell):
+    def region(name):
+        layer, datatype = gds_layers[name]
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(layout.cell(cell.name).begin_shapes_rec(index))
+
+    dbu = layout.dbu
+    top = round(HEIGHT/dbu)
+    active, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+    pins = list(region("Metal1.pin").each())
+    vss_rail = kdb.Region([p for p in pins if p.bbox().bottom <= 0])
+    vdd_rail = kdb.Region([p for p in pins if p.bbox().top >= top])
+
+    ptap = (active & vss_rail & psd) - nwell
+    ntap = (active & vdd_rail & nwell) - psd
+    pdiff_under_vdd = active & vdd_rail & psd
+    say(f"  NWell drawn: {'yes' if not nwell.is_empty() else 'no'}"
+        f" (bbox {nwell.bbox().to_dtype(dbu)})")
+    say(f"  substrate tie (Activ+pSD under vss rail): {'yes' if not ptap.is_empty() else 'no'}")
+    say(f"  nwell tie (Activ in NWell without pSD under vdd rail): "
+        f"{'yes' if not ntap.is_empty() else 'no'}")
+    if not pdiff_under_vdd.is_empty():
+        say(f"  Activ under vdd rail covered by pSD: {pdiff_under_vdd.area()*dbu*dbu:.4f} um2")
+    say(f"  cell width: {cell.width:.2f} um ({sites(cell)} sites)")
+    touching = [p for p in pins if p.bbox().bottom <= 0 or p.bbox().top >= top]
+    say(f"  Metal1 pins touching y=0 or y={HEIGHT}: {len(touching)}")
+    for p in touching:
+        say(f"    {p.bbox().to_dtype(dbu)}")
+
+
+def main():
+    check_layer_numbers()
+
+    built = {}
+    for variant, rail in VARIANTS.items():
+        built[variant] = build(variant, rail)
+
+    jobs = [(v, c.name) for v, (cells, _) in built.items() for c in cells]
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+        results = dict(zip(jobs, pool.map(lambda job: run_drc(*job), jobs)))
+
+    failed = False
+    say(f"drc: run_drc.py {' '.join(DRC_OPTIONS)} (deep mode, main deck + sg13g2_maximal)")
+    for variant, (cells, _) in built.items():
+        say(f"{variant} (Metal1 rails {VARIANTS[variant]} um)")
+        for cell in cells:
+            counts, error = results[(variant, cell.name)]
+            label = f"  {cell.name} ({sites(cell)} sites)"
+            if error:
+                failed = True
+                say(f"{label}: DRC FAILED: {error}")
+            elif not counts:
+                say(f"{label}: clean")
+            else:
+                rules = ", ".join(f"{rule} {n}" for rule, n in sorted(counts.items()))
+                say(f"{label}: {sum(counts.values())} markers: {rules}")
+    say()
+
+    cells, layout = built["rail0p44"]
+    inverter = next(c for c in cells if c.name.startswith("inv"))
+    say(f"rail0p44 {inverter.name}")
+    inverter_findings(layout, inverter)
+    say()
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
+    say(f"wall {time.time() - start_wall:.1f} s after imports, cpu {cpu:.1f} s incl. drc children")
+
+    (OUT / "summary.txt").write_text("\n".join(summary) + "\n")
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,8 @@
+`timescale 1ns/1ps
+`celldefine
+module rdx12t_tiehi (L_HI);
+  output L_HI;
+
+  assign L_HI = 1'b1;
+endmodule
+`endcelldefine
