@@ -1,0 +1,116 @@
+Design review
+=============
+
+The table holds every finding of the design review of the rdx12t plan, with
+the case that fails, its severity, the fix or the reason for none, and the
+test or run that covers it. Where the part is not built yet, the last column
+names the issue that builds it, and signoff/pending holds the part. Issues are
+named by their titles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 10 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The carry cannot join by abutment in flipped rows
+     - A carry stub at a cell's top edge meets the flipped row's stub of the
+       other net, so c1 shorts to c2 and no CI gets c1. Any pin at a top or
+       bottom edge can short to a cell in the next row of a routed block.
+     - blocks the mission
+     - Row cells keep every signal pin and wire off their top and bottom
+       edges (template, Pin keep-out). The tiler draws the slice nets itself,
+       in mirror drawings for even and odd slices, and the carry joins at the
+       row boundary.
+     - tests/test_template.py, test_no_pin_or_wire_reaches_top_or_bottom and
+       test_lef_macro_follows_template, on every row cell. The tiler and its
+       carry fault: the accumulator macro, after build step 4 (no issue
+       filed yet).
+   * - 2
+     - The routed block cannot be built from the step-1 cells
+     - OpenROAD's resizer stops with RSZ-0022 without a buffer, and a
+       one-site gap leaves NWells 0.48 um apart, under NW.b.
+     - blocks the first gate
+     - rdx12t_fill_1 is drawn in step 1, with NWell and pSD over its whole
+       width at the template's edge. The block flow runs no synthesis,
+       repair_design or clock-tree synthesis until rdx12t_buf_4 exists.
+     - rdx12t_fill_1 passes drc and abutment in ``signoff run``, which abuts
+       it with every row cell. The flow: "Routed block: the library placed
+       and routed by OpenROAD and judged by signoff run".
+   * - 3
+     - The P_clk formula is about 95 % low with pin capacitance
+     - A DET6 sketch drew an effective 10.2 fF of clock capacitance with D
+       held, against a pin capacitance of 0.45 fF.
+     - breaks a requirement
+     - C_ff,clk and C_ff,data are effective capacitances from the charge per
+       period, C_clk is the extracted clock net, and the gated point runs
+       with IN = 0 and CI = 0.
+     - Not built yet: the clock power benches, after the accumulator macro.
+       Pending rows rdx12t:spec:clock_power_formula and plan:study:clock_power.
+   * - 4
+     - clocked_on_also switches off the DET checks of ``signoff``
+     - A flipped timing_type is caught only where the two edges' delays
+       differ by over 5 % or 2 ps.
+     - breaks a requirement
+     - The register's storage is a statetable with R and F rows ahead of the
+       level rows.
+     - "detff6_1: the DET6 register with dual-edge Liberty arcs, signed off
+       and routed", with its timing_type fault.
+   * - 5
+     - Characterisation does not fit its stage
+     - About 270 CPU minutes for 40 arcs at three corners with 7 x 7 tables,
+       and ngspice 45 runs two threads unless told otherwise.
+     - breaks the 60-minute CI bar
+     - One thread a run, one session a table, seeded searches, 5 x 5 and
+       3 x 3 tables, and no fast corner in CI.
+     - "Characteriser, Liberty and Verilog delays for the first cells".
+   * - 6
+     - The macro's default logic walk times out
+     - 300 vectors of 6 ns on a 900-transistor accumulator take about
+       30 minutes a corner.
+     - blocks the mission
+     - The macro's [[cell]] entry carries its own add sequence of about 40
+       vectors.
+     - Not built yet: the accumulator macro.
+   * - 7
+     - Planted faults repeat the whole work on one core each
+     - A fault with fails = "logic" re-runs every cell's logic and both
+       macro walks.
+     - breaks the 60-minute CI bar
+     - Each fault names its item, and the Liberty writer reads stored
+       measurements, so its patch re-runs no simulation.
+     - No fault is planted yet; each fault of the plan is a pending row
+       (plan:fault:...) until the part that it tests is built.
+   * - 8
+     - One tap at a row end breaks LU.a in the macro
+     - A slice about 29.5 um wide puts its farthest pMOS about 28.5 um from
+       a tap at the row end.
+     - breaks a requirement
+     - A tap in every slice between maj3_1 and detff6_1. The template fixes
+       the tap pitch at 36.00 um, so no device lies more than 17.68 um from
+       a tie.
+     - tests/test_template.py, test_tap_pitch_meets_latchup_reach, against
+       LU.a and LU.b of the kit's deck, and
+       test_tap_pitch_one_site_past_the_reach_fails. The tiler's own check:
+       the accumulator macro.
+   * - 9
+     - The budget fails on two cores
+     - The stages add up to 58 of 60 minutes on 8 cores before installs.
+     - breaks a requirement
+     - The budget is in CPU minutes with the longest single run, and CI
+       prints each stage's CPU and wall time.
+     - .ci/run prints the stages through scripts/timed, whose CPU count is
+       compared with a busy loop of known length in tests/test_timed.py.
+   * - 10
+     - A repeating-clock bench can stop in ngspice
+     - A register toggling over two 40 ns periods stopped with 'Timestep too
+       small' in 3 of 12 runs at a 10 ps step and in none at 1 ps.
+     - breaks a requirement
+     - Every deck states its maximum step. A run that stops is run once more
+       and then fails the stage, and is never a measurement.
+     - "Characteriser, Liberty and Verilog delays for the first cells".

@@ -1,0 +1,36 @@
+# rdx12t
+
+Standard cells for IHP SG13G2 on a 12-track (5.04 um) template, with
+dual-edge triggered registers, for an 8-bit accumulator macro. The reference
+manual is in doc/, starting at doc/index.rst.
+
+## Fresh machine
+
+    make            # venv, cells' GDS, LEF
+    make check      # tests and signoff run signoff/rdx12t.toml
+
+`make` makes a virtual environment in .venv from requirements.txt and draws
+every view into build/. The accumulator macro is not built yet (signoff/pending
+lists what remains).
+
+## Tools
+
+The machine must have the IHP SG13G2 kit in $PDK_ROOT (default /opt/pdk),
+KLayout, Magic, Netgen, ngspice, Python 3.11 and `signoff`, the sign-off
+command. `signoff run signoff/rdx12t.toml` judges the library. Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failing item is listed in signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| rdx12t/ | the Python package: template, cell generators, LEF writer |
+| cells/ | schematics, one per cell, written by hand |
+| lef/, verilog/ | committed views; lef/ is rebuilt and compared in `signoff run` |
+| signoff/ | rdx12t.toml, the locked rdx12t.limits.toml, pending |
+| study/ | probes of other generator paths |
+| tests/ | pytest tests; tests/cases for inputs written here, tests/fixtures for files from elsewhere |
+| doc/ | the reference manual |
+
+After a change to a generator, `make views` copies the rebuilt LEF over lef/.
