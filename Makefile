@@ -11,21 +11,25 @@ GENERATORS := rdx12t/cells.py rdx12t/canvas.py rdx12t/template.py rdx12t/rules.p
 
 all: gds lef
 
-venv: .venv/bin/python
+VENV := .venv/installed
 
-.venv/bin/python: requirements.txt
+venv: $(VENV)
+
+# a stamp file, because .venv/bin/python links to an older interpreter
+$(VENV): requirements.txt
 	rm -rf .venv
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 gds: $(GDS)
 
-build/gds/%.gds: $(GENERATORS) | $(PYTHON)
+build/gds/%.gds: $(GENERATORS) | $(VENV)
 	$(PYTHON) -m rdx12t.cells --out build/gds $*
 
 lef: build/lef/rdx12t.lef
 
-build/lef/rdx12t.lef: $(GDS) rdx12t/lef.py | $(PYTHON)
+build/lef/rdx12t.lef: $(GDS) rdx12t/lef.py | $(VENV)
 	$(PYTHON) -m rdx12t.lef --gds build/gds --out build/lef
 
 # copy the built views over the committed ones, for a commit
@@ -36,16 +40,16 @@ check: all
 	$(TIMED) tests $(PYTHON) -m pytest -q tests
 	$(TIMED) signoff signoff run signoff/rdx12t.toml
 
-test: | $(PYTHON)
+test: | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/rdx12t.toml
 
-picture: build/gds/rdx12t_inv_1.gds rdx12t/picture.py
+picture: build/gds/rdx12t_inv_1.gds rdx12t/picture.py | $(VENV)
 	$(PYTHON) -m rdx12t.picture build/gds/rdx12t_inv_1.gds doc/images/rdx12t_inv_1.png
 
-probe:
+probe: | $(VENV)
 	$(PYTHON) study/flexcell_probe.py
 
 clean:

@@ -13,6 +13,8 @@ MACRO rdx12t_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.09 1.53 0.385 3.09 ;
@@ -21,6 +23,7 @@ MACRO rdx12t_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.6 0.69 0.825 4.35 ;
@@ -58,6 +61,7 @@ MACRO rdx12t_tiehi
   PIN L_HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3808 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.095 2.415 0.825 2.625 ;
@@ -101,6 +105,7 @@ MACRO rdx12t_tielo
   PIN L_LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2516 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.6 0.69 0.825 1.995 ;

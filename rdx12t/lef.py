@@ -94,7 +94,23 @@ def read_cell(name, gds):
             raise LefError(f"{name}: label {text} names no pin of the cell")
 
     obstructions = {layer: metal[layer] - taken[layer] for layer in metal}
-    return {"width": boundary.width(), "pins": pins, "obs": obstructions}
+    antenna = {pin: antenna_areas(layout, cell, shapes.get(layers.METAL1, kdb.Region()))
+               for pin, shapes in pins.items() if pin.use == "SIGNAL"}
+    return {"width": boundary.width(), "pins": pins, "obs": obstructions, "antenna": antenna}
+
+
+def antenna_areas(layout, cell, metal):
+    """Gate and diffusion area, in um2, reached from a pin's Metal1 through its contacts."""
+    def region(spec):
+        index = layout.find_layer(*spec)
+        return kdb.Region(cell.begin_shapes_rec(index)).merged() if index is not None else kdb.Region()
+
+    activ, poly = region(layers.ACTIV), region(layers.GATPOLY)
+    contacts = region(layers.CONT).inside(metal)
+    gate = poly.interacting(contacts) & activ
+    diffusion = (activ - poly).interacting(contacts)
+    scale = tp.DBU * tp.DBU
+    return gate.area() * scale, diffusion.area() * scale
 
 
 def macro_text(name, view):
@@ -110,6 +126,11 @@ def macro_text(name, view):
     ]
     for pin, shapes in view["pins"].items():
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        gate, diffusion = view["antenna"].get(pin, (0, 0))
+        if gate:
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;"]
+        if diffusion:
+            lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} LAYER Metal1 ;")
         if pin.use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

@@ -107,3 +107,12 @@ def test_garbled_gds_fails(tmp_path):
     (tmp_path / "rdx12t_fill_1.gds").write_bytes(b"\x00\x06\x00\x02garbage")
     with pytest.raises(Exception):
         lef.read_cell("rdx12t_fill_1", tmp_path / "rdx12t_fill_1.gds")
+
+
+def test_antenna_areas_match_the_hand_calculation(gds_folder):
+    view = lef.read_cell("rdx12t_inv_1", gds_folder / "rdx12t_inv_1.gds")
+    antenna = {pin.name: areas for pin, areas in view["antenna"].items()}
+
+    # gate: both channels at L = 0.13 um; drain: 0.34 um from gate to diffusion edge
+    assert antenna["A"] == (pytest.approx((0.74 + 1.12) * 0.13), 0)
+    assert antenna["Y"] == (0, pytest.approx((0.74 + 1.12) * 0.34))

@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -6,7 +7,8 @@ BUSY = "import time\nstart = time.process_time()\nwhile time.process_time() - st
 
 
 def run(*command):
-    done = subprocess.run([str(SCRIPT), "busy", *command], capture_output=True, text=True)
+    environment = {key: value for key, value in os.environ.items() if key != "TIMES_FILE"}
+    done = subprocess.run([str(SCRIPT), "busy", *command], capture_output=True, text=True, env=environment)
     line = done.stdout.strip().splitlines()[-1]
     fields = line.split()
     return done.returncode, float(fields[3]), float(fields[6]), line
