@@ -50,7 +50,8 @@ picture: build/gds/rdx12t_inv_1.gds rdx12t/picture.py | $(VENV)
 	$(PYTHON) -m rdx12t.picture build/gds/rdx12t_inv_1.gds doc/images/rdx12t_inv_1.png
 
 probe: | $(VENV)
-	$(PYTHON) study/flexcell_probe.py
+	PYTHONPATH=. $(PYTHON) study/flexcell_probe.py
+	PYTHONPATH=. $(PYTHON) study/pdkmaster_probe.py
 
 clean:
 	rm -rf build

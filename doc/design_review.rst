@@ -114,3 +114,68 @@ named by their titles.
      - Every deck states its maximum step. A run that stops is run once more
        and then fails the stage, and is never a measurement.
      - "Characteriser, Liberty and Verilog delays for the first cells".
+
+Second review
+-------------
+
+A second review of the plan, by reading, gave the cases below. Rows 11 to 13
+held by reading or by a short run. Row 14 was measured here and holds with a
+larger figure than the review's. The rules of each fix are in :doc:`plan`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 10 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The accumulator cannot be brought to a known value in simulation
+     - With no reset, the gate-level model starts at X, and X + IN + CI stays
+       X. study/acc_x_start.v, a behavioural model in Icarus Verilog 13,
+       showed ACC = X after each of eight edges, with IN = ~ACC and CI = 1
+       and then with IN = 1. Hardware that reads ACC first can clear it with
+       IN = ~ACC and CI = 1, but no simulation shows that.
+     - breaks a requirement
+     - A synchronous clear port CLR, with its gate in every slice, and a
+       Verilog test that starts from X and clears through CLR.
+     - Not built yet: the accumulator macro. Pending row
+       plan:macro:rdx12t_acc8_clear.
+   * - 12
+     - The slice wiring of the plan cannot join CLK, the supplies or the nets
+       along a row
+     - Only the carry crosses between slices, so CLK stays in eight pieces
+       and the rails of a supply are not joined, while the LEF offers one pin
+       each. Q and S run along the row, but the planned Metal2 tracks on the
+       site centres are vertical.
+     - blocks the mission
+     - Slice nets on horizontal Metal3, CLK, VDD and VSS on vertical Metal2
+       trunks through all rows, and row cells that draw no Metal2.
+     - tests/test_template.py, test_row_cells_leave_metal2_and_above_free, on
+       every row cell. The tiler: not built yet, pending row
+       plan:macro:rdx12t_acc8_wiring.
+   * - 13
+     - det_gap can cancel opposite gaps of the two clock edges
+     - With tplh 100 ps and tphl 120 ps at the rising edge and 120 ps and
+       100 ps at the falling edge, against 150 ps and 120 ps for detff3_1,
+       averaging over the edges gives 0 / 30 = 0, a pass, and each edge alone
+       gives 20 / 30 = 0.67, a failure (worked out by hand).
+     - breaks a requirement
+     - The ratio is worked out at each edge alone, with only that edge's
+       delays, and the larger is detgap.ratio.
+     - Not built yet: the det_gap bench. Pending row plan:bench:det_gap_per_edge.
+   * - 14
+     - Register characterisation at the stable 1 ps step overruns CI
+     - study/register_step_cost/run.py measured a 5 ns transient of the
+       extracted sg13g2_dfrbpq_1 at 3.9 CPU s on average at 1 ps, so 360
+       transients of setup and hold take about 23 CPU minutes per register
+       and corner, and about 93 CPU minutes for two DET registers at two
+       corners, against 40 for the whole stage.
+     - breaks the 60-minute CI bar
+     - Budget from a measured register table at 1 ps, and cut simulated time
+       until CI fits.
+     - "Characteriser, Liberty and Verilog delays for the first cells".
+       Pending row plan:budget:register_characterisation.

@@ -12,3 +12,4 @@ macro. Every cell is drawn by the project's Python generators and checked by
    template
    cells
    design_review
+   plan

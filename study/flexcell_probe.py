@@ -1,12 +1,8 @@
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
-from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,6 +11,8 @@ from pdkmaster.design import library as _lbry
 from pdkmaster.io.klayout import export2db, merge
 from c4m.flexcell import factory as _fab
 from c4m.pdk.ihpsg13g2.pdkmaster import tech, cktfab, layoutfab, gds_layers, textgds_layers
+
+from rdx12t import kitdrc
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "probe" / "flexcell"
@@ -92,33 +90,10 @@ def build(variant, rail):
 
 def run_drc(variant, cell_name):
     gds = OUT / variant / f"{cell_name}.gds"
-    run_dir = OUT / variant / "drc" / cell_name
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    command = [
-        "python3", str(DRC_DIR / "run_drc.py"), f"--path={gds}", f"--topcell={cell_name}",
-        f"--run_dir={run_dir}", *DRC_OPTIONS,
-    ]
-    done = subprocess.run(command, capture_output=True, text=True)
-    (run_dir / "probe.log").write_text(done.stdout + done.stderr)
-
-    # run_drc.py exits 1 both on violations and on a crash, so trust only a report that parses
-    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    if done.returncode not in (0, 1) or len(reports) != 1:
-        return None, f"run_drc.py rc={done.returncode}, reports={[p.name for p in reports]}"
     try:
-        root = ET.parse(reports[0]).getroot()
-    except ET.ParseError as error:
-        return None, f"{reports[0].name}: {error}"
-    categories = root.findall(".//categories//category")
-    if root.tag != "report-database" or len(categories) < 50:
-        return None, f"{reports[0].name}: {len(categories)} rule categories, deck did not run"
-    counts = Counter(
-        item.findtext("category").strip("'") for item in root.iter("item")
-    )
-    if bool(counts) != (done.returncode == 1):
-        return None, f"rc={done.returncode} disagrees with {sum(counts.values())} markers"
-    return counts, None
+        return kitdrc.run(gds, cell_name, OUT / variant / "drc" / cell_name, DRC_OPTIONS), None
+    except kitdrc.DrcError as error:
+        return None, str(error)
 
 
 def inverter_findings(layout, cell):

@@ -1,13 +1,9 @@
 import json
 import os
 import resource
-import shutil
-import subprocess
 import sys
 import time
 import traceback
-import xml.etree.ElementTree as ET
-from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +13,8 @@ from pdkmaster.design import cell as _cell, library as _lbry
 from pdkmaster.design.layout import MOSFETInstSpec
 from pdkmaster.io.klayout import export2db, merge
 from c4m.pdk.ihpsg13g2.pdkmaster import tech, cktfab, layoutfab, gds_layers, textgds_layers
+
+from rdx12t import kitdrc
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "probe" / "pdkmaster"
@@ -152,6 +150,13 @@ def draw_strap(lib):
     gate_top = placed_n.bounds(mask=poly.mask).top if placed_n else N_CHANNEL[1] + 0.18
     gate_bottom = placed_p.bounds(mask=poly.mask).bottom if placed_p else P_CHANNEL[0] - 0.18
     gate_and_input(log, layouter, nets, GATE_X, gate_top, gate_bottom)
+
+    # the inverter needs no Via1; build one unplaced to see what the layouter gives
+    via = log.step("Via1 on Y, not placed", "wire_layout Via1 (layouter)", lambda: layouter.wire_layout(
+        net=nets["Y"], wire=prims["Via1"]))
+    if via:
+        boxes = {name: via.bounds(mask=prims[name].mask) for name in ("Via1", "Metal1", "Metal2")}
+        log.steps.append(("Via1 shapes", "bounds", ", ".join(f"{k} {v}" for k, v in boxes.items())))
     return cell, log
 
 
@@ -219,30 +224,10 @@ def write_pair(layout, name):
 
 def run_drc(gds, top):
     run_dir = OUT / "drc" / (top if gds.parent == OUT else f"reference_{top}")
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    command = [
-        "python3", str(KIT / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-        f"--run_dir={run_dir}", *DRC_OPTIONS,
-    ]
-    done = subprocess.run(command, capture_output=True, text=True)
-    (run_dir / "probe.log").write_text(done.stdout + done.stderr)
-
-    # run_drc.py exits 1 both on violations and on a crash, so trust only a report that parses
-    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    if done.returncode not in (0, 1) or len(reports) != 1:
-        return None, f"run_drc.py rc={done.returncode}, reports={[p.name for p in reports]}"
     try:
-        root = ET.parse(reports[0]).getroot()
-    except ET.ParseError as error:
-        return None, f"{reports[0].name}: {error}"
-    categories = root.findall(".//categories//category")
-    if root.tag != "report-database" or len(categories) < 50:
-        return None, f"{reports[0].name}: {len(categories)} rule categories, deck did not run"
-    counts = Counter(item.findtext("category").strip("'") for item in root.iter("item"))
-    if bool(counts) != (done.returncode == 1):
-        return None, f"rc={done.returncode} disagrees with {sum(counts.values())} markers"
-    return counts, None
+        return kitdrc.run(gds, top, run_dir, DRC_OPTIONS), None
+    except kitdrc.DrcError as error:
+        return None, str(error)
 
 
 def well_rules():

@@ -187,3 +187,15 @@ def test_via_landing_just_short_of_the_endcap_fails():
     assert via_landings(good, width) == {0.24}
     short = kdb.Region(kdb.Box(x - half - endcap + 1, y - half - side, x + half + endcap, y + half + side))
     assert via_landings(short, width) == set()
+
+
+@pytest.mark.parametrize("name", ROW_CELLS)
+def test_row_cells_leave_metal2_and_above_free(gds_folder, name):
+    allowed = {layers.ACTIV, layers.GATPOLY, layers.CONT, layers.PSD, layers.NWELL,
+               layers.METAL1, layers.METAL1_PIN, layers.BOUNDARY}
+    layout = kdb.Layout()
+    layout.read(str(gds_folder / f"{name}.gds"))
+    drawn = {(info.layer, info.datatype) for index, info in zip(layout.layer_indexes(), layout.layer_infos())
+             if not layout.cell(name).bbox_per_layer(index).empty()}
+    assert drawn <= allowed, f"{name} draws {sorted(drawn - allowed)}"
+    assert layers.METAL1 in drawn

@@ -1,0 +1,234 @@
+Cells
+=====
+
+The first cells of the library are the gate column cells rdx12t_inv_1,
+rdx12t_tiehi and rdx12t_tielo, the tie cell rdx12t_tap and the filler
+rdx12t_fill_1. Each has a generator in ``rdx12t/cells.py``, a schematic
+``cells/CELL.spice`` written by hand, a LEF macro in ``lef/rdx12t.lef`` written
+from its GDS by ``rdx12t/lef.py``, and, where it has logic, a Verilog model in
+``verilog/CELL.v``. Timing views follow with the characteriser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Transistors
+     - Width
+     - Area, um2
+     - Kit cell, area um2
+   * - rdx12t_inv_1
+     - Y = !A
+     - nMOS 0.74 um, pMOS 1.12 um
+     - 2 sites, 0.96 um
+     - 4.8384
+     - sg13g2_inv_1, 5.4432
+   * - rdx12t_tiehi
+     - L_HI = 1
+     - nMOS 0.74 um, pMOS 1.12 um
+     - 2 sites, 0.96 um
+     - 4.8384
+     - sg13g2_tiehi, 7.2576
+   * - rdx12t_tielo
+     - L_LO = 0
+     - nMOS 0.74 um, pMOS 1.12 um
+     - 2 sites, 0.96 um
+     - 4.8384
+     - sg13g2_tielo, 7.2576
+   * - rdx12t_tap
+     - NWell tie to VDD, substrate tie to VSS
+     - none
+     - 3 sites, 1.44 um
+     - 7.2576
+     - none; the kit's cells tie their own wells
+   * - rdx12t_fill_1
+     - filler
+     - none
+     - 1 site, 0.48 um
+     - 2.4192
+     - sg13g2_fill_1, 1.8144
+
+The areas of rdx12t cells are the CELL.area_um2 figures of ``signoff run
+signoff/rdx12t.toml``, and the kit's are width times height from the SIZE lines
+of the kit's sg13g2_stdcell.lef. All devices are sg13_lv_nmos and
+sg13_lv_pmos at L = 0.13 um.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Direction
+     - Metal2 access (x, um)
+     - Antenna area in the LEF, um2
+   * - rdx12t_inv_1
+     - A
+     - input
+     - 0.24, tracks 1.68 to 2.94 um
+     - gate 0.2418
+   * - rdx12t_inv_1
+     - Y
+     - output
+     - 0.72, tracks 0.84 to 4.20 um
+     - diffusion 0.6324
+   * - rdx12t_tiehi
+     - L_HI
+     - output
+     - 0.24 on track 2.52 um, 0.72 on tracks 2.52 to 4.20 um
+     - diffusion 0.3808
+   * - rdx12t_tielo
+     - L_LO
+     - output
+     - 0.24 on track 2.10 um, 0.72 on tracks 0.84 to 2.10 um
+     - diffusion 0.2516
+
+Every cell has VDD and VSS on its rails.
+
+A row cell stops its NWell and pSD at its side edges and has no ties, so on
+its own, outside a row, it breaks NW.c, pSD.c, LU.a and LU.b (the kit's
+``run_drc.py`` on rdx12t_inv_1 alone, in ``make probe``, found NW.c 3,
+pSD.c 3, LU.a 1 and LU.b 1). In a row that starts and ends with rdx12t_tap
+it is clean. ``signoff run`` places each row cell between taps for its drc
+check, and abuts every pair of row cells in every flip for its abutment check. The LEF writer takes each pin's
+metal from the label on Metal1.pin and puts all other metal under OBS. It
+computes the antenna areas from the layout (gate area of the poly and diffusion
+area reached through the pin's contacts), and tests/test_lef.py compares the
+inverter's with (0.74 + 1.12) x 0.13 um2 and (0.74 + 1.12) x 0.34 um2.
+
+Gate column
+-----------
+
+The three logic cells share one gate column. A single poly gate crosses the
+nMOS and the pMOS. Each source is an L-shaped diffusion: the channel's source
+side, 0.23 um wide (Act.c), runs as a neck beside the poly end cap to a row of
+two contacts next to the rail, and a Metal1 tab joins the contacts to the rail.
+The drains have a column of contacts 0.11 um (Cnt.f) from the gate, under a
+Metal1 strip on the site centre x = 0.72 um. Two contact columns and the gate
+need 0.81 um of diffusion, which does not fit between the 0.105 um keep-outs of
+a two-site cell, so the strap saves a site.
+
+rdx12t_inv_1 joins both drains on Y and takes A through a poly contact at
+y = 2.31 um. rdx12t_tiehi ties the nMOS drain to the gate, so the
+diode-connected nMOS holds the gate low and the pMOS drives L_HI. rdx12t_tielo
+is the mirror: the diode-connected pMOS holds the gate high and the nMOS
+drives L_LO. No gate of the tie cells connects to a pin or a rail.
+
+Generator paths
+---------------
+
+Every cell of this release is drawn with klayout.db, through the canvas of
+``rdx12t/canvas.py``, with rule values from the rule table of the kit's KLayout
+DRC deck. The two earlier paths were tried first and fell short, as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Path
+     - Why the earlier paths fell short
+   * - rdx12t_inv_1
+     - klayout.db
+     - c4m-flexcell's inverter breaks 11 rules with 0.44 um rails and is
+       3 sites wide; PDKMaster's circuit layouter draws the transistors and
+       contacts but not the template's wells or the source strap
+   * - rdx12t_tiehi, rdx12t_tielo
+     - klayout.db
+     - c4m-flexcell's one_x1 and zero_x1 break 13 rules with 0.44 um rails and
+       are 3 sites wide; they are gate column cells like the inverter
+   * - rdx12t_tap
+     - klayout.db
+     - c4m-flexcell's well ties lie under the rails and break LU.a and pSD.c
+       with 0.44 um rails; the template needs both ties in one cell
+   * - rdx12t_fill_1
+     - klayout.db
+     - c4m-flexcell's fill breaks pSD.k on its own (a pSD strip of
+       0.48 x 0.31 um), and the template needs NWell and pSD at its own edge
+
+The probes are ``study/flexcell_probe.py`` and ``study/pdkmaster_probe.py``,
+run by ``make probe``. Both run the kit's ``run_drc.py`` with ``--no_density``
+and otherwise its defaults, on each cell alone.
+
+c4m-flexcell
+~~~~~~~~~~~~
+
+The flexcell probe builds flexcell's fill, well tie, inverter, tie-high
+(one_x1) and tie-low (zero_x1) on a c4m-flexcell canvas with cell_height
+5.04 um, a 0.48 um grid, well_edge_height 2.22 um and nmos_min_w and
+pmos_min_w of 0.78 um, once with 1.12 um rails and once with 0.44 um rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flexcell cell
+     - Width
+     - 1.12 um rails
+     - 0.44 um rails
+   * - fill
+     - 1 site
+     - pSD.k 1
+     - pSD.k 1
+   * - tie
+     - 1 site
+     - Act.d 2
+     - Act.d 2, LU.a 1, pSD.c 2
+   * - tie_diff_w2
+     - 2 sites
+     - clean
+     - clean
+   * - tie_poly
+     - 1 site
+     - Act.d 2
+     - Act.d 2, LU.a 1, pSD.c 2
+   * - inv_x1
+     - 3 sites
+     - clean
+     - 24 markers of 11 rules: Cnt.f 2, CntB.a 4, CntB.a1 2, CntB.b2 2,
+       CntB.d 4, CntB.h1 2, CntB.j 2, Gat.c 2, LU.a 1, M1.c1 2, pSD.i 1
+   * - one_x1
+     - 3 sites
+     - clean
+     - 24 markers of 13 rules: Cnt.f 1, Cnt.j 1, CntB.a 4, CntB.a1 2,
+       CntB.b2 4, CntB.d 2, CntB.f 1, CntB.h1 2, CntB.j 1, Gat.c 2, LU.a 1,
+       M1.c1 2, pSD.i 1
+   * - zero_x1
+     - 3 sites
+     - clean
+     - 24 markers of the same 13 rules as one_x1
+
+This repeats the earlier finding: flexcell's inverter at 5.04 um is clean with
+1.12 um rails and breaks CntB, Cnt.f, Gat.c, pSD.i, M1.c1 and LU.a with 0.44 um
+rails. flexcell draws its source and drain contacts flush with the inner edge
+of the rail and keeps its tie rows at y = 0.105 to 0.405 um and 4.635 to
+4.935 um, so with narrow rails the transistor diffusion runs into the tie rows,
+and the pMOS pSD covers the NWell tie, which then ties nothing (LU.a). Its
+rails lie inside the cell, from the edge inward, not centred on the edge, and
+the inverter's VDD and VSS pins reach the top and bottom edges. With 1.12 um
+rails the ties fit under the rails, which a tapless template does not want,
+and the inverter's devices grow to 1.02 and 1.62 um.
+
+PDKMaster's circuit layouter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PDKMaster probe draws rdx12t_inv_1 with PDKMaster's circuit layouter
+alone: the MOSFET instances and the contact rows and columns are placed by the
+layouter, and the rails, the template's NWell and pSD, the boundary, the source
+necks and the pins are added as plain rectangles. The layouter drew the
+transistors (diffusion, gate and end caps), and for the pMOS its own pSD and
+NWell. It chose and centred the contacts of a diffusion region, with their
+Metal1. It has one source and drain width for both sides, so it cannot draw
+the L-shaped source, and the necks were rectangles added by hand. Its own
+transistor string with a contact column on each side is 0.81 um of diffusion,
+which in a two-site cell leaves 0.075 um to the edge and gives Act.b where two
+copies abut. The automatic NWell and pSD around the pMOS reach 0.18 um and
+0.05 um past the cell's side edges, against a template whose wells stop at the
+edges, and the layouter has no setting to keep them inside. The cell alone had
+no violation but LU.a and LU.b, as expected of a tapless cell. Everything that
+makes the template (rails, wells, straps, pins) was drawn as rectangles
+rather than by the layouter, so klayout.db draws the whole cell.
+
+The probe also printed the PDKMaster technology's NWell enclosure of an NWell
+tie, 0.03 um (Activ min_well_enclosure_same_type), where the kit's deck has
+0.24 um (NW.e). The generators take every rule value from the kit's deck.
