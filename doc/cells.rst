@@ -5,8 +5,10 @@ The first cells of the library are the gate column cells rdx12t_inv_1,
 rdx12t_tiehi and rdx12t_tielo, the tie cell rdx12t_tap and the filler
 rdx12t_fill_1. Each has a generator in ``rdx12t/cells.py``, a schematic
 ``cells/CELL.spice`` written by hand, a LEF macro in ``lef/rdx12t.lef`` written
-from its GDS by ``rdx12t/lef.py``, and, where it has logic, a Verilog model in
-``verilog/CELL.v``. Timing views follow with the characteriser.
+from its GDS by ``rdx12t/lef.py``, and a Verilog model in ``verilog/CELL.v``.
+The models of rdx12t_tap and rdx12t_fill_1 are empty modules, so that a
+netlist that places them still simulates. Timing views follow with the
+characteriser.
 
 .. list-table::
    :header-rows: 1
