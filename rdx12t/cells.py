@@ -11,7 +11,6 @@ from .rules import rule
 H = tp.CELL_HEIGHT
 GATE_LENGTH = 0.13
 CONTACT = 0.16
-VIA = 0.19
 
 
 def snap(value):
@@ -31,7 +30,6 @@ class CellSpec:
     draw: object
     pins: tuple
     lef_class: str
-    path: str
 
 
 class Column:
@@ -139,13 +137,8 @@ BAR_HALF = 0.105
 
 
 def track_bar(canvas, name, y, right, left=0.095):
-    """A horizontal Metal1 bar on a pin track, wide enough for Via1 at x = 0.24."""
-    box = (left, snap(y - BAR_HALF), right, snap(y + BAR_HALF))
-    if name:
-        canvas.pin(name, *box)
-    else:
-        canvas.rect(layers.METAL1, *box)
-    return box
+    """A horizontal Metal1 pin bar on a pin track, wide enough for Via1 at x = 0.24."""
+    canvas.pin(name, left, snap(y - BAR_HALF), right, snap(y + BAR_HALF))
 
 
 def draw_inv_1(name):
@@ -243,11 +236,11 @@ SUPPLIES = (Pin("VDD", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
 CELLS = {
     spec.name: spec for spec in (
         CellSpec("rdx12t_inv_1", draw_inv_1,
-                 (Pin("A", "INPUT"), Pin("Y", "OUTPUT")) + SUPPLIES, "CORE", "klayout.db"),
-        CellSpec("rdx12t_tiehi", draw_tiehi, (Pin("L_HI", "OUTPUT"),) + SUPPLIES, "CORE TIEHIGH", "klayout.db"),
-        CellSpec("rdx12t_tielo", draw_tielo, (Pin("L_LO", "OUTPUT"),) + SUPPLIES, "CORE TIELOW", "klayout.db"),
-        CellSpec("rdx12t_tap", draw_tap, SUPPLIES, "CORE WELLTAP", "klayout.db"),
-        CellSpec("rdx12t_fill_1", draw_fill_1, SUPPLIES, "CORE SPACER", "klayout.db"),
+                 (Pin("A", "INPUT"), Pin("Y", "OUTPUT")) + SUPPLIES, "CORE"),
+        CellSpec("rdx12t_tiehi", draw_tiehi, (Pin("L_HI", "OUTPUT"),) + SUPPLIES, "CORE TIEHIGH"),
+        CellSpec("rdx12t_tielo", draw_tielo, (Pin("L_LO", "OUTPUT"),) + SUPPLIES, "CORE TIELOW"),
+        CellSpec("rdx12t_tap", draw_tap, SUPPLIES, "CORE WELLTAP"),
+        CellSpec("rdx12t_fill_1", draw_fill_1, SUPPLIES, "CORE SPACER"),
     )
 }
 
