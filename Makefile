@@ -52,6 +52,7 @@ picture: build/gds/rdx12t_inv_1.gds rdx12t/picture.py | $(VENV)
 probe: | $(VENV)
 	PYTHONPATH=. $(PYTHON) study/flexcell_probe.py
 	PYTHONPATH=. $(PYTHON) study/pdkmaster_probe.py
+	PYTHONPATH=. $(PYTHON) study/row_ends.py
 
 clean:
 	rm -rf build

@@ -179,3 +179,90 @@ larger figure than the review's. The rules of each fix are in :doc:`plan`.
        until CI fits.
      - "Characteriser, Liberty and Verilog delays for the first cells".
        Pending row plan:budget:register_characterisation.
+
+Review of the changes
+---------------------
+
+The template decided here and the rules of :doc:`plan` were reviewed once, by
+reading, by a reviewer who had not worked on them. The reviewer also ran the
+kit's DRC deck, LU.a and LU.b included, on rows placed by OpenROAD's tapcell
+with the library's cells and on rows with taps offset between flipped rows,
+both clean, and routed a 28-instance chain in OpenROAD with no violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 10 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - CLR cannot reach all eight slices
+     - Slice nets stay in their row on Metal3 and only CLK, VDD and VSS had
+       trunks, so CLR would be left in eight pieces and the macro's LVS
+       fails.
+     - breaks a requirement
+     - CLR is a fourth Metal2 trunk, and the tiler checks that each trunk is
+       one piece.
+     - Not built yet: the tiler. Pending row plan:macro:rdx12t_acc8_wiring.
+   * - 16
+     - No planned cell can be the clear's gate
+     - D = S AND NOT CLR needs an AND or a NOR, and the cell table has
+       neither; a maj3_1 with a tie in every slice costs 12 transistors more
+       per slice.
+     - breaks a requirement
+     - A NOR2 output stage on the adder's inverted sum, as a variant of
+       rdx12t_fa_1 or as rdx12t_nor2_1, in build step 4. Only one more row
+       cell fits under the abutment check's 500 junctions.
+     - Not built yet. Pending row plan:cell:clear_gate.
+   * - 17
+     - Three taps in a slice row push area per bit over its bound
+     - A macro judged on its own needs its row ends covered; with a tap at
+       each end and one in the middle, 4.32 um of the 31.69 um that the bound
+       allows per row go to taps, and with the clear the ratio is at least
+       0.85.
+     - breaks a requirement
+     - Rows end in rdx12t_fill_1, clean as a row end in
+       ``study/row_ends.py``, with one tap in the middle, 2.40 um in all, and
+       the slice's logic has a budget of 61 sites.
+     - ``study/row_ends.py`` for the row ends. The area figure: pending row
+       rdx12t:spec:area_per_bit.
+   * - 18
+     - The characterisation budget counts only the register searches
+     - Clock-to-Q tables of the registers at 1 ps add about 13 CPU minutes
+       and rdx12t_dff_1 about 27, beyond the 93 of row 14.
+     - breaks the 60-minute CI bar
+     - Every register deck is budgeted at 1 ps, and each transient simulates
+       under about 0.9 ns.
+     - "Characteriser, Liberty and Verilog delays for the first cells".
+       Pending row plan:budget:register_characterisation.
+   * - 19
+     - OpenROAD's tapcell does not place a tap in every row at the pitch
+     - With ``-distance 36`` the inner rows had taps 72 um apart; the kit's
+       DRC still passed, through rows that share a well.
+     - minor
+     - The template gives tapcell ``-distance`` as half the pitch, 18 um.
+     - "Routed block: the library placed and routed by OpenROAD and judged
+       by signoff run", whose platform reads the pitch from the template.
+   * - 20
+     - The macro's outer VSS rails reach 0.22 um past its edges
+     - Placed on a row boundary that carries VDD, the macro's VSS rail
+       overlaps that rail.
+     - minor
+     - The tiler cuts the outer rails back to the boundary.
+     - Not built yet. Pending row plan:macro:rdx12t_acc8_wiring.
+   * - 21
+     - The template's tests missed three of its rules
+     - pMOS diffusion 0.12 um below the top edge passed the tests but fails
+       pSD.c in a top row; signal metal width and inner wires' side keep-out
+       were not tested.
+     - minor
+     - Tests for the 0.18 um of pMOS diffusion below the top edge, signal
+       metal no wider than M1.e's 0.30 um, and the side keep-out of all
+       signal metal.
+     - tests/test_template.py, test_diffusion_and_metal_keep_off_the_edges,
+       test_signal_metal_is_never_wide and
+       test_wide_metal_just_past_the_limit_is_found.

@@ -50,15 +50,34 @@ clear sets ACC to 0 at any edge with CLR high, whatever IN and CI are.
 
 Without CLR the registers power up at any value, and the gate-level model
 starts at X and never leaves it. The clear's gate lies in every slice, and
-the schematic, the Verilog model and the area bench include it. The Verilog
-test of the macro starts from X and clears through CLR before its first sum.
+the schematic, the Verilog model and the area bench include it (the kit's
+reference accumulator gets the same clear). The Verilog test of the macro
+starts from X and clears through CLR before its first sum.
+
+The clear's gate is a library cell, because no planned cell computes
+S AND NOT CLR short of a maj3_1 with a tie in every slice. The cheapest is a
+NOR2 output stage on the adder's inverted sum, D = NOR(!S, CLR), about two
+transistors more than the adder's output inverter, drawn in build step 4 as a
+variant of rdx12t_fa_1 or as rdx12t_nor2_1. Only one such row cell fits
+under the 500 junctions of the abutment check of ``signoff run``: 15 row
+cells give 465 and 16 give 528.
 
 Slice nets run horizontally on Metal3, from Via2 stacks on the cells' pins.
-CLK, VDD and VSS run as vertical Metal2 trunks through all rows, so that one
-CLK pin reaches all eight registers and every rail of a supply is joined by
-metal. Row cells draw no Metal2 (see :doc:`template`), so every Metal2 track
-over a cell is free for a trunk. The macro LEF holds Metal2 and Metal3 under
-its pins and OBS.
+CLK, CLR, VDD and VSS run as vertical Metal2 trunks through all rows, so that
+one pin of each reaches all eight slices and every rail of a supply is joined
+by metal. The tiler checks that each of the four is one connected piece. Row
+cells draw no Metal2 (see :doc:`template`), so every Metal2 track over a cell
+is free for a trunk. The macro LEF holds Metal2 and Metal3 under its pins and
+OBS. The tiler cuts the outer VSS rails back to the macro's boundary, so that
+the macro can sit on a row boundary of either supply.
+
+A slice row ends in rdx12t_fill_1 at both sides, with one rdx12t_tap between
+maj3_1 and detff6_1, 2.40 um of row in all. The area bound of 0.80 of the
+kit's DET accumulator, 1,597 um2 over 8 bits, allows 159.7 um2 or 31.69 um of
+row per bit, so the slice's logic (adder with the clear, maj3_1 and
+detff6_1) has 61 sites (29.28 um). The first review's estimate of 29.5 um at
+the kit's densities, before the clear, does not fit: the folded cells must
+beat the kit's densities.
 
 DET gap bench
 -------------
@@ -80,8 +99,12 @@ transient of the kit's sg13g2_dfrbpq_1, extracted, at the typical corner, at
 At 1 ps, 8 tables of 9 points with 5 halvings each are 360 transients, about
 23 CPU minutes per register and corner, and about 93 CPU minutes for two DET
 registers at two corners, more than the 40 CPU minutes of the whole
-characterisation stage. The characteriser must be budgeted from a measured
-register table at 1 ps and cut its simulated time (for example, each search
-starting from a saved settled state with a short window) until CI fits, and
-every deck sets PDK=ihp-sg13g2 for the kit's .spiceinit, which finds its
-model plugins through that variable.
+characterisation stage. The clock-to-Q tables of the registers clock them too
+and need the same step, about 13 CPU minutes more for 50 transients at four
+register corners, and rdx12t_dff_1, if it gets a Liberty, about 27 more. The
+characteriser is budgeted from a measured register table at 1 ps, counting
+every register deck, and cuts its simulated time (for example, each search
+starting from a saved settled state with a short window) until CI fits. About
+2,050 register transients fit in 25 CPU minutes only if each simulates under
+about 0.9 ns. Every deck sets PDK=ihp-sg13g2 for the kit's .spiceinit, which
+finds its model plugins through that variable.

@@ -59,13 +59,14 @@ values from that deck's rule table.
      - cells abut in every flip; a row at the top of a block has no pSD
        above it
    * - Signal Metal1 keep-out
-     - 0.09 um inside the side edges (half of M1.b), and under 0.30 um wide
-     - metal of 0.30 um or more would need the 0.22 um of M1.e
+     - 0.09 um inside the side edges (half of M1.b), and at most 0.30 um wide
+     - wider metal would need the 0.22 um of M1.e from its neighbours
    * - Pin keep-out
      - no signal pin or wire of a row cell reaches the top or bottom edge
      - cells in stacked rows never touch through a pin
    * - Row ends
-     - rdx12t_tap, which also serves as the endcap
+     - rdx12t_fill_1 or rdx12t_tap as the endcap, within the tap reach of the
+       nearest tap
      - diffusion near a cell's side edge needs the NWell and pSD of a
        neighbour (NW.c, pSD.c)
    * - Tap pitch
@@ -103,6 +104,20 @@ midway between two taps, at P / 2 - 0.64 / 2 = 18.00 - 0.32 = 17.68 um from
 the nearer tie. That leaves 2.32 um of the rule for a tap that the placer
 moves by a few sites. The pitch is 75 sites, and ``rdx12t.template.TAP_PITCH``
 is the one constant that the tiler and OpenROAD's tapcell read.
+
+OpenROAD's tapcell places its taps in a checkerboard: in the inner rows they
+lie twice its ``-distance`` apart, with alternate rows offset by
+``-distance``. The routed block therefore runs tapcell with ``-distance``
+TAP_PITCH / 2 = 18 um, which keeps the template's pitch within every row. With
+``-distance 36`` the inner rows had taps 72 um apart, and the kit's DRC,
+LU.a and LU.b included, still passed in the architecture review's run,
+because rows flipped about a shared rail share their NWell or substrate. The
+template does not count on that sharing.
+
+A row ends in rdx12t_fill_1 or rdx12t_tap, whose NWell and pSD cover the
+last cell's diffusion. ``study/row_ends.py`` (in ``make probe``) draws two
+rows flipped about their VSS rail, each fill_1, inv_1, tap, tielo, tiehi,
+fill_1, and the kit's ``run_drc.py`` found no violation.
 
 rdx12t_tap
 ----------

@@ -144,12 +144,43 @@ def test_diffusion_and_metal_keep_off_the_edges(gds_folder, name):
     inside = kdb.Region(kdb.Box(keep, keep, width - keep, dbu(tp.CELL_HEIGHT) - keep))
     assert (activ - inside).is_empty()
 
-    view = read_cell(name, gds_folder / f"{name}.gds")
+    # pMOS diffusion keeps pSD.c below the top edge, for a top row with no pSD above
+    psd, _ = region(gds_folder, name, layers.PSD)
+    pdiff = activ & psd
+    if not pdiff.is_empty():
+        assert pdiff.bbox().top <= dbu(tp.CELL_HEIGHT - rule("pSD.c"))
+
     side = dbu(tp.M1_SIDE_KEEPOUT)
+    for shape in signal_metal(gds_folder, name):
+        box = shape.bbox()
+        assert box.left >= side and box.right <= width - side, f"{name}: {box}"
+
+
+def signal_metal(gds_folder, name):
+    """Metal1 of every net but the supplies, pins and inner wires alike."""
+    view = read_cell(name, gds_folder / f"{name}.gds")
+    metal = view["obs"][layers.METAL1].dup()
     for pin, shapes in view["pins"].items():
         if pin.use == "SIGNAL":
-            box = shapes[layers.METAL1].bbox()
-            assert box.left >= side and box.right <= width - side
+            metal += shapes[layers.METAL1]
+    return list(metal.merged().each())
+
+
+def is_wide(shape):
+    """Whether a part of the shape is wide in the sense of M1.e, as the kit's deck opens it."""
+    half = dbu(rule("M1.e_w")) // 2
+    return not kdb.Region(shape).sized(-half).sized(half).is_empty()
+
+
+@pytest.mark.parametrize("name", ROW_CELLS)
+def test_signal_metal_is_never_wide(gds_folder, name):
+    for shape in signal_metal(gds_folder, name):
+        assert not is_wide(shape), f"{name}: wide metal at {shape.bbox()}"
+
+
+def test_wide_metal_just_past_the_limit_is_found():
+    assert not is_wide(kdb.Box(0, 0, dbu(0.30), dbu(2.0)))
+    assert is_wide(kdb.Box(0, 0, dbu(0.305), dbu(2.0)))
 
 
 def via_landings(metal, width):
