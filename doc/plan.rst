@@ -83,11 +83,11 @@ DET gap bench
 -------------
 
 The det_gap figure, detgap.ratio, is worked out at each clock edge on its own:
-at the rising edge the ratio of detff6_1's |tplh - tphl| to detff3_1's, both
-with the rising edge's delays only, and the same at the falling edge. The
-bench prints the larger of the two as detgap.ratio and both edge ratios beside
-it. Averaged or mixed edges can cancel, so a register that fails at each edge
-alone could pass.
+at the rising edge, the absolute difference of tplh and tphl of detff6_1 over
+that of detff3_1, both with the rising edge's delays only, and the same at the
+falling edge. The bench prints the larger of the two as detgap.ratio and both
+edge ratios beside it. Averaged or mixed edges can cancel, so a register that
+fails at each edge alone could pass.
 
 Characterisation budget
 -----------------------
