@@ -7,7 +7,7 @@ CELLS := rdx12t_inv_1 rdx12t_tiehi rdx12t_tielo rdx12t_tap rdx12t_fill_1
 GDS := $(CELLS:%=build/gds/%.gds)
 GENERATORS := rdx12t/cells.py rdx12t/canvas.py rdx12t/template.py rdx12t/rules.py rdx12t/layers.py
 
-.PHONY: all venv gds lef views check test signoff picture probe clean
+.PHONY: all venv gds lef views check test signoff picture probe study clean
 
 all: gds lef
 
@@ -53,6 +53,13 @@ probe: | $(VENV)
 	PYTHONPATH=. $(PYTHON) study/flexcell_probe.py
 	PYTHONPATH=. $(PYTHON) study/pdkmaster_probe.py
 	PYTHONPATH=. $(PYTHON) study/row_ends.py
+
+study:
+	signoff extract signoff/rdx12t.toml sg13g2_dfrbpq_1
+	python3 study/register_step_cost/run.py
+	mkdir -p build/study
+	iverilog -g2012 -o build/study/acc_x_start study/acc_x_start.v
+	vvp build/study/acc_x_start
 
 clean:
 	rm -rf build

@@ -93,7 +93,7 @@ Characterisation budget
 -----------------------
 
 The register constraints are searched at a maximum step of 1 ps, where no
-probe run stopped. ``study/register_step_cost/run.py`` measured a 5 ns
+probe run stopped. ``study/register_step_cost/run.py`` (in ``make study``) measured a 5 ns
 transient of the kit's sg13g2_dfrbpq_1, extracted, at the typical corner, at
 3.9 CPU s on average at 1 ps (nine runs, 3.3 to 4.8 s) and 0.7 CPU s at 10 ps.
 At 1 ps, 8 tables of 9 points with 5 halvings each are 360 transients, about

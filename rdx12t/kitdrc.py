@@ -53,3 +53,10 @@ def run(gds, top, run_dir, options=("--no_density",)):
     done = subprocess.run(command, capture_output=True, text=True)
     (run_dir / "run_drc.out").write_text(done.stdout + done.stderr)
     return read_report(run_dir, done.returncode)
+
+
+def describe(counts):
+    if not counts:
+        return "clean"
+    rules = ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items()))
+    return f"{sum(counts.values())} markers: {rules}"

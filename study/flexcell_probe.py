@@ -146,14 +146,8 @@ def main():
         for cell in cells:
             counts, error = results[(variant, cell.name)]
             label = f"  {cell.name} ({sites(cell)} sites)"
-            if error:
-                failed = True
-                say(f"{label}: DRC FAILED: {error}")
-            elif not counts:
-                say(f"{label}: clean")
-            else:
-                rules = ", ".join(f"{rule} {n}" for rule, n in sorted(counts.items()))
-                say(f"{label}: {sum(counts.values())} markers: {rules}")
+            failed = failed or bool(error)
+            say(f"{label}: DRC FAILED: {error}" if error else f"{label}: {kitdrc.describe(counts)}")
     say()
 
     cells, layout = built["rail0p44"]

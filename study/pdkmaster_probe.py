@@ -308,14 +308,8 @@ def main():
     for (gds, top), (counts, error) in zip(jobs, results):
         if gds.parent != OUT:
             top = f"{top} ({gds.relative_to(ROOT)}, reference)"
-        if error:
-            failed = True
-            say(f"  {top}: DRC FAILED: {error}")
-        elif not counts:
-            say(f"  {top}: clean")
-        else:
-            rules = ", ".join(f"{rule} {n}" for rule, n in sorted(counts.items()))
-            say(f"  {top}: {sum(counts.values())} markers: {rules}")
+        failed = failed or bool(error)
+        say(f"  {top}: DRC FAILED: {error}" if error else f"  {top}: {kitdrc.describe(counts)}")
     say()
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -35,7 +35,7 @@ def main():
     layout.write(str(path))
     counts = kitdrc.run(path, "row_ends", OUT / "drc", options=("--no_density",))
     print(f"row ends with rdx12t_fill_1, {len(ROW)} cells in each of two rows flipped about VSS:",
-          "clean" if not counts else ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items())))
+          kitdrc.describe(counts))
     return 1 if counts else 0
 
 

@@ -66,3 +66,8 @@ def test_marker_without_rule_fails(tmp_path):
     path.write_text(path.read_text().replace("<items></items>", "<items><item><cell>top</cell></item></items>"))
     with pytest.raises(kitdrc.DrcError, match="without a rule"):
         kitdrc.read_report(tmp_path, 1)
+
+
+def test_describe():
+    assert kitdrc.describe({}) == "clean"
+    assert kitdrc.describe({"pSD.c": 1, "M1.b": 2}) == "3 markers: M1.b 2, pSD.c 1"

@@ -29,8 +29,14 @@ failing item is listed in signoff/pending.
 | cells/ | schematics, one per cell, written by hand |
 | lef/, verilog/ | committed views; lef/ is rebuilt and compared in `signoff run` |
 | signoff/ | rdx12t.toml, the locked rdx12t.limits.toml, pending |
-| study/ | probes of other generator paths |
+| study/ | probes of other generator paths and short studies for the plan |
 | tests/ | pytest tests; tests/cases for inputs written here, tests/fixtures for files from elsewhere |
 | doc/ | the reference manual |
 
 After a change to a generator, `make views` copies the rebuilt LEF over lef/.
+
+| Target | What it does |
+|---|---|
+| `make picture` | doc/images/rdx12t_inv_1.png from the inverter's GDS |
+| `make probe` | the generator-path probes and the row-end DRC run in study/, about 3 minutes on 8 cores |
+| `make study` | the register transient cost and the accumulator X-start runs in study/ |
