@@ -4,7 +4,8 @@ Cells
 The first cells of the library are the gate column cells rdx12t_inv_1,
 rdx12t_tiehi and rdx12t_tielo, the tie cell rdx12t_tap and the filler
 rdx12t_fill_1. Each has a generator in ``rdx12t/cells.py``, a schematic
-``cells/CELL.spice`` written by hand, a LEF macro in ``lef/rdx12t.lef`` written
+``cells/CELL.spice`` written as a transistor netlist and never derived from
+the layout, a LEF macro in ``lef/rdx12t.lef`` written
 from its GDS by ``rdx12t/lef.py``, and a Verilog model in ``verilog/CELL.v``.
 The models of rdx12t_tap and rdx12t_fill_1 are empty modules, so that a
 netlist that places them still simulates. Timing views follow with the
@@ -221,7 +222,7 @@ necks and the pins are added as plain rectangles. The layouter drew the
 transistors (diffusion, gate and end caps), and for the pMOS its own pSD and
 NWell. It chose and centred the contacts of a diffusion region, with their
 Metal1. It has one source and drain width for both sides, so it cannot draw
-the L-shaped source, and the necks were rectangles added by hand. Its own
+the L-shaped source, and the probe adds the necks as plain rectangles. Its own
 transistor string with a contact column on each side is 0.81 um of diffusion,
 which in a two-site cell leaves 0.075 um to the edge and gives Act.b where two
 copies abut. The automatic NWell and pSD around the pMOS reach 0.18 um and

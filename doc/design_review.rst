@@ -162,7 +162,7 @@ larger figure than the review's. The rules of each fix are in :doc:`plan`.
      - With tplh 100 ps and tphl 120 ps at the rising edge and 120 ps and
        100 ps at the falling edge, against 150 ps and 120 ps for detff3_1,
        averaging over the edges gives 0 / 30 = 0, a pass, and each edge alone
-       gives 20 / 30 = 0.67, a failure (worked out by hand).
+       gives 20 / 30 = 0.67, a failure (arithmetic on the case's figures).
      - breaks a requirement
      - The ratio is worked out at each edge alone, with only that edge's
        delays, and the larger is detgap.ratio.
@@ -183,8 +183,8 @@ larger figure than the review's. The rules of each fix are in :doc:`plan`.
 Review of the changes
 ---------------------
 
-The template decided here and the rules of :doc:`plan` were reviewed once, by
-reading, by a reviewer who had not worked on them. The reviewer also ran the
+A fresh review, which had not worked on them, read the template decided here
+and the rules of :doc:`plan` once. It also ran the
 kit's DRC deck, LU.a and LU.b included, on rows placed by OpenROAD's tapcell
 with the library's cells and on rows with taps offset between flipped rows,
 both clean, and routed a 28-instance chain in OpenROAD with no violation.

@@ -273,7 +273,7 @@ def main():
         pair_gds = OUT / f"{pair.name}.gds"
         pair.write(str(pair_gds))
         jobs.append((pair_gds, pair.name))
-    # the lead's own cell through the same deck, to tell template effects from layouter ones
+    # the project's rdx12t_inv_1 through the same deck, to tell template effects from layouter ones
     reference = ROOT / "build" / "gds" / "rdx12t_inv_1.gds"
     if reference.exists():
         jobs.append((reference, "rdx12t_inv_1"))

@@ -26,7 +26,7 @@ failing item is listed in signoff/pending.
 | Folder | Contents |
 |---|---|
 | rdx12t/ | the Python package: template, cell generators, LEF writer |
-| cells/ | schematics, one per cell, written by hand |
+| cells/ | schematics, one transistor netlist per cell, never derived from the layout |
 | lef/, verilog/ | committed views; lef/ is rebuilt and compared in `signoff run` |
 | signoff/ | rdx12t.toml, the locked rdx12t.limits.toml, pending |
 | study/ | probes of other generator paths and short studies for the plan |
