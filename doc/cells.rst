@@ -95,7 +95,13 @@ its own, outside a row, it breaks NW.c, pSD.c, LU.a and LU.b (the kit's
 ``run_drc.py`` on rdx12t_inv_1 alone, in ``make probe``, found NW.c 3,
 pSD.c 3, LU.a 1 and LU.b 1). In a row that starts and ends with rdx12t_tap
 it is clean. ``signoff run`` places each row cell between taps for its drc
-check, and abuts every pair of row cells in every flip for its abutment check. The LEF writer takes each pin's
+check, and abuts every pair of row cells in every flip for its abutment check.
+
+The lvs check of ``signoff run`` does not judge a tap's ties in its own cell;
+its routed check will, through each transistor's body, once the routed block
+exists. Until then, the kit's LU.a and LU.b checks in ``study/row_ends.py``,
+which found no violation, show that the deck takes rdx12t_tap's diffusions
+for an NWell tie and a substrate tie. The LEF writer takes each pin's
 metal from the label on Metal1.pin and puts all other metal under OBS. It
 computes the antenna areas from the layout (gate area of the poly and diffusion
 area reached through the pin's contacts), and tests/test_lef.py compares the
