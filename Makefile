@@ -37,11 +37,11 @@ views: lef
 	cp build/lef/rdx12t.lef build/lef/rdx12t_site.lef lef/
 
 check: all
-	$(TIMED) tests $(PYTHON) -m pytest -q tests
+	$(TIMED) tests $(PYTHON) -m pytest -q -rx tests
 	$(TIMED) signoff signoff run signoff/rdx12t.toml
 
 test: | $(VENV)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all
 	signoff run signoff/rdx12t.toml

@@ -17,6 +17,9 @@ def test_values_from_the_deck():
     ("pSD.i", lambda tech: tech.primitives["sg13g2_lv_pmos"].min_gateimplant_enclosure[0].min()),
     ("V1.c1", lambda tech: tech.primitives["Via1"].min_bottom_enclosure[0].max()),
     ("M1.b", lambda tech: tech.primitives["Metal1"].min_space),
+    pytest.param("NW.e", lambda tech: tech.primitives["Activ"].min_well_enclosure_same_type[0].min(),
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: PDKMaster's technology gives 0.03 um "
+                                         "for the NWell enclosure of an NWell tie, the kit's deck 0.24 um")),
 ])
 def test_deck_agrees_with_pdkmaster(name, value):
     from c4m.pdk.ihpsg13g2 import tech

@@ -46,7 +46,9 @@
   never a switch in the product. Its first lines say that it is a deliberate
   test bug. Each is a [[fault]] entry, added with the part that it tests.
 - A test case that fails stays in, as a listed miss that does not fail CI, and
-  is never swapped for one that passes.
+  is never swapped for one that passes. It is marked
+  `pytest.mark.xfail(strict=True, reason="listed miss: ...")`, so CI prints it
+  and fails once it starts to pass.
 - Nothing that gates CI is chosen by a commit's hash or count.
 - A test of a wrong kit name uses the made-up name nokit.
 - Test inputs written here go in tests/cases/, files taken from elsewhere in
