@@ -69,12 +69,12 @@ class Column:
         if self.p_bottom - rule("NW.c") < tp.WELL_EDGE - 1e-9:
             raise ValueError(f"{canvas.name}: pMOS of {wp} um crosses the NWell edge")
 
-        self._draw_device(self.n_bottom, self.n_top, "VSS", below=True)
-        self._draw_device(self.p_bottom, self.p_top, "VDD", below=False)
+        self._draw_device(self.n_bottom, self.n_top, below=True)
+        self._draw_device(self.p_bottom, self.p_top, below=False)
         canvas.rect(layers.GATPOLY, self.gate_left, self.poly_end["n"],
                     self.gate_right, snap(H - self.poly_end["p"]))
 
-    def _draw_device(self, bottom, top, rail, below):
+    def _draw_device(self, bottom, top, below):
         canvas = self.canvas
         neck_right = snap(self.gate_left - rule("Gat.d"))
         canvas.rect(layers.ACTIV, self.active_left, bottom, self.active_right, top)
@@ -109,10 +109,6 @@ class Column:
         ys = [snap(first + index * self.contact_pitch) for index in range(count)]
         for y in ys:
             canvas.contact(self.drain_x, y)
-        if below:
-            self.n_drain = (ys[0] - CONTACT / 2, ys[-1] + CONTACT / 2)
-        else:
-            self.p_drain = (ys[0] - CONTACT / 2, ys[-1] + CONTACT / 2)
 
     def gate_contact(self, y):
         """Poly pad and contact for the gate, left of the gate column, at height y."""
