@@ -37,7 +37,10 @@ def read_cell(name, gds):
     if not gds.is_file():
         raise LefError(f"{name}: GDS file {gds} is missing")
     layout = kdb.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{name}: {gds} cannot be read: {error}") from None
     if abs(layout.dbu - tp.DBU) > 1e-12:
         raise LefError(f"{name}: {gds} has a database unit of {layout.dbu} um, not {tp.DBU}")
     cell = layout.cell(name)

@@ -105,7 +105,7 @@ def test_boundary_off_the_row_height_fails(tmp_path):
 
 def test_garbled_gds_fails(tmp_path):
     (tmp_path / "rdx12t_fill_1.gds").write_bytes(b"\x00\x06\x00\x02garbage")
-    with pytest.raises(Exception):
+    with pytest.raises(lef.LefError, match="rdx12t_fill_1.gds cannot be read"):
         lef.read_cell("rdx12t_fill_1", tmp_path / "rdx12t_fill_1.gds")
 
 
