@@ -13,13 +13,14 @@ from c4m.flexcell import factory as _fab
 from c4m.pdk.ihpsg13g2.pdkmaster import tech, cktfab, layoutfab, gds_layers, textgds_layers
 
 from rdx12t import kitdrc
+from rdx12t import template as tp
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "probe" / "flexcell"
 DRC_DIR = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
 DRC_OPTIONS = ["--no_density"]
 
-HEIGHT = 5.04
+HEIGHT = tp.CELL_HEIGHT
 VARIANTS = {"rail1p12": 1.12, "rail0p44": 0.44}
 
 start_wall = time.time()
@@ -44,7 +45,7 @@ def check_layer_numbers():
 
 
 def sites(cell):
-    count = cell.width/0.48
+    count = cell.width/tp.SITE_WIDTH
     return round(count) if abs(count - round(count)) < 1e-6 else f"{count:.3f}"
 
 
@@ -54,9 +55,9 @@ def build(variant, rail):
         tech=tech,
         nmos=prims["sg13g2_lv_nmos"], nmos_min_w=0.78,
         pmos=prims["sg13g2_lv_pmos"], pmos_min_w=0.78,
-        cell_height=HEIGHT, cell_horplacement_grid=0.48,
+        cell_height=HEIGHT, cell_horplacement_grid=tp.SITE_WIDTH,
         m1_vssrail_width=rail, m1_vddrail_width=rail,
-        well_edge_height=2.22,
+        well_edge_height=tp.WELL_EDGE,
     )
     lib = _lbry.RoutingGaugeLibrary(
         name=f"flexprobe_{variant}", tech=tech, routinggauge=canvas.routinggauge,

@@ -15,18 +15,19 @@ from pdkmaster.io.klayout import export2db, merge
 from c4m.pdk.ihpsg13g2.pdkmaster import tech, cktfab, layoutfab, gds_layers, textgds_layers
 
 from rdx12t import kitdrc
+from rdx12t import template as tp
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "probe" / "pdkmaster"
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
 DRC_OPTIONS = ["--no_density"]
 
-WIDTH = 0.96
-HEIGHT = 5.04
-RAIL = 0.44
-WELL_EDGE = 2.22
-NWELL_OVERHANG = 0.31
-ACTIV_KEEPOUT = 0.105
+WIDTH = 2 * tp.SITE_WIDTH
+HEIGHT = tp.CELL_HEIGHT
+RAIL = tp.RAIL_WIDTH
+WELL_EDGE = tp.WELL_EDGE
+NWELL_OVERHANG = tp.NWELL_OVERHANG
+ACTIV_KEEPOUT = tp.ACTIV_KEEPOUT
 GATE_X = 0.425
 N_CHANNEL = (0.655, 1.395)
 P_CHANNEL = (3.19, 4.31)

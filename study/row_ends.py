@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from rdx12t import kitdrc
+from rdx12t import kitdrc, layers
 from rdx12t import template as tp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +29,7 @@ def main():
         for name in ROW:
             trans = kdb.Trans(kdb.Trans.M0 if mirror else kdb.Trans.R0, x, 0)
             top.insert(kdb.CellInstArray(masters[name].cell_index(), trans))
-            x += masters[name].bbox_per_layer(layout.layer(189, 0)).width()
+            x += masters[name].bbox_per_layer(layout.layer(*layers.BOUNDARY)).width()
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / "row_ends.gds"
     layout.write(str(path))
