@@ -6,10 +6,14 @@ TIMED := scripts/timed
 CELLS := rdx12t_inv_1 rdx12t_tiehi rdx12t_tielo rdx12t_tap rdx12t_fill_1
 GDS := $(CELLS:%=build/gds/%.gds)
 GENERATORS := rdx12t/cells.py rdx12t/canvas.py rdx12t/template.py rdx12t/rules.py rdx12t/layers.py
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHARACTERISER := rdx12t/characterise.py rdx12t/measure.py rdx12t/corners.py rdx12t/logic.py \
+	rdx12t/cells.py signoff/rdx12t.limits.toml
+TYPICAL := build/lib/rdx12t_typ_1p20V_25C.lib
 
-.PHONY: all venv gds lef views check test signoff picture probe study clean
+.PHONY: all venv gds lef extract lib verilog views check test signoff picture probe study clean
 
-all: gds lef
+all: gds lef lib verilog
 
 VENV := .venv/installed
 
@@ -32,9 +36,39 @@ lef: build/lef/rdx12t.lef
 build/lef/rdx12t.lef: $(GDS) rdx12t/lef.py | $(VENV)
 	$(PYTHON) -m rdx12t.lef --gds build/gds --out build/lef
 
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/rdx12t.toml
+	signoff extract signoff/rdx12t.toml $*
+
+# session rules and the corner list, from the cells' functions and the locked corners
+ifeq (,$(filter clean venv,$(MAKECMDGOALS)))
+include build/char/sessions.mk
+endif
+
+build/char/sessions.mk: $(CHARACTERISER) | $(VENV)
+	$(PYTHON) -m rdx12t.characterise makefile --out $@ $(CELLS)
+
+LIBS := $(CORNERS:%=build/lib/rdx12t_%.lib)
+
+lib: $(LIBS)
+
+.SECONDEXPANSION:
+build/lib/rdx12t_%.lib: $$(RESULTS_$$*) rdx12t/liberty.py rdx12t/cells.py rdx12t/template.py
+	$(PYTHON) -m rdx12t.liberty --corner $* $(CELLS)
+
+verilog: build/verilog/written
+
+build/verilog/written: $(TYPICAL) rdx12t/verilog.py rdx12t/liberty.py rdx12t/logic.py
+	$(PYTHON) -m rdx12t.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
+	touch $@
+
 # copy the built views over the committed ones, for a commit
-views: lef
+views: lef lib verilog
 	cp build/lef/rdx12t.lef build/lef/rdx12t_site.lef lef/
+	mkdir -p lib
+	cp $(LIBS) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 check: all
 	$(TIMED) tests $(PYTHON) -m pytest -q -rx tests

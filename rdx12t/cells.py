@@ -22,6 +22,7 @@ class Pin:
     name: str
     direction: str
     use: str = "SIGNAL"
+    function: str = ""
 
 
 @dataclass(frozen=True)
@@ -232,9 +233,9 @@ SUPPLIES = (Pin("VDD", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
 CELLS = {
     spec.name: spec for spec in (
         CellSpec("rdx12t_inv_1", draw_inv_1,
-                 (Pin("A", "INPUT"), Pin("Y", "OUTPUT")) + SUPPLIES, "CORE"),
-        CellSpec("rdx12t_tiehi", draw_tiehi, (Pin("L_HI", "OUTPUT"),) + SUPPLIES, "CORE TIEHIGH"),
-        CellSpec("rdx12t_tielo", draw_tielo, (Pin("L_LO", "OUTPUT"),) + SUPPLIES, "CORE TIELOW"),
+                 (Pin("A", "INPUT"), Pin("Y", "OUTPUT", function="!A")) + SUPPLIES, "CORE"),
+        CellSpec("rdx12t_tiehi", draw_tiehi, (Pin("L_HI", "OUTPUT", function="1"),) + SUPPLIES, "CORE TIEHIGH"),
+        CellSpec("rdx12t_tielo", draw_tielo, (Pin("L_LO", "OUTPUT", function="0"),) + SUPPLIES, "CORE TIELOW"),
         CellSpec("rdx12t_tap", draw_tap, SUPPLIES, "CORE WELLTAP"),
         CellSpec("rdx12t_fill_1", draw_fill_1, SUPPLIES, "CORE SPACER"),
     )
