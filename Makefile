@@ -88,7 +88,9 @@ probe: | $(VENV)
 	PYTHONPATH=. $(PYTHON) study/pdkmaster_probe.py
 	PYTHONPATH=. $(PYTHON) study/row_ends.py
 
-study:
+study: lib
+	PYTHONPATH=. $(PYTHON) study/char_step.py
+	PYTHONPATH=. $(PYTHON) study/kit_compare.py
 	signoff extract signoff/rdx12t.toml sg13g2_dfrbpq_1
 	python3 study/register_step_cost/run.py
 	mkdir -p build/study

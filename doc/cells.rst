@@ -8,8 +8,9 @@ rdx12t_fill_1. Each has a generator in ``rdx12t/cells.py``, a schematic
 the layout, a LEF macro in ``lef/rdx12t.lef`` written
 from its GDS by ``rdx12t/lef.py``, and a Verilog model in ``verilog/CELL.v``.
 The models of rdx12t_tap and rdx12t_fill_1 are empty modules, so that a
-netlist that places them still simulates. Timing views follow with the
-characteriser.
+netlist that places them still simulates. The Liberty at both corners and the
+specify delays of the Verilog models come from the characteriser (see
+Characterisation).
 
 .. list-table::
    :header-rows: 1
@@ -55,6 +56,84 @@ The areas of rdx12t cells are the CELL.area_um2 figures of ``signoff run
 signoff/rdx12t.toml``, and the kit's are width times height from the SIZE lines
 of the kit's sg13g2_stdcell.lef. All devices are sg13_lv_nmos and
 sg13_lv_pmos at L = 0.13 um.
+
+Timing and power
+----------------
+
+The table compares each logic cell with its kit counterpart at an input slew
+of 0.174 ns and a load of 0.039 pF. The rdx12t figures are the entries of
+lib/rdx12t_CORNER.lib as written by ``make`` at the commit that added this
+table (the characterisation of the extracted netlists in ngspice), and the
+kit's are the entries of its sg13g2_stdcell_CORNER.lib at the same point.
+``study/kit_compare.py`` printed both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Area, um2
+     - Input capacitance, fF
+     - Delay rise / fall, ps
+     - Leakage, pW
+   * - typ_1p20V_25C
+     - rdx12t_inv_1
+     - 4.8384
+     - 3.66
+     - 193.5 / 173.7
+     - 58.0
+   * - typ_1p20V_25C
+     - sg13g2_inv_1
+     - 5.4432
+     - 2.87
+     - 211.2 / 196.2
+     - 63.0
+   * - typ_1p20V_25C
+     - rdx12t_tiehi
+     - 4.8384
+     -
+     -
+     - 15.6
+   * - typ_1p20V_25C
+     - sg13g2_tiehi
+     - 7.2576
+     -
+     -
+     - 58.1
+   * - typ_1p20V_25C
+     - rdx12t_tielo
+     - 4.8384
+     -
+     -
+     - 20.5
+   * - typ_1p20V_25C
+     - sg13g2_tielo
+     - 7.2576
+     -
+     -
+     - 57.8
+   * - slow_1p08V_125C
+     - rdx12t_inv_1
+     - 4.8384
+     - 3.54
+     - 264.3 / 239.3
+     - 303.5
+   * - slow_1p08V_125C
+     - sg13g2_inv_1
+     - 5.4432
+     - 2.70
+     - 286.2 / 268.3
+     - 306.5
+
+The inverter has the same device widths as the kit's (nMOS 0.74 um, pMOS
+1.12 um in the kit's CDL) but a 0.79 fF larger input capacitance. The
+extracted netlist gives pin A wiring capacitance of 0.11 fF to VDD, 0.28 fF to
+VSS and 0.30 fF to Y, and the last counts twice in the charge over a full
+swing, about 1 fF in all. How the kit's figure was measured is not known
+here. The delay at this point is 8 % (rise) and 11 % (fall)
+shorter than the kit's at the typical corner. The tie cells leak less than the
+kit's, whose leakage at the slow corner is 14.3 pW (sg13g2_tiehi) and 12.6 pW
+(sg13g2_tielo) against 5.2 pW and 4.0 pW here.
 
 Pins
 ----

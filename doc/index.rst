@@ -11,5 +11,6 @@ macro. Every cell is drawn by the project's Python generators and checked by
 
    template
    cells
+   characterisation
    design_review
    plan

@@ -106,5 +106,6 @@ characteriser is budgeted from a measured register table at 1 ps, counting
 every register deck, and cuts its simulated time (for example, each search
 starting from a saved settled state with a short window) until CI fits. About
 2,050 register transients fit in 25 CPU minutes only if each simulates under
-about 0.9 ns. Every deck sets PDK=ihp-sg13g2 for the kit's .spiceinit, which
-finds its model plugins through that variable.
+about 0.9 ns. The kit's .spiceinit finds its model plugins through $PDK, which
+a shell set up for another kit points elsewhere, so the characteriser writes
+its own .spiceinit that loads them by their absolute paths under $PDK_ROOT.

@@ -27,7 +27,6 @@ EDGE_START = 50e-12
 SETTLE_BASE = 1e-9
 SETTLE_PER_FARAD = 40e-9 / 1e-12
 ATTEMPTS = 2
-TIME_LIMIT = 600
 
 
 class CharError(Exception):
@@ -222,19 +221,13 @@ def ngspice(folder, deck):
         for stale in folder.glob("point_*.txt"):
             stale.unlink()
         before = os.times()
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
-                                    capture_output=True, text=True, timeout=TIME_LIMIT)
-            text = result.stdout + result.stderr
-            code = result.returncode
-        except subprocess.TimeoutExpired:
-            text, code = "", None
+        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        code = result.returncode
         after = os.times()
         cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
         (folder / f"ngspice.{attempt}.log").write_text(text)
         try:
-            if code is None:
-                raise RunError(f"no result within {TIME_LIMIT} s")
             if code != 0:
                 raise RunError(f"ngspice exited with {code}")
             check_log(text)
@@ -312,12 +305,17 @@ def run(corner_name, cell, name):
         result = run_leakage(job, corner, netlist, ports)
     else:
         result = run_arc(job, corner, netlist, ports)
-    result.update({"cell": cell, "corner": corner_name, "session": name, "netlist": str(netlist.relative_to(ROOT)),
+    result.update({"cell": cell, "corner": corner_name, "session": name, "netlist": shown(netlist),
                    "max_step_s": MAX_STEP, "options": OPTIONS, "wall_s": time.monotonic() - started})
     partial = result_path.with_suffix(".part")
     partial.write_text(json.dumps(result, indent=1) + "\n")
     partial.replace(result_path)
     return result_path
+
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def makefile(cells, corners):
@@ -352,7 +350,7 @@ def main(argv=None):
     try:
         if args.command == "run":
             path = run(args.corner, args.cell, args.session)
-            print(f"{args.corner} {args.cell} {args.session}: {path.relative_to(ROOT)}")
+            print(f"{args.corner} {args.cell} {args.session}: {shown(path)}")
         else:
             for cell in args.cells:
                 cell_pins(cell)

@@ -54,17 +54,23 @@ def worst(tables):
     """The greatest entry at each point, over the tables of several side states."""
     if not tables:
         raise LibertyError("no table to take the worst of")
-    shape = (len(tables[0]), len(tables[0][0]))
-    for table in tables:
-        if (len(table), len(table[0])) != shape:
-            raise LibertyError("tables of different shapes")
-    return [[max(table[i][j] for table in tables) for j in range(shape[1])] for i in range(shape[0])]
+    rows, columns = shape(tables)
+    return [[max(table[i][j] for table in tables) for j in range(columns)] for i in range(rows)]
 
 
 def mean(tables):
-    count = len(tables)
-    return [[sum(table[i][j] for table in tables) / count for j in range(len(tables[0][0]))]
-            for i in range(len(tables[0]))]
+    if not tables:
+        raise LibertyError("no table to take the mean of")
+    rows, columns = shape(tables)
+    return [[sum(table[i][j] for table in tables) / len(tables) for j in range(columns)] for i in range(rows)]
+
+
+def shape(tables):
+    found = {(len(table),) + tuple(len(line) for line in table) for table in tables}
+    if len(found) != 1 or len(set(next(iter(found))[1:])) != 1:
+        raise LibertyError("tables of different or ragged shapes")
+    rows = len(tables[0])
+    return rows, len(tables[0][0]) if rows else 0
 
 
 def check_table(result, key):

@@ -47,26 +47,27 @@ class Parser:
             raise FunctionError(f"unexpected {self.peek()!r} in function {self.text!r}")
         return tree
 
+    # Liberty binds ^ tighter than &, and & tighter than |
     def parse_or(self):
-        tree = self.parse_xor()
+        tree = self.parse_and()
         while self.peek() in ("|", "+"):
             self.take()
-            tree = ("or", tree, self.parse_xor())
-        return tree
-
-    def parse_xor(self):
-        tree = self.parse_and()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.parse_and())
+            tree = ("or", tree, self.parse_and())
         return tree
 
     def parse_and(self):
-        tree = self.parse_not()
+        tree = self.parse_xor()
         while self.peek() in ("&", "*") or self.starts_operand():
             if self.peek() in ("&", "*"):
                 self.take()
-            tree = ("and", tree, self.parse_not())
+            tree = ("and", tree, self.parse_xor())
+        return tree
+
+    def parse_xor(self):
+        tree = self.parse_not()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.parse_not())
         return tree
 
     def starts_operand(self):

@@ -109,10 +109,16 @@ def crossing(time, values, level, rising, after):
     for index in range(1, len(time)):
         if time[index] < after:
             continue
-        before, now = values[index - 1], values[index]
+
+        # the segment that holds 'after' starts at 'after'
+        start = max(time[index - 1], after)
+        before = values[index - 1] if start == time[index - 1] else value_at(time, values, start)
+        now = values[index]
+        if start > time[index - 1] and before == level and (now > before if rising else now < before):
+            return start
         if rising and before < level <= now or not rising and before > level >= now:
             share = (level - before) / (now - before)
-            return time[index - 1] + share * (time[index] - time[index - 1])
+            return start + share * (time[index] - start)
     sense = "rise" if rising else "fall"
     raise MeasureError(f"no {sense} through {level:.4g} after {after:.4g} s")
 

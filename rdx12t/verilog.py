@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
@@ -31,6 +32,15 @@ def condition(when):
     return logic.verilog(logic.parse(when)).replace("~", "!")
 
 
+def same_function(first, second, pins):
+    trees = [logic.parse(first), logic.parse(second)]
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        state = dict(zip(pins, values))
+        if logic.evaluate(trees[0], state) != logic.evaluate(trees[1], state):
+            return False
+    return True
+
+
 def model(cell, library):
     if cell not in CELLS:
         raise VerilogError(f"unknown cell {cell}; known cells: {', '.join(CELLS)}")
@@ -53,7 +63,7 @@ def model(cell, library):
         if len(pins) != 1:
             raise VerilogError(f"{cell}: the Liberty has no pin {pin.name}")
         function = pins[0].attributes.get("function")
-        if function != pin.function:
+        if function is None or not same_function(function, pin.function, [p.name for p in signals]):
             raise VerilogError(f"{cell}: the Liberty gives {pin.name} the function {function!r}, not {pin.function!r}")
         lines.append(f"  assign {pin.name} = {logic.verilog(logic.parse(function))};")
         for timing in pins[0].find("timing"):

@@ -1,0 +1,70 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rdx12t import liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+TYPICAL = ROOT / "lib" / "rdx12t_typ_1p20V_25C.lib"
+
+
+def netlist(cell):
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing; make extract writes it"
+    return path
+
+
+def ngspice(folder, case, **paths):
+    deck = (CASES / case).read_text().format(models=KIT / "models", **paths)
+    (folder / "deck.cir").write_text(deck)
+    osdi = [f"osdi '{KIT / 'osdi' / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck"] + osdi) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "too small" not in result.stdout.lower()
+    return result.stdout
+
+
+def measured(text, name):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, flags=re.M | re.I)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
+
+
+def cell(name):
+    return liberty.parse(TYPICAL.read_text()).one("cell", name)
+
+
+def test_tie_leakage_against_a_second_simulation(tmp_path):
+    text = ngspice(tmp_path, "tie_leakage.cir", tiehi=netlist("rdx12t_tiehi"), tielo=netlist("rdx12t_tielo"))
+    assert measured(text, "v(l_hi)") > 1.1 and measured(text, "v(l_lo)") < 0.1
+
+    # watts here, pW in the Liberty
+    for name, printed in (("rdx12t_tiehi", "power_hi"), ("rdx12t_tielo", "power_lo")):
+        second = measured(text, printed) * 1e12
+        table = float(cell(name).attributes["cell_leakage_power"])
+        assert second > 0
+        assert table == pytest.approx(second, rel=0.05), name
+
+
+def test_inverter_rise_energy_against_a_second_simulation(tmp_path):
+    text = ngspice(tmp_path, "inv_rise_energy.cir", netlist=netlist("rdx12t_inv_1"))
+    vdd, load, window = 1.2, 1e-15, 3e-9 - 200e-12
+
+    # supply energy less leakage and the load's share, which the supply gave on a rising Y
+    charge = -measured(text, "charge")
+    leakage = -measured(text, "leak") * window
+    swing = measured(text, "vend") - measured(text, "vstart")
+    second = vdd * (charge - leakage - load * swing) * 1e12
+
+    timing = cell("rdx12t_inv_1").one("pin", "Y").one("internal_power")
+    rise = liberty.values(timing.one("rise_power"))[0][0]
+    fall = liberty.values(timing.one("fall_power"))[0][0]
+    assert swing > 1.18
+    assert rise == pytest.approx(second, rel=0.05)
+    assert abs(fall - second) > 0.5 * second

@@ -6,12 +6,14 @@ manual is in doc/, starting at doc/index.rst.
 
 ## Fresh machine
 
-    make            # venv, cells' GDS, LEF
-    make check      # tests and signoff run signoff/rdx12t.toml
+    make -j$(nproc)         # venv, GDS, LEF, extraction, characterisation, Liberty, Verilog
+    make -j$(nproc) check   # tests and signoff run signoff/rdx12t.toml
 
-`make` makes a virtual environment in .venv from requirements.txt and draws
-every view into build/. The accumulator macro is not built yet (signoff/pending
-lists what remains).
+`make` makes a virtual environment in .venv from requirements.txt and builds
+every view into build/: the cells' GDS and LEF, the netlists that `signoff
+extract` writes, the ngspice characterisation at both corners, the Liberty and
+the Verilog models. The ngspice sessions run one a core under make -j. The
+accumulator macro is not built yet (signoff/pending lists what remains).
 
 ## Tools
 
@@ -25,18 +27,19 @@ failing item is listed in signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| rdx12t/ | the Python package: template, cell generators, LEF writer |
+| rdx12t/ | the Python package: template, cell generators, LEF writer, characteriser, Liberty and Verilog writers |
 | cells/ | schematics, one transistor netlist per cell, never derived from the layout |
-| lef/, verilog/ | committed views; lef/ is rebuilt and compared in `signoff run` |
+| lef/, lib/, verilog/ | committed views, rebuilt and compared in `signoff run` |
 | signoff/ | rdx12t.toml, the locked rdx12t.limits.toml, pending |
 | study/ | probes of other generator paths and short studies for the plan |
 | tests/ | pytest tests; tests/cases for inputs written here, tests/fixtures for files from elsewhere |
 | doc/ | the reference manual |
 
-After a change to a generator, `make views` copies the rebuilt LEF over lef/.
+After a change to a generator or the characteriser, `make views` copies the
+rebuilt LEF, Liberty and Verilog over lef/, lib/ and verilog/.
 
 | Target | What it does |
 |---|---|
 | `make picture` | doc/images/rdx12t_inv_1.png from the inverter's GDS |
 | `make probe` | the generator-path probes and the row-end DRC run in study/, about 3 minutes on 8 cores |
-| `make study` | the register transient cost and the accumulator X-start runs in study/ |
+| `make study` | the characteriser's step study, the comparison with the kit's Liberty, the register transient cost and the accumulator X-start runs in study/ |
