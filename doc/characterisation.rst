@@ -24,7 +24,10 @@ The sessions are make targets (``build/char/sessions.mk``, written by
 ``python -m rdx12t.characterise makefile``), so ``make -j`` runs them one a
 core. Each session has its own folder, and its .spiceinit sets
 ``num_threads=1`` and loads the kit's OSDI models by their absolute paths.
-The first library has 7 sessions at each corner, 14 in all.
+The first library has 7 sessions at each corner, 14 in all. In a run of
+.ci/run on a clean clone on an 8-core machine, the typical corner took 4.9 s
+of wall time and 12.4 s of CPU time and the slow corner 5.0 s and 12.6 s,
+with extraction of the five cells before them 2.8 s and 13.1 s.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +120,9 @@ a project entry and a kit entry compare point for point.
 
 rdx12t_tap and rdx12t_fill_1 are in the Liberty with their area and leakage,
 ``dont_use`` and ``dont_touch``, and rdx12t_fill_1 is marked
-``is_filler_cell``. The Liberty writer writes the whole library or nothing.
+``is_filler_cell``. They have no signal pin, so the logic and arcs checks of
+``signoff run`` note them as cells with no output and no arc, and no bench
+stands in for them. The Liberty writer writes the whole library or nothing.
 
 Verilog
 -------

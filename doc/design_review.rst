@@ -68,7 +68,11 @@ named by their titles.
      - breaks the 60-minute CI bar
      - One thread a run, one session a table, seeded searches, 5 x 5 and
        3 x 3 tables, and no fast corner in CI.
-     - "Characteriser, Liberty and Verilog delays for the first cells".
+     - rdx12t/characterise.py: one session for each arc and output edge,
+       run by make -j, 7 sessions a corner for the first cells. .ci/run
+       prints each corner's stage time. Register tables: "Register
+       characterisation: setup, hold and clock-to-Q searched on extracted
+       netlists, proven on the kit's sg13g2_dfrbpq_1".
    * - 6
      - The macro's default logic walk times out
      - 300 vectors of 6 ns on a 900-transistor accumulator take about
@@ -113,7 +117,9 @@ named by their titles.
      - breaks a requirement
      - Every deck states its maximum step. A run that stops is run once more
        and then fails the stage, and is never a measurement.
-     - "Characteriser, Liberty and Verilog delays for the first cells".
+     - tests/test_characterise.py, a stand-in ngspice that stops or exits 1
+       is run twice and fails the session; tests/test_measure.py, logs with
+       'Timestep too small' and truncated waveforms.
 
 Second review
 -------------
@@ -177,8 +183,9 @@ larger figure than the review's. The rules of each fix are in :doc:`plan`.
      - breaks the 60-minute CI bar
      - Budget from a measured register table at 1 ps, and cut simulated time
        until CI fits.
-     - "Characteriser, Liberty and Verilog delays for the first cells".
-       Pending row plan:budget:register_characterisation.
+     - "Register characterisation: setup, hold and clock-to-Q searched on
+       extracted netlists, proven on the kit's sg13g2_dfrbpq_1". Pending row
+       plan:budget:register_characterisation.
 
 Review of the changes
 ---------------------
@@ -237,8 +244,9 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
      - breaks the 60-minute CI bar
      - Every register deck is budgeted at 1 ps, and each transient simulates
        under about 0.9 ns.
-     - "Characteriser, Liberty and Verilog delays for the first cells".
-       Pending row plan:budget:register_characterisation.
+     - "Register characterisation: setup, hold and clock-to-Q searched on
+       extracted netlists, proven on the kit's sg13g2_dfrbpq_1". Pending row
+       plan:budget:register_characterisation.
    * - 19
      - OpenROAD's tapcell does not place a tap in every row at the pitch
      - With ``-distance 36`` the inner rows had taps 72 um apart; the kit's
@@ -266,3 +274,29 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
      - tests/test_template.py, test_diffusion_and_metal_keep_off_the_edges,
        test_signal_metal_is_never_wide and
        test_wide_metal_just_past_the_limit_is_found.
+   * - 22
+     - A measured crossing could lie before the time it was asked after
+     - crossing() skipped only segments that ended before 'after', so on
+       times 0, 1, 2, 3 and values 0, 0, 1, 1 it returned 1.5 for a crossing
+       asked after 1.6.
+     - minor
+     - The segment that holds 'after' now starts there.
+     - tests/test_measure.py, test_crossing_just_before_after_is_not_found and
+       test_crossing_exactly_at_after_is_found.
+   * - 23
+     - The function parser bound & tighter than ^
+     - A&B^C was read as (A&B)^C, where Liberty reads A&(B^C), which would
+       give xor2_1 and fa_1 wrong arcs and Verilog.
+     - breaks a requirement
+     - ^ now binds tighter than &, and & tighter than |.
+     - tests/test_logic.py, test_xor_binds_tighter_than_and.
+   * - 24
+     - Some Liberty figures are not simulated again by signoff
+     - Its arcs check skips cells with no arc (the tie cells' leakage) and
+       compares only the sum of rise_power and fall_power, so a swapped pair
+       or a tie cell's leakage a factor of 2 off would pass it.
+     - minor
+     - Two decks written apart from the characteriser check one point of
+       each.
+     - tests/test_second_sim.py, tie leakage within 5 % and the inverter's
+       rise energy within 5 % and at least 50 % away from fall_power.
