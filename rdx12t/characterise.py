@@ -2,7 +2,6 @@ import argparse
 import itertools
 import json
 import os
-import re
 import subprocess
 import sys
 import time
@@ -13,7 +12,8 @@ from . import corners as corner_table
 from . import logic
 from .cells import CELLS
 from .corners import LOADS_PF, SLEWS_NS
-from .measure import Edge, MeasureError, RunError, check_log, measure_edge, printed, read_wave
+from .measure import (SLEW_HIGH, SLEW_LOW, Edge, MeasureError, RunError, check_log, measure_edge, printed,
+                      read_wave)
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -119,13 +119,10 @@ def header(cell, title, corner, netlist, ports):
 
 
 def window(slew, load):
-    ramp = round(slew / (SLEW_HIGH_SHARE - SLEW_LOW_SHARE), 15)
+    ramp = round(slew / (SLEW_HIGH - SLEW_LOW), 15)
     stop = round(EDGE_START + ramp + SETTLE_BASE + SETTLE_PER_FARAD * load, 12)
     return ramp, stop
 
-
-SLEW_LOW_SHARE = 0.2
-SLEW_HIGH_SHARE = 0.8
 
 
 def points():
