@@ -12,8 +12,8 @@ from . import corners as corner_table
 from . import logic
 from .cells import CELLS
 from .corners import LOADS_PF, SLEWS_NS
-from .measure import (SLEW_HIGH, SLEW_LOW, Edge, MeasureError, RunError, check_log, measure_edge, printed,
-                      read_wave)
+from .measure import (DRIVE_CURRENT, SLEW_HIGH, SLEW_LOW, SUPPLY_CURRENT, Edge, MeasureError, RunError,
+                      check_log, measure_edge, printed, read_wave)
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -94,7 +94,12 @@ def subcircuit_ports(netlist, cell):
     for line in netlist.read_text().splitlines():
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
+            ports = fields[2:]
+            expected = {pin.name for pin in CELLS[cell].pins} if cell in CELLS else set(ports)
+            if set(ports) != expected:
+                raise CharError(f"{netlist}: subcircuit {cell} has ports {' '.join(ports)}, "
+                                f"not {' '.join(sorted(expected))}")
+            return ports
     raise CharError(f"{netlist} has no subcircuit {cell}")
 
 
@@ -124,7 +129,6 @@ def window(slew, load):
     return ramp, stop
 
 
-
 def points():
     for i, slew in enumerate(SLEWS_NS):
         for j, load in enumerate(LOADS_PF):
@@ -143,29 +147,29 @@ def arc_deck(job, corner, netlist, ports):
     low, high = (0.0, vdd) if input_rising else (vdd, 0.0)
 
     lines = header(job.cell, f"{job.name} at {corner.name}", corner, netlist, ports)
-    lines.append(f"vin {arc.related.lower()} 0 pwl(0 {low:g} 1 {low:g})")
+    lines.append(f"vdrive {arc.related.lower()} 0 pwl(0 {low:g} 1 {low:g})")
     for pin, value in arc.side:
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd * value:g}")
+        lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 {vdd * value:g}")
     lines.append(f"cload {arc.output.lower()} 0 1f")
     for pin in ports:
         if pin in (arc.related, arc.output, "VDD", "VSS") or pin in dict(arc.side):
             continue
         lines.append(f"rfloat_{pin.lower()} {pin.lower()} 0 1e12")
 
-    names = [f"v({arc.related.lower()})", f"v({arc.output.lower()})", "i(vin)", "i(vvdd)"]
+    names = [f"v({arc.related.lower()})", f"v({arc.output.lower()})", DRIVE_CURRENT, SUPPLY_CURRENT]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
               f"save {' '.join(names)}"]
 
     # leakage of the states before and after the edge
     for label, level in (("before", low), ("after", high)):
-        lines += [f"alter @vin[pwl] = {pwl([(0, level), (1, level)])}", "op",
+        lines += [f"alter @vdrive[pwl] = {pwl([(0, level), (1, level)])}", "op",
                   f"let leak_{label} = -i(vvdd)", f"print leak_{label}", "destroy all"]
 
     for i, j, slew, load in points():
         ramp, stop = window(slew, load)
         levels = [(0, low), (EDGE_START, low), (EDGE_START + ramp, high), (stop, high)]
         lines += [
-            f"alter @vin[pwl] = {pwl(levels)}",
+            f"alter @vdrive[pwl] = {pwl(levels)}",
             f"alter cload = {load:.6g}",
             f"tran {MAX_STEP:g} {stop:.12g} 0 {MAX_STEP:g}",
             f"wrdata point_{i}_{j}.txt {' '.join(names)}",
@@ -186,15 +190,13 @@ def leakage_deck(job, corner, netlist, ports):
     vdd = corner.vdd
     lines = header(job.cell, f"leakage at {corner.name}", corner, netlist, ports)
     for pin in inputs:
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
+        lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 0")
     lines += [".control", "set numdgt=10"]
     for index, state in enumerate(states):
         for pin, value in zip(inputs, state):
-            lines.append(f"alter v{pin.lower()} dc = {vdd * value:g}")
+            lines.append(f"alter vpin_{pin.lower()} dc = {vdd * value:g}")
         lines.append("op")
-        sources = ["vvdd"] + [f"v{pin.lower()}" for pin in inputs]
-        power = " + ".join(f"-v({name[1:]}) * i({name})" if name != "vvdd" else f"-{vdd:g} * i(vvdd)"
-                           for name in sources)
+        power = " + ".join([f"-{vdd:g} * i(vvdd)"] + [f"-v({pin.lower()}) * i(vpin_{pin.lower()})" for pin in inputs])
         lines += [f"let power_{index} = {power}", f"print power_{index}"]
         for output in outputs:
             lines += [f"let level_{index}_{output.name.lower()} = v({output.name.lower()})",

@@ -11,6 +11,10 @@ SLEW_HIGH = 0.8
 # an output more than this share of the swing away from a rail is not settled
 SETTLE = 0.01
 
+# the currents of the driving source and of VDD in an arc session's waveforms
+DRIVE_CURRENT = "i(vdrive)"
+SUPPLY_CURRENT = "i(vvdd)"
+
 STOPS = ("timestep too small", "singular matrix", "simulation(s) aborted", "no convergence",
          "fatal error", "could not find", "unknown subckt", "error on line", "cannot open")
 
@@ -182,12 +186,12 @@ def measure_edge(wave, edge, input_name, output_name):
     output_last = crossing(time, vout, last * vdd, edge.output_rising, output_first)
 
     # supply charge less leakage, and less the load's charge where the supply gave it
-    supply = -integral(time, wave["i(vvdd)"], edge.start, edge.stop)
+    supply = -integral(time, wave[SUPPLY_CURRENT], edge.start, edge.stop)
     leakage = edge.leak_before * (input_mid - edge.start) + edge.leak_after * (edge.stop - input_mid)
     load = edge.load * (after - before) if edge.output_rising else 0.0
     energy = vdd * (supply - leakage - load)
 
-    charge = -integral(time, wave["i(vin)"], 0.0, edge.stop)
+    charge = -integral(time, wave[DRIVE_CURRENT], 0.0, edge.stop)
     capacitance = (charge if edge.input_rising else -charge) / vdd
 
     return Point(output_mid - input_mid, output_last - output_first, energy, capacitance)

@@ -28,6 +28,14 @@ def test_netlist_without_the_subcircuit_fails(tmp_path):
         characterise.subcircuit_ports(netlist, "rdx12t_inv_1")
 
 
+@pytest.mark.parametrize("ports", ["A Y VDD", "A Y VDD VSS B"])
+def test_subcircuit_with_other_ports_fails(tmp_path, ports):
+    netlist = tmp_path / "rdx12t_inv_1.spice"
+    netlist.write_text(f".subckt rdx12t_inv_1 {ports}\n.ends\n")
+    with pytest.raises(CharError, match="has ports"):
+        characterise.subcircuit_ports(netlist, "rdx12t_inv_1")
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CharError, match="missing; run signoff extract for rdx12t_inv_1"):
         characterise.subcircuit_ports(tmp_path / "rdx12t_inv_1.spice", "rdx12t_inv_1")

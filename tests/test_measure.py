@@ -171,7 +171,7 @@ def edge_wave(output_rising, start_offset=0.0, end_offset=0.0):
         vin = [(1.0, 0.0), (1.4, 1.2)]
         vout = [(1.4, 1.2 - start_offset), (2.4, end_offset)]
         iin = [(1.0, 0.0), (1.2, -15e-6), (1.4, 0.0)]
-    signals = {"v(a)": vin, "v(y)": vout, "i(vin)": iin, "i(vvdd)": [(0.0, -20e-6)]}
+    signals = {"v(a)": vin, "v(y)": vout, "i(vdrive)": iin, "i(vvdd)": [(0.0, -20e-6)]}
     times = sorted({0.0, 5.0} | {t for points in signals.values() for t, _ in points})
     columns = {name: [line_through(points, t) for t in times] for name, points in signals.items()}
     return Wave([t * 1e-9 for t in times], columns)
