@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import characterise
+from . import characterise, logic
 from . import corners as corner_table
 from . import template as tp
 from .cells import CELLS, build
@@ -98,10 +98,6 @@ def table_group(name, template, table, indent):
     return lines
 
 
-def when_of(side):
-    return "&".join(pin if value else f"!{pin}" for pin, value in side)
-
-
 def timing_groups(cell, results):
     """Timing and internal power groups of each output, keyed by output pin."""
     arcs = {}
@@ -135,13 +131,13 @@ def timing_groups(cell, results):
             pad = " " * 6
             lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";']
             if side:
-                lines += [f'{pad}  when : "{when_of(side)}";', f'{pad}  sdf_cond : "{sdf_of(side)}";']
+                lines += [f'{pad}  when : "{logic.when(side)}";', f'{pad}  sdf_cond : "{sdf_of(side)}";']
             lines += [f"{pad}  timing_sense : {sense};", f"{pad}  timing_type : combinational;"]
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += table_group(key, "delay_5x5", tables[key], 8)
             lines += [f"{pad}}}", f"{pad}internal_power () {{", f'{pad}  related_pin : "{related}";']
             if side:
-                lines.append(f'{pad}  when : "{when_of(side)}";')
+                lines.append(f'{pad}  when : "{logic.when(side)}";')
             for key in ("rise_power", "fall_power"):
                 lines += table_group(key, "energy_5x5", tables[key], 8)
             lines.append(f"{pad}}}")
@@ -159,7 +155,10 @@ def capacitances(results, pin):
     for job, result in results.values():
         if job.arc is None or job.arc.related != pin:
             continue
-        found[result["input_edge"]] += [value for line in check_table(result, "capacitance_pf") for value in line]
+        edge = result.get("input_edge")
+        if edge not in found:
+            raise LibertyError(f"{result.get('session')}: input edge {edge!r} is neither rise nor fall")
+        found[edge] += [value for line in check_table(result, "capacitance_pf") for value in line]
     if not found["rise"] or not found["fall"]:
         raise LibertyError(f"input {pin} has no capacitance for both edges")
     return found
@@ -176,7 +175,7 @@ def leakage_lines(cell, results):
         value = state["power_w"] * 1e12
         powers.append(value)
         if state["inputs"]:
-            condition = "&".join(pin if level else f"!{pin}" for pin, level in state["inputs"].items())
+            condition = logic.when(state["inputs"].items())
             lines += ["    leakage_power () {", f"      value : {number(value)};",
                       f'      when : "{condition}";', "    }"]
     return [f"    cell_leakage_power : {number(sum(powers) / len(powers))};"] + lines

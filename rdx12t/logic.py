@@ -148,7 +148,12 @@ class Arc:
 
     @property
     def when(self):
-        return "&".join(pin if value else f"!{pin}" for pin, value in self.side)
+        return when(self.side)
+
+
+def when(side):
+    """A Liberty condition from (pin, value) pairs."""
+    return "&".join(pin if value else f"!{pin}" for pin, value in side)
 
 
 def arcs(inputs, output, function):
