@@ -54,12 +54,12 @@ LIBS := $(CORNERS:%=build/lib/rdx12t_%.lib)
 lib: $(LIBS)
 
 .SECONDEXPANSION:
-build/lib/rdx12t_%.lib: $$(RESULTS_$$*) rdx12t/liberty.py rdx12t/cells.py rdx12t/template.py
+build/lib/rdx12t_%.lib: $$(RESULTS_$$*) $(CHARACTERISER) rdx12t/liberty.py rdx12t/template.py
 	$(PYTHON) -m rdx12t.liberty --corner $* $(CELLS)
 
 verilog: build/verilog/written
 
-build/verilog/written: $(TYPICAL) rdx12t/verilog.py rdx12t/liberty.py rdx12t/logic.py
+build/verilog/written: $(TYPICAL) rdx12t/verilog.py rdx12t/liberty.py rdx12t/logic.py rdx12t/cells.py
 	$(PYTHON) -m rdx12t.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 	touch $@
 
@@ -74,7 +74,8 @@ check: all
 	$(TIMED) tests $(PYTHON) -m pytest -q -rx tests
 	$(TIMED) signoff signoff run signoff/rdx12t.toml
 
-test: | $(VENV)
+# the second simulations read the extracted netlists
+test: extract | $(VENV)
 	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all

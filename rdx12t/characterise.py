@@ -212,7 +212,6 @@ def ngspice(folder, deck):
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.cir").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    env.pop("SPICE_SCRIPTS", None)
 
     cpu = 0.0
     failure = None
@@ -245,10 +244,9 @@ def run_arc(job, corner, netlist, ports):
     tables = {key: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
               for key in ("delay", "transition", "energy", "capacitance")}
     for i, j, slew, load in points():
-        ramp, stop = window(slew, load)
+        _, stop = window(slew, load)
         wave = read_wave(job.folder / f"point_{i}_{j}.txt", names, stop)
-        edge = Edge(corner.vdd, EDGE_START, ramp, stop, load, input_rising, output_rising,
-                    leak_before, leak_after)
+        edge = Edge(corner.vdd, EDGE_START, stop, load, input_rising, output_rising, leak_before, leak_after)
         try:
             point = measure_edge(wave, edge, names[0], names[1])
         except MeasureError as error:

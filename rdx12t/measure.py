@@ -146,7 +146,6 @@ class Edge:
     """One point of an arc session: the input's straight ramp and the output's load."""
     vdd: float
     start: float
-    ramp: float
     stop: float
     load: float
     input_rising: bool

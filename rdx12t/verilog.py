@@ -27,11 +27,6 @@ def entry(group, name):
     return liberty.values(table)[SLEW_INDEX][LOAD_INDEX]
 
 
-def condition(when):
-    """A Liberty when as a Verilog expression."""
-    return logic.verilog(logic.parse(when)).replace("~", "!")
-
-
 def same_function(first, second, pins):
     trees = [logic.parse(first), logic.parse(second)]
     for values in itertools.product((0, 1), repeat=len(pins)):
@@ -72,7 +67,7 @@ def model(cell, library):
             fall = entry(timing, "cell_fall")
             path = f"({related} => {pin.name}) = ({rise:.4f}, {fall:.4f});"
             when = timing.attributes.get("when")
-            paths.append(f"    if ({condition(when)}) {path}" if when else f"    {path}")
+            paths.append(f"    if ({logic.verilog(logic.parse(when))}) {path}" if when else f"    {path}")
 
     if paths:
         lines += ["", "  specify"] + paths + ["  endspecify"]

@@ -178,7 +178,7 @@ def edge_wave(output_rising, start_offset=0.0, end_offset=0.0):
 
 
 def edge(output_rising):
-    return Edge(vdd=1.2, start=1e-9, ramp=0.4e-9, stop=5e-9, load=20e-15, input_rising=not output_rising,
+    return Edge(vdd=1.2, start=1e-9, stop=5e-9, load=20e-15, input_rising=not output_rising,
                 output_rising=output_rising, leak_before=2e-6, leak_after=5e-6)
 
 

@@ -70,3 +70,8 @@ def test_function_spelt_otherwise_is_the_same():
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(VerilogError, match="missing"):
         verilog.write(tmp_path / "nokit.lib", ["rdx12t_inv_1"], tmp_path / "verilog")
+
+
+def test_conditional_arc_gets_an_if():
+    text = CASE.read_text().replace('related_pin : "A";', 'related_pin : "A";\n        when : "!A";', 1)
+    assert "    if (~A) (A => Y) = (0.1988, 0.1377);\n" in verilog.model("rdx12t_inv_1", library(text))
