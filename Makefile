@@ -11,9 +11,17 @@ CHARACTERISER := rdx12t/characterise.py rdx12t/measure.py rdx12t/corners.py rdx1
 	rdx12t/cells.py signoff/rdx12t.limits.toml
 TYPICAL := build/lib/rdx12t_typ_1p20V_25C.lib
 
-.PHONY: all venv gds lef extract lib verilog views check test signoff picture probe study clean
+BLOCK := build/block
+PLATFORM := platform/rdx12t
+OPENROAD := openroad -exit -no_init -threads 1
+FLOWSTEP := $(PYTHON) -m rdx12t.flowstep --into $(BLOCK) --logs $(BLOCK)/logs
+PLATFORM_FILES := $(wildcard $(PLATFORM)/*.tcl) $(PLATFORM)/flow/common.tcl
+BLOCK_SOURCES := block/config.tcl block/rdx12t_block.v block/rdx12t_block.sdc
+export BLOCK_CONFIG := block/config.tcl
 
-all: gds lef lib verilog
+.PHONY: all venv gds lef extract lib verilog views platform block block-picture check test signoff picture probe study clean
+
+all: gds lef lib verilog platform block
 
 VENV := .venv/installed
 
@@ -63,9 +71,41 @@ build/verilog/written: $(TYPICAL) rdx12t/verilog.py rdx12t/liberty.py rdx12t/log
 	$(PYTHON) -m rdx12t.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 	touch $@
 
+platform: build/platform/library.tcl
+
+build/platform/library.tcl: rdx12t/platform.py rdx12t/template.py rdx12t/cells.py rdx12t/corners.py \
+		signoff/rdx12t.limits.toml | $(VENV)
+	$(PYTHON) -m rdx12t.platform --out $@
+
+# the block reads the committed LEF and Liberty, as a user's flow would, and the
+# cells' GDS from build/gds
+block: $(BLOCK)/4_final.gds
+
+$(BLOCK)/1_floorplan.odb: $(BLOCK_SOURCES) $(PLATFORM_FILES) $(PLATFORM)/flow/floorplan.tcl \
+		lef/rdx12t.lef lef/rdx12t_site.lef $(wildcard lib/*.lib) | $(VENV)
+	$(FLOWSTEP) floorplan --out 1_floorplan.odb -- $(OPENROAD) $(PLATFORM)/flow/floorplan.tcl
+
+$(BLOCK)/2_place.odb: $(BLOCK)/1_floorplan.odb $(PLATFORM)/flow/place.tcl
+	$(FLOWSTEP) place --out 2_place.odb -- $(OPENROAD) $(PLATFORM)/flow/place.tcl
+
+$(BLOCK)/3_route.odb: $(BLOCK)/2_place.odb $(PLATFORM)/flow/route.tcl
+	$(FLOWSTEP) route --out 3_route.odb --out route_drc.rpt -- $(OPENROAD) $(PLATFORM)/flow/route.tcl
+
+$(BLOCK)/4_final.odb: $(BLOCK)/3_route.odb $(PLATFORM)/flow/finish.tcl
+	$(FLOWSTEP) finish --out 4_final.odb --out 4_final.def --out 4_final.v -- \
+		$(OPENROAD) $(PLATFORM)/flow/finish.tcl
+
+$(BLOCK)/4_final.gds: $(BLOCK)/4_final.odb $(GDS) rdx12t/stream.py
+	$(FLOWSTEP) stream --out 4_final.gds -- $(PYTHON) -m rdx12t.stream --def $(BLOCK)/4_final.def \
+		--lef lef/rdx12t_site.lef --lef lef/rdx12t.lef --gds-dir build/gds --out {stage}/4_final.gds
+
+block-picture: $(BLOCK)/4_final.gds rdx12t/picture.py | $(VENV)
+	$(PYTHON) -m rdx12t.picture $(BLOCK)/4_final.gds $(BLOCK)/rdx12t_block.png 1280 960
+
 # copy the built views over the committed ones, for a commit
-views: lef lib verilog
+views: lef lib verilog platform
 	cp build/lef/rdx12t.lef build/lef/rdx12t_site.lef lef/
+	cp build/platform/library.tcl $(PLATFORM)/
 	mkdir -p lib
 	cp $(LIBS) lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/

@@ -38,4 +38,5 @@ def draw(gds, png, width=480, height=1200):
 
 
 if __name__ == "__main__":
-    draw(sys.argv[1], sys.argv[2])
+    size = [int(value) for value in sys.argv[3:5]]
+    draw(sys.argv[1], sys.argv[2], *size)

@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+HEADER = "// written by block/netlist.py; change the generator, not this file\n"
+CHAIN = 64
+FAN_OUT = 16
+TIED = 2
+
+
+def netlist():
+    chain = ["a"] + [f"n{index}" for index in range(1, CHAIN)] + ["chain"]
+    tap = chain[CHAIN // 2]
+    fan = [f"fan{index}" for index in range(FAN_OUT)]
+    high = [f"hi{index}" for index in range(TIED)]
+    low = [f"lo{index}" for index in range(TIED)]
+    outputs = ["chain"] + fan + high + low
+
+    lines = [HEADER,
+             f"module rdx12t_block (a, {', '.join(outputs)});",
+             "  input a;",
+             f"  output {', '.join(outputs)};",
+             f"  wire {', '.join(chain[1:-1])};",
+             "  wire hi, lo;",
+             "",
+             f"  // chain of {CHAIN} inverters"]
+    for index in range(CHAIN):
+        lines.append(f"  rdx12t_inv_1 u_chain_{index} (.A({chain[index]}), .Y({chain[index + 1]}));")
+
+    lines += ["", f"  // fan-out of {FAN_OUT} from the middle of the chain"]
+    for index, name in enumerate(fan):
+        lines.append(f"  rdx12t_inv_1 u_fan_{index} (.A({tap}), .Y({name}));")
+
+    lines += ["", "  // tie cells drive inverter inputs",
+              "  rdx12t_tiehi u_tiehi (.L_HI(hi));",
+              "  rdx12t_tielo u_tielo (.L_LO(lo));"]
+    for index, name in enumerate(high):
+        lines.append(f"  rdx12t_inv_1 u_hi_{index} (.A(hi), .Y({name}));")
+    for index, name in enumerate(low):
+        lines.append(f"  rdx12t_inv_1 u_lo_{index} (.A(lo), .Y({name}));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "block/rdx12t_block.v")
+    out.write_text(netlist())
+    print(out)

@@ -1,0 +1,36 @@
+# OpenROAD platform of the rdx12t library; paths are relative to the project root
+source [file join [file dirname [info script]] library.tcl]
+
+set rdx12t_platform [file dirname [info script]]
+set rdx12t_tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set rdx12t_lefs {lef/rdx12t_site.lef lef/rdx12t.lef}
+set rdx12t_lib_pattern lib/rdx12t_%s.lib
+set rdx12t_gds_dir build/gds
+set rdx12t_layer_map $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+
+# Metal5 and above carry the supply grid
+set rdx12t_signal_bottom Metal2
+set rdx12t_signal_top Metal4
+set rdx12t_pin_horizontal Metal3
+set rdx12t_pin_vertical Metal2
+
+proc rdx12t_read_library {} {
+  global rdx12t_tech_lef rdx12t_lefs rdx12t_corners rdx12t_lib_pattern
+  read_lef $rdx12t_tech_lef
+  foreach lef $rdx12t_lefs {
+    read_lef $lef
+  }
+  rdx12t_read_liberty
+}
+
+proc rdx12t_read_liberty {} {
+  global rdx12t_corners rdx12t_lib_pattern
+  define_corners {*}$rdx12t_corners
+  foreach corner $rdx12t_corners {
+    read_liberty -corner $corner [format $rdx12t_lib_pattern $corner]
+  }
+}
+
+proc rdx12t_um {value} {
+  return [format %.3f $value]
+}
