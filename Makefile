@@ -79,7 +79,7 @@ build/platform/library.tcl: rdx12t/platform.py rdx12t/template.py rdx12t/cells.p
 
 # the block reads the committed LEF and Liberty, as a user's flow would, and the
 # cells' GDS from build/gds
-block: $(BLOCK)/4_final.gds
+block: $(BLOCK)/report.json
 
 $(BLOCK)/1_floorplan.odb: $(BLOCK_SOURCES) $(PLATFORM_FILES) $(PLATFORM)/flow/floorplan.tcl \
 		lef/rdx12t.lef lef/rdx12t_site.lef $(wildcard lib/*.lib) | $(VENV)
@@ -98,6 +98,9 @@ $(BLOCK)/4_final.odb: $(BLOCK)/3_route.odb $(PLATFORM)/flow/finish.tcl
 $(BLOCK)/4_final.gds: $(BLOCK)/4_final.odb $(GDS) rdx12t/stream.py
 	$(FLOWSTEP) stream --out 4_final.gds -- $(PYTHON) -m rdx12t.stream --def $(BLOCK)/4_final.def \
 		--lef lef/rdx12t_site.lef --lef lef/rdx12t.lef --gds-dir build/gds --out {stage}/4_final.gds
+
+$(BLOCK)/report.json: $(BLOCK)/4_final.gds rdx12t/blockreport.py rdx12t/defread.py
+	$(PYTHON) -m rdx12t.blockreport --out $@
 
 block-picture: $(BLOCK)/4_final.gds rdx12t/picture.py | $(VENV)
 	$(PYTHON) -m rdx12t.picture $(BLOCK)/4_final.gds $(BLOCK)/rdx12t_block.png 1280 960

@@ -46,6 +46,7 @@ def run(step, command, outputs, into, logs):
                                     stdin=subprocess.DEVNULL, env=environment)
     except FileNotFoundError:
         shutil.rmtree(stage)
+        remove_empty(stage.parent)
         raise StepError(f"{command[0]} is not installed") from None
 
     try:
@@ -60,10 +61,19 @@ def run(step, command, outputs, into, logs):
                 raise StepError(f"{name} was not written")
     except StepError:
         shutil.rmtree(stage)
+        remove_empty(stage.parent)
         raise
     for name in outputs:
         (stage / name).replace(into / name)
     shutil.rmtree(stage)
+    remove_empty(stage.parent)
+
+
+def remove_empty(folder):
+    try:
+        folder.rmdir()
+    except OSError:
+        pass
 
 
 def main(argv=None):

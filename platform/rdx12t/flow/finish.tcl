@@ -5,3 +5,4 @@ check_placement
 write_db [file join $stage 4_final.odb]
 write_def [file join $stage 4_final.def]
 write_verilog [file join $stage 4_final.v]
+report_design_area
