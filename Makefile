@@ -103,7 +103,7 @@ $(BLOCK)/report.json: $(BLOCK)/4_final.gds rdx12t/blockreport.py rdx12t/defread.
 	$(PYTHON) -m rdx12t.blockreport --out $@
 
 block-picture: $(BLOCK)/4_final.gds rdx12t/picture.py | $(VENV)
-	$(PYTHON) -m rdx12t.picture $(BLOCK)/4_final.gds $(BLOCK)/rdx12t_block.png 1280 960
+	$(PYTHON) -m rdx12t.picture $(BLOCK)/4_final.gds doc/images/rdx12t_block.png 960 720
 
 # copy the built views over the committed ones, for a commit
 views: lef lib verilog platform
@@ -118,7 +118,7 @@ check: all
 	$(TIMED) signoff signoff run signoff/rdx12t.toml
 
 # the second simulations read the extracted netlists
-test: extract | $(VENV)
+test: extract block | $(VENV)
 	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all

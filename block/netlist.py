@@ -1,10 +1,16 @@
 import sys
+import textwrap
 from pathlib import Path
 
 HEADER = "// written by block/netlist.py; change the generator, not this file\n"
 CHAIN = 64
 FAN_OUT = 16
 TIED = 2
+
+
+def declaration(keyword, names):
+    return textwrap.wrap(f"{keyword} {', '.join(names)};", 96, initial_indent="  ",
+                         subsequent_indent="    ", break_on_hyphens=False)
 
 
 def netlist():
@@ -16,10 +22,11 @@ def netlist():
     outputs = ["chain"] + fan + high + low
 
     lines = [HEADER,
-             f"module rdx12t_block (a, {', '.join(outputs)});",
+             *textwrap.wrap(f"module rdx12t_block (a, {', '.join(outputs)});", 96,
+                            subsequent_indent="    ", break_on_hyphens=False),
              "  input a;",
-             f"  output {', '.join(outputs)};",
-             f"  wire {', '.join(chain[1:-1])};",
+             *declaration("output", outputs),
+             *declaration("wire", chain[1:-1]),
              "  wire hi, lo;",
              "",
              f"  // chain of {CHAIN} inverters"]

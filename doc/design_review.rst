@@ -40,8 +40,9 @@ named by their titles.
        width at the template's edge. The block flow runs no synthesis,
        repair_design or clock-tree synthesis until rdx12t_buf_4 exists.
      - rdx12t_fill_1 passes drc and abutment in ``signoff run``, which abuts
-       it with every row cell. The flow: "Routed block: the library placed
-       and routed by OpenROAD and judged by signoff run".
+       it with every row cell. The block flow (:doc:`block`) runs none of the
+       three steps, and signoff's routed check passes on the block with 177
+       fill_1 in its rows.
    * - 3
      - The P_clk formula is about 95 % low with pin capacitance
      - A DET6 sketch drew an effective 10.2 fF of clock capacitance with D
@@ -253,8 +254,9 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
        DRC still passed, through rows that share a well.
      - minor
      - The template gives tapcell ``-distance`` as half the pitch, 18 um.
-     - "Routed block: the library placed and routed by OpenROAD and judged
-       by signoff run", whose platform reads the pitch from the template.
+     - platform/rdx12t/library.tcl, generated from the template;
+       tests/test_platform.py, test_library_figures_follow_the_template and
+       test_every_row_keeps_its_taps_within_the_pitch on the routed block.
    * - 20
      - The macro's outer VSS rails reach 0.22 um past its edges
      - Placed on a row boundary that carries VDD, the macro's VSS rail

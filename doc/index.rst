@@ -12,5 +12,6 @@ macro. Every cell is drawn by the project's Python generators and checked by
    template
    cells
    characterisation
+   block
    design_review
    plan

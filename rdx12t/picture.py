@@ -9,7 +9,7 @@ import klayout.lay as klay
 from .rules import kit_root
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-NOTE = b"Comment\x00made by make picture (rdx12t/picture.py) from build/gds"
+NOTE = b"Comment\x00made by rdx12t/picture.py from a GDS under build/"
 
 
 def tag_png(path):

@@ -1,0 +1,180 @@
+Routed block
+============
+
+The routed block proves that the row cells place and route in a real block.
+OpenROAD places and routes a gate-level netlist of the library's cells from
+the library's own LEF, Liberty and GDS, and ``signoff run`` holds the block's
+GDS to the kit's DRC deck and to LVS through the [routed] entry of
+signoff/rdx12t.toml.
+
+.. figure:: images/rdx12t_block.png
+   :width: 640px
+
+   The routed block, drawn by ``make block-picture`` from the GDS of the run
+   below.
+
+Flow
+----
+
+The block is built by a Tcl flow of the project's for OpenROAD, not by
+OpenROAD-flow-scripts. The flow scripts' placement and clock-tree steps always
+call repair_design and clock_tree_synthesis, and both stop when the Liberty
+holds no buffer. The library has no buffer until rdx12t_buf_4 is drawn, so the
+project runs its own steps with no synthesis, no repair_design and no
+clock-tree synthesis. The platform files keep the file names of an
+OpenROAD-flow-scripts platform (make_tracks.tcl, tapcell.tcl, pdn.tcl), which
+were written for this library after reading the interface of the kit's
+platform in $FLOW_HOME/platforms/ihp-sg13g2. Nothing is copied from it.
+
+``make block`` runs five steps, each in its own OpenROAD or Python process:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 20
+
+   * - Step
+     - Work
+     - Writes
+   * - floorplan
+     - reads the kit's technology LEF, lef/rdx12t_site.lef, lef/rdx12t.lef,
+       the Liberty of both corners and the netlist; builds the rows, tracks,
+       taps and supply grid
+     - 1_floorplan.odb
+   * - place
+     - global placement without pins, pin placement, global placement,
+       detailed placement, fill with rdx12t_fill_1
+     - 2_place.odb
+   * - route
+     - global and detailed routing on Metal2 to Metal4
+     - 3_route.odb, route_drc.rpt
+   * - finish
+     - checks the placement, writes the block and reports its area
+     - 4_final.odb, 4_final.def, 4_final.v
+   * - stream
+     - writes the DEF as GDS with KLayout, taking every placed cell from
+       build/gds
+     - 4_final.gds
+
+All files go to build/block, and each step's log to build/block/logs.
+``rdx12t/flowstep.py`` runs a step in a stage folder and moves its outputs
+into build/block only when the tool exits with status 0, its log holds no
+``[ERROR`` line and every named output was written. The outputs of an earlier
+run are removed first, so a failed step leaves no database behind for the next
+step or for ``signoff run``. It prints the step's name, the reason and the
+last 20 lines of its log. The flow reads the committed views in lef/ and
+lib/, as a user's flow would, and the cells' GDS from build/gds.
+
+Platform
+--------
+
+platform/rdx12t/library.tcl holds the template's figures and the corner
+names. ``python -m rdx12t.platform`` writes it from ``rdx12t/template.py``
+and the locked corners, and signoff's rebuilt check compares the committed
+file with the one that ``make`` builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Item
+     - Setting
+     - Source
+   * - Site and rows
+     - rdx12t_site, rows alternating N and FS
+     - template
+   * - Metal1, Metal2 tracks
+     - y = 0.42 k um and x = 0.24 + 0.48 k um, on both layers
+     - template (TRACK_PITCH, M2_OFFSET, M2_PITCH)
+   * - Metal3, Metal5 tracks
+     - horizontal at the kit's pitch of 0.42 um from 0
+     - technology LEF
+   * - Metal4 tracks
+     - vertical at the kit's pitch of 0.48 um, from 0.24 um
+     - technology LEF pitch, template offset
+   * - Taps
+     - rdx12t_tap as tap and as endcap at both ends of every row,
+       ``tapcell -distance 18``
+     - template (TAP_PITCH / 2)
+   * - Filler
+     - rdx12t_fill_1
+     - template
+   * - Supply rails
+     - Metal1 followpins, 0.44 um wide, on every row edge
+     - template (RAIL_WIDTH)
+   * - Supply grid
+     - Metal4 straps 0.84 um wide every 24 um, Metal5 straps 0.84 um wide
+       every 20.16 um, joined down to the rails; VDD and VSS pins on Metal5
+     - platform
+   * - Signal routing
+     - Metal2 to Metal4; pins on Metal2 at the top and bottom edges and on
+       Metal3 at the sides
+     - platform
+
+Metal4 lies on the site centres like Metal2, where the kit's technology LEF
+puts its tracks at 0, so that a Via3 can stack over a Metal2 track.
+
+OpenROAD's tapcell places taps in a checkerboard, so its ``-distance`` is
+half of the template's in-row pitch (see :doc:`template`). In the block below
+the largest distance between neighbouring tap centres in one row is
+35.52 um, inside the pitch of 36.00 um.
+
+Netlist
+-------
+
+block/rdx12t_block.v is written by ``block/netlist.py``. It holds a chain of
+64 rdx12t_inv_1 from input ``a`` to output ``chain``, 16 more rdx12t_inv_1
+that the 32nd chain node drives (outputs ``fan0`` to ``fan15``), and
+rdx12t_tiehi and rdx12t_tielo each driving the inputs of two inverters
+(outputs ``hi0``, ``hi1``, ``lo0``, ``lo1``). The flow adds the taps and the
+filler, so the block holds every row cell of the library. Every later cell is
+added to this netlist.
+
+block/rdx12t_block.sdc times the ports on a 10 ns virtual clock, because the
+block has no register yet. block/config.tcl holds the floorplan and the
+placement and routing settings.
+
+Floorplan and results
+---------------------
+
+The figures are those of ``make block`` at commit 7d1c4d2 on the development
+machine, printed by ``python -m rdx12t.blockreport`` into
+build/block/report.json. The flow uses one thread and no random seed, and two
+runs gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40
+
+   * - Figure
+     - Value
+   * - Die
+     - 48.00 x 35.28 um, origin at (0, 0)
+   * - Core
+     - 38.40 x 25.20 um, 80 sites by 5 rows, at (4.80, 5.04) um, which is
+       10 sites and 1 row from the die origin
+   * - Instances
+     - 84 rdx12t_inv_1, 1 rdx12t_tiehi, 1 rdx12t_tielo, 17 rdx12t_tap
+       (10 at row ends), 177 rdx12t_fill_1; 280 in all
+   * - Utilisation
+     - 55.75 % (416.10 um² of logic and 123.38 um² of taps in 967.68 um²)
+   * - Signal nets and pins
+     - 87 nets, 22 signal pins, VDD and VSS
+   * - Wire length
+     - 304.74 um (214.62 um on Metal2, 90.12 um on Metal3)
+   * - Vias
+     - 206 (170 Via1, 36 Via2)
+   * - Router violations
+     - 0 after the detailed router's last iteration
+   * - ``make block`` time
+     - 4.6 s wall and 4.6 s CPU
+
+The block report reads the wire length and vias from the DEF and the
+violations from the router's report. tests/test_platform.py compares the wire
+length and vias with the detailed router's own log and the utilisation with
+OpenROAD's ``report_design_area``.
+
+``signoff run`` passed its routed check on this block: every row cell is used
+as now drawn, LVS matched 172 devices, and the kit's KLayout DRC deck found no
+violation. The block's timing, antennas and density are not checked there,
+and the project does not check them either while the block has no register
+or buffer.
