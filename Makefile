@@ -71,7 +71,11 @@ build/verilog/written: $(TYPICAL) rdx12t/verilog.py rdx12t/liberty.py rdx12t/log
 	$(PYTHON) -m rdx12t.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 	touch $@
 
-platform: build/platform/library.tcl
+platform: build/platform/library.tcl build/platform/rdx12t_block.v
+
+build/platform/rdx12t_block.v: block/netlist.py
+	mkdir -p build/platform
+	python3 block/netlist.py $@
 
 build/platform/library.tcl: rdx12t/platform.py rdx12t/template.py rdx12t/cells.py rdx12t/corners.py \
 		signoff/rdx12t.limits.toml | $(VENV)
@@ -109,6 +113,7 @@ block-picture: $(BLOCK)/4_final.gds rdx12t/picture.py | $(VENV)
 views: lef lib verilog platform
 	cp build/lef/rdx12t.lef build/lef/rdx12t_site.lef lef/
 	cp build/platform/library.tcl $(PLATFORM)/
+	cp build/platform/rdx12t_block.v block/
 	mkdir -p lib
 	cp $(LIBS) lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/

@@ -70,7 +70,8 @@ Platform
 platform/rdx12t/library.tcl holds the template's figures and the corner
 names. ``python -m rdx12t.platform`` writes it from ``rdx12t/template.py``
 and the locked corners, and signoff's rebuilt check compares the committed
-file with the one that ``make`` builds.
+file with the one that ``make`` builds. ``make views`` copies both generated
+platform files over the committed ones.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +122,8 @@ the largest distance between neighbouring tap centres in one row is
 Netlist
 -------
 
-block/rdx12t_block.v is written by ``block/netlist.py``. It holds a chain of
+block/rdx12t_block.v is written by ``block/netlist.py``, and the rebuilt check
+compares it with the copy that ``make`` writes. It holds a chain of
 64 rdx12t_inv_1 from input ``a`` to output ``chain``, 16 more rdx12t_inv_1
 that the 32nd chain node drives (outputs ``fan0`` to ``fan15``), and
 rdx12t_tiehi and rdx12t_tielo each driving the inputs of two inverters

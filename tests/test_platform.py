@@ -1,11 +1,10 @@
-import importlib.util
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-from rdx12t import blockreport, defread, platform
+from rdx12t import blockreport, defread
 from rdx12t import template as tp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,17 +71,6 @@ def test_library_figures_follow_the_template():
     assert 2 * float(settings["rdx12t_tap_distance"]) == tp.TAP_PITCH
     assert settings["rdx12t_tap_cell"] == tp.TAP_CELL
     assert settings["rdx12t_fill_cell"] == tp.FILL_CELL
-
-
-def test_committed_library_figures_are_the_generated_ones():
-    assert LIBRARY.read_text() == platform.text()
-
-
-def test_committed_netlist_is_the_generated_one():
-    spec = importlib.util.spec_from_file_location("netlist", ROOT / "block" / "netlist.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    assert (ROOT / "block" / "rdx12t_block.v").read_text() == module.netlist()
 
 
 # the built block
