@@ -85,23 +85,39 @@ build/platform/library.tcl: rdx12t/platform.py rdx12t/template.py rdx12t/cells.p
 # cells' GDS from build/gds
 block: $(BLOCK)/report.json
 
+# each step removes the files of the steps after it, so that no stale block outlives a failure
+FLOORPLAN_OUT := 1_floorplan.odb
+PLACE_OUT := 2_place.odb
+ROUTE_OUT := 3_route.odb route_drc.rpt
+FINISH_OUT := 4_final.odb 4_final.def 4_final.v
+STREAM_OUT := 4_final.gds
+REPORT_OUT := report.json
+outs = $(foreach name,$(1),--out $(name))
+laters = $(foreach name,$(1),--later $(name))
+
 $(BLOCK)/1_floorplan.odb: $(BLOCK_SOURCES) $(PLATFORM_FILES) $(PLATFORM)/flow/floorplan.tcl \
 		lef/rdx12t.lef lef/rdx12t_site.lef $(wildcard lib/*.lib) | $(VENV)
-	$(FLOWSTEP) floorplan --out 1_floorplan.odb -- $(OPENROAD) $(PLATFORM)/flow/floorplan.tcl
+	$(FLOWSTEP) floorplan $(call outs,$(FLOORPLAN_OUT)) \
+		$(call laters,$(PLACE_OUT) $(ROUTE_OUT) $(FINISH_OUT) $(STREAM_OUT) $(REPORT_OUT)) -- \
+		$(OPENROAD) $(PLATFORM)/flow/floorplan.tcl
 
 $(BLOCK)/2_place.odb: $(BLOCK)/1_floorplan.odb $(PLATFORM)/flow/place.tcl
-	$(FLOWSTEP) place --out 2_place.odb -- $(OPENROAD) $(PLATFORM)/flow/place.tcl
+	$(FLOWSTEP) place $(call outs,$(PLACE_OUT)) \
+		$(call laters,$(ROUTE_OUT) $(FINISH_OUT) $(STREAM_OUT) $(REPORT_OUT)) -- \
+		$(OPENROAD) $(PLATFORM)/flow/place.tcl
 
 $(BLOCK)/3_route.odb: $(BLOCK)/2_place.odb $(PLATFORM)/flow/route.tcl
-	$(FLOWSTEP) route --out 3_route.odb --out route_drc.rpt -- $(OPENROAD) $(PLATFORM)/flow/route.tcl
+	$(FLOWSTEP) route $(call outs,$(ROUTE_OUT)) $(call laters,$(FINISH_OUT) $(STREAM_OUT) $(REPORT_OUT)) -- \
+		$(OPENROAD) $(PLATFORM)/flow/route.tcl
 
 $(BLOCK)/4_final.odb: $(BLOCK)/3_route.odb $(PLATFORM)/flow/finish.tcl
-	$(FLOWSTEP) finish --out 4_final.odb --out 4_final.def --out 4_final.v -- \
+	$(FLOWSTEP) finish $(call outs,$(FINISH_OUT)) $(call laters,$(STREAM_OUT) $(REPORT_OUT)) -- \
 		$(OPENROAD) $(PLATFORM)/flow/finish.tcl
 
 $(BLOCK)/4_final.gds: $(BLOCK)/4_final.odb $(GDS) rdx12t/stream.py
-	$(FLOWSTEP) stream --out 4_final.gds -- $(PYTHON) -m rdx12t.stream --def $(BLOCK)/4_final.def \
-		--lef lef/rdx12t_site.lef --lef lef/rdx12t.lef --gds-dir build/gds --out {stage}/4_final.gds
+	$(FLOWSTEP) stream $(call outs,$(STREAM_OUT)) $(call laters,$(REPORT_OUT)) -- \
+		$(PYTHON) -m rdx12t.stream --def $(BLOCK)/4_final.def --lef lef/rdx12t_site.lef --lef lef/rdx12t.lef \
+		--gds-dir build/gds --out {stage}/4_final.gds
 
 $(BLOCK)/report.json: $(BLOCK)/4_final.gds rdx12t/blockreport.py rdx12t/defread.py
 	$(PYTHON) -m rdx12t.blockreport --out $@

@@ -37,15 +37,16 @@ platform in $FLOW_HOME/platforms/ihp-sg13g2. Nothing is copied from it.
      - Writes
    * - floorplan
      - reads the kit's technology LEF, lef/rdx12t_site.lef, lef/rdx12t.lef,
-       the Liberty of both corners and the netlist; builds the rows, tracks,
-       taps and supply grid
+       the Liberty of both corners and the netlist; sizes the core and builds
+       the rows, tracks, taps and supply grid
      - 1_floorplan.odb
    * - place
      - global placement without pins, pin placement, global placement,
        detailed placement, fill with rdx12t_fill_1
      - 2_place.odb
    * - route
-     - global and detailed routing on Metal2 to Metal4
+     - global and detailed routing on Metal2 to Metal4; fails if the detailed
+       router leaves any violation
      - 3_route.odb, route_drc.rpt
    * - finish
      - checks the placement, writes the block and reports its area
@@ -58,11 +59,13 @@ platform in $FLOW_HOME/platforms/ihp-sg13g2. Nothing is copied from it.
 All files go to build/block, and each step's log to build/block/logs.
 ``rdx12t/flowstep.py`` runs a step in a stage folder and moves its outputs
 into build/block only when the tool exits with status 0, its log holds no
-``[ERROR`` line and every named output was written. The outputs of an earlier
-run are removed first, so a failed step leaves no database behind for the next
-step or for ``signoff run``. It prints the step's name, the reason and the
-last 20 lines of its log. The flow reads the committed views in lef/ and
-lib/, as a user's flow would, and the cells' GDS from build/gds.
+``[ERROR`` line and every named output was written. Before a step runs, its
+own outputs and those of every later step are removed, so a failed step
+leaves no database behind for the next step or for ``signoff run``. A failed
+step prints its name, the reason and the last 20 lines of its log. The flow
+reads the committed views in lef/ and lib/, as a user's flow would, and the
+cells' GDS from build/gds. The platform finds lef/ and lib/ from its own
+folder, so a block in another folder can source platform/rdx12t/config.tcl.
 
 Platform
 --------
@@ -117,7 +120,9 @@ puts its tracks at 0, so that a Via3 can stack over a Metal2 track.
 OpenROAD's tapcell places taps in a checkerboard, so its ``-distance`` is
 half of the template's in-row pitch (see :doc:`template`). In the block below
 the largest distance between neighbouring tap centres in one row is
-35.52 um, inside the pitch of 36.00 um.
+35.52 um, inside the pitch of 36.00 um. The platform sets no wire resistance
+or capacitance for parasitic estimates yet, because no step of the flow
+uses them before repair_design and clock-tree synthesis are taken up.
 
 Netlist
 -------
@@ -133,7 +138,11 @@ added to this netlist.
 
 block/rdx12t_block.sdc times the ports on a 10 ns virtual clock, because the
 block has no register yet. block/config.tcl holds the floorplan and the
-placement and routing settings.
+placement and routing settings. The floorplan step sizes the core from the
+netlist's cell area at a utilisation of 0.45 before taps and an aspect ratio
+of 1.5, rounded up to whole sites and rows, so the core grows as cells are
+added. The core lies 10 sites and 1 row from the die edge, which leaves room
+for the pins and keeps the Metal2 tracks on site centres.
 
 Floorplan and results
 ---------------------
@@ -150,25 +159,25 @@ runs gave the same figures.
    * - Figure
      - Value
    * - Die
-     - 48.00 x 35.28 um, origin at (0, 0)
+     - 46.56 x 35.28 um, origin at (0, 0)
    * - Core
-     - 38.40 x 25.20 um, 80 sites by 5 rows, at (4.80, 5.04) um, which is
+     - 36.96 x 25.20 um, 77 sites by 5 rows, at (4.80, 5.04) um, which is
        10 sites and 1 row from the die origin
    * - Instances
-     - 84 rdx12t_inv_1, 1 rdx12t_tiehi, 1 rdx12t_tielo, 17 rdx12t_tap
-       (10 at row ends), 177 rdx12t_fill_1; 280 in all
+     - 84 rdx12t_inv_1, 1 rdx12t_tiehi, 1 rdx12t_tielo, 15 rdx12t_tap
+       (10 at row ends), 168 rdx12t_fill_1; 269 in all
    * - Utilisation
-     - 55.75 % (416.10 um² of logic and 123.38 um² of taps in 967.68 um²)
+     - 56.36 % (416.10 um² of logic and 108.86 um² of taps in 931.39 um²)
    * - Signal nets and pins
      - 87 nets, 22 signal pins, VDD and VSS
    * - Wire length
-     - 304.74 um (214.62 um on Metal2, 90.12 um on Metal3)
+     - 280.26 um (198.48 um on Metal2, 81.78 um on Metal3)
    * - Vias
-     - 206 (170 Via1, 36 Via2)
+     - 197 (170 Via1, 27 Via2)
    * - Router violations
      - 0 after the detailed router's last iteration
    * - ``make block`` time
-     - 4.6 s wall and 4.6 s CPU
+     - 3.8 s wall and 3.8 s CPU
 
 The block report reads the wire length and vias from the DEF and the
 violations from the router's report. tests/test_platform.py compares the wire

@@ -302,3 +302,77 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
        each.
      - tests/test_second_sim.py, tie leakage within 5 % and the inverter's
        rise energy within 5 % and at least 50 % away from fall_power.
+   * - 25
+     - OpenROAD-flow-scripts cannot build the block without a buffer
+     - In the installed flow scripts, resize.tcl calls repair_design and
+       cts.tcl calls clock_tree_synthesis with no switch to leave them out.
+       On the placed block, repair_design stopped with RSZ-0022 and
+       clock_tree_synthesis with RSZ-0110.
+     - blocks the first gate
+     - The block is built by a Tcl flow of the project's, whose platform files
+       keep the flow scripts' file names (:doc:`block`). The plan's platform
+       folder was to be a flow-scripts platform, so a fresh review read this
+       change and agreed with it.
+     - ``make block`` in CI, and signoff's routed check on its GDS.
+   * - 26
+     - A failed flow step left the last good block for ``signoff run``
+     - With an error planted after detailed placement, ``make block`` stopped
+       but 3_route.odb, 4_final.odb and 4_final.gds of the run before were
+       still in build/block, where [routed] reads them.
+     - breaks a requirement
+     - Each step removes its own outputs and those of every later step before
+       it runs.
+     - tests/test_flowstep.py, test_later_files_go_before_the_step_runs and
+       test_later_files_go_when_the_step_passes.
+   * - 27
+     - A route with violations left passed as a good block
+     - A core at 0.99 density with no repair iteration left 5 violations, and
+       every step still reported success.
+     - breaks a requirement
+     - The route step fails when the detailed router's report lists any
+       violation, and prints the first of them.
+     - tests/test_flow.py, test_route_with_violations_left_fails, on a crowded
+       core (tests/cases/block_crowded.tcl) that leaves 2 violations.
+   * - 28
+     - The platform worked only from the project's root
+     - Sourced from /tmp, config.tcl looked for lef/rdx12t_site.lef there and
+       stopped with ORD-0001.
+     - minor
+     - The platform finds lef/ and lib/ from its own folder.
+     - tests/test_flow.py, test_platform_reads_the_library_from_another_folder.
+   * - 29
+     - A fixed core would overflow as cells are added
+     - The core was 80 sites by 5 rows, and the next cells' instances would
+       not fit in it.
+     - minor
+     - The floorplan step sizes the core from the netlist's cell area at a
+       set utilisation, in whole sites and rows.
+     - ``make block``; tests/test_platform.py,
+       test_rows_start_on_whole_sites_and_rows.
+   * - 30
+     - The platform has no wire RC, and the SDC no clock port
+     - ``estimate_parasitics`` warns (EST-0018) that wire capacitance is
+       zero, and ``set_input_delay`` on all inputs would cover a clock port.
+     - minor
+     - None yet, because no step uses parasitics and the block has no
+       register. The issue that adds rdx12t_buf_4 takes up repair_design and
+       clock-tree synthesis with the kit's wire RC, and the issue of
+       rdx12t_detff6_1 clocks it from a port with its own clock in the SDC.
+     - Not covered yet.
+   * - 31
+     - The DEF, LEF and stream readers let garbled input through
+     - The tests of the block report found 11 cases: a '*' in a wire's first
+       point, an unclosed point, a RECT cut short and UNITS with no value
+       raised Python errors, a component or net named twice replaced the
+       first, a wire going on past a via counted its length on the wrong
+       layer, a LEF SIZE in words or a macro ending under another name was
+       misread, a tech-LEF via with two cut layers escaped the report's
+       error, and KLayout streamed a cut-off DEF and one with an unknown via
+       with only warnings.
+     - minor
+     - Each case is now an error with the file and the item named. The stream
+       step reads the DEF with the project's reader before KLayout does.
+     - tests/test_defread.py, test_garbled_def_fails and test_wire_past_a_via;
+       tests/test_blockreport.py, test_garbled_lef_fails and
+       test_garbled_tech_lef_fails; tests/test_stream.py,
+       test_def_cut_short_fails and test_unknown_via_fails.

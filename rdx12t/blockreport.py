@@ -16,6 +16,42 @@ class ReportError(Exception):
     pass
 
 
+def size_of(path, kind, name, body):
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
+    if not size:
+        raise ReportError(f"{path}: {kind} {name} has no SIZE")
+    try:
+        return float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise ReportError(f"{path}: {kind} {name} has a SIZE that is not a number: {size.group(0).strip()}") \
+            from None
+
+
+def blocks(path, text):
+    """MACRO and SITE blocks of a LEF as (kind, name, body); a block must end with its own name."""
+    found = []
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] in (["MACRO"], ["SITE"]) and len(words) == 2:
+            if current:
+                raise ReportError(f"{path}: {current[0].lower()} {current[1]} has no END before {line.strip()}")
+            current = (words[0], words[1], [])
+        elif current and words[:1] == ["END"] and len(words) == 2:
+            if words[1] == current[1]:
+                found.append((current[0], current[1], "\n".join(current[2])))
+                current = None
+            elif words[1] in ("MACRO", "SITE") or not current[2] or current[0] == "SITE":
+                raise ReportError(f"{path}: {current[0].lower()} {current[1]} ends as {words[1]}")
+            else:
+                current[2].append(line)
+        elif current:
+            current[2].append(line)
+    if current:
+        raise ReportError(f"{path}: {current[0].lower()} {current[1]} has no END")
+    return found
+
+
 def read_lefs(lef_paths):
     """Size in um and LEF class of each macro, and size of each site."""
     found = {}
@@ -25,18 +61,14 @@ def read_lefs(lef_paths):
             text = Path(path).read_text()
         except FileNotFoundError:
             raise ReportError(f"{path} is missing") from None
-        for match in re.finditer(r"(?ms)^MACRO\s+(\S+)(.*?)^END\s+\1\b", text):
-            body = match.group(2)
-            size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
-            kind = re.search(r"^\s*CLASS\s+([^;]+?)\s*;", body, re.M)
-            if not size or not kind:
-                raise ReportError(f"{path}: macro {match.group(1)} has no SIZE or CLASS")
-            found[match.group(1)] = (float(size.group(1)), float(size.group(2)), kind.group(1))
-        for match in re.finditer(r"(?ms)^SITE\s+(\S+)(.*?)^END\s+\1\b", text):
-            size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(2), re.M)
-            if not size:
-                raise ReportError(f"{path}: site {match.group(1)} has no SIZE")
-            sites[match.group(1)] = (float(size.group(1)), float(size.group(2)))
+        for kind, name, body in blocks(path, text):
+            if kind == "SITE":
+                sites[name] = size_of(path, "site", name, body)
+                continue
+            kind_match = re.search(r"^\s*CLASS\s+([^;]+?)\s*;", body, re.M)
+            if not kind_match or not re.search(r"^\s*SIZE\b", body, re.M):
+                raise ReportError(f"{path}: macro {name} has no SIZE or CLASS")
+            found[name] = size_of(path, "macro", name, body) + (kind_match.group(1),)
     if not found:
         raise ReportError(f"no macro in {', '.join(map(str, lef_paths))}")
     return found, sites
@@ -122,8 +154,8 @@ def figures(design, cells, sites):
 
 def report(def_path, lefs, drc, log):
     cells, sites = read_lefs(lefs)
-    via_layers = defread.tech_vias(Path(lefs[0]).read_text()) if lefs else {}
     try:
+        via_layers = defread.tech_vias(Path(lefs[0]).read_text())
         design = defread.read(def_path, via_layers)
     except defread.DefError as error:
         raise ReportError(str(error)) from None

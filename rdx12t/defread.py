@@ -141,13 +141,14 @@ def read_net(words, via_layers):
     routing = False
     layer = None
     last = None
+    after_via = False
     while index < len(words):
         word = words[index]
         if word == "+":
             keyword = words[index + 1] if index + 1 < len(words) else ""
             if keyword in ("ROUTED", "FIXED", "COVER"):
                 routing = True
-                layer, last = words[index + 2], None
+                layer, last, after_via = words[index + 2], None, False
                 index += 3
                 continue
             if keyword == "USE":
@@ -161,13 +162,19 @@ def read_net(words, via_layers):
             index += 4
             continue
         if word == "NEW":
-            layer, last = words[index + 1], None
+            layer, last, after_via = words[index + 1], None, False
             index += 2
         elif word == "(":
-            close = words.index(")", index)
+            if after_via:
+                raise DefError(f"net {name}: a wire goes on past a via, which this reader does not place")
+            close = index + 1
+            while close < len(words) and words[close] != ")":
+                close += 1
             values = words[index + 1:close]
-            if len(values) not in (2, 3):
-                raise DefError(f"net {name}: point not understood: {' '.join(values)}")
+            if close == len(words) or len(values) not in (2, 3) or "(" in values:
+                raise DefError(f"net {name}: point not understood: ( {' '.join(values[:4])}")
+            if last is None and "*" in values[:2]:
+                raise DefError(f"net {name}: point ( {' '.join(values)} ) repeats a coordinate with no point before it")
             x = last[0] if values[0] == "*" else number(values[0], f"net {name}")
             y = last[1] if values[1] == "*" else number(values[1], f"net {name}")
             if last is not None:
@@ -178,7 +185,7 @@ def read_net(words, via_layers):
             index = close + 1
         elif word == "RECT":
             # a patch of metal at the last point, no length
-            if words[index + 1] != "(" or words[index + 6] != ")":
+            if words[index + 1:index + 2] != ["("] or words[index + 6:index + 7] != [")"]:
                 raise DefError(f"net {name}: RECT not understood")
             index += 7
         elif word == "MASK":
@@ -190,6 +197,7 @@ def read_net(words, via_layers):
                 raise DefError(f"net {name}: via {word} without a point")
             cut = via_layers[word]
             wire.vias[cut] = wire.vias.get(cut, 0) + 1
+            after_via = True
             index += 1
         else:
             raise DefError(f"net {name}: token {word!r} not understood")
@@ -235,9 +243,13 @@ def read(path, lef_vias=None):
             items += 1
             if section == "COMPONENTS":
                 component = read_component(words)
+                if component.name in design.components:
+                    raise DefError(f"{path}: component {component.name} is placed twice")
                 design.components[component.name] = component
             elif section == "NETS":
                 name, wire = read_net(words, via_layers)
+                if name in design.nets:
+                    raise DefError(f"{path}: net {name} is listed twice")
                 design.nets[name] = wire
             elif section == "VIAS":
                 if "LAYERS" not in words:
@@ -258,7 +270,7 @@ def read(path, lef_vias=None):
         elif head == "DESIGN":
             design.name = words[1]
         elif head == "UNITS":
-            if words[1:3] != ["DISTANCE", "MICRONS"]:
+            if words[1:3] != ["DISTANCE", "MICRONS"] or len(words) != 4:
                 raise DefError(f"{path}: units not understood: {' '.join(words)}")
             design.units = number(words[3], "units")
         elif head == "DIEAREA":

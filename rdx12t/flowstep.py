@@ -24,15 +24,16 @@ def error_lines(path):
     return [line for line in Path(path).read_text(errors="replace").splitlines() if line.startswith("[ERROR")]
 
 
-def run(step, command, outputs, into, logs):
+def run(step, command, outputs, into, logs, later=()):
     """Run one flow step in its own stage folder; move its outputs into place only if all is well.
 
-    The outputs of an earlier run are removed first, so a failed step leaves nothing
-    that a later step or `signoff run` could read."""
+    The step's outputs of an earlier run, and the files of the steps after it, are
+    removed first, so a failed step leaves nothing that a later step or `signoff run`
+    could read."""
     into = Path(into)
     log = Path(logs) / f"{step}.log"
     stage = into / "stage" / step
-    for name in outputs:
+    for name in list(outputs) + list(later):
         (into / name).unlink(missing_ok=True)
     shutil.rmtree(stage, ignore_errors=True)
     stage.mkdir(parents=True)
@@ -82,6 +83,7 @@ def main(argv=None):
     parser.add_argument("--into", default="build/block")
     parser.add_argument("--logs", default="build/block/logs")
     parser.add_argument("--out", action="append", default=[], help="a file that the step must write")
+    parser.add_argument("--later", action="append", default=[], help="a file of a later step, removed first")
     parser.epilog = "The command follows '--'; {stage} in it stands for the stage folder."
     argv = list(sys.argv[1:] if argv is None else argv)
     if "--" not in argv:
@@ -94,7 +96,7 @@ def main(argv=None):
     if not args.out:
         parser.error("no --out: a step must name what it writes")
     try:
-        run(args.step, command, args.out, args.into, args.logs)
+        run(args.step, command, args.out, args.into, args.logs, args.later)
     except StepError as error:
         log = Path(args.logs) / f"{args.step}.log"
         print(f"flow step {args.step} failed: {error}", file=sys.stderr)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from . import defread
 from .rules import kit_root
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -27,33 +28,30 @@ def read_cells(gds_dir, names):
     return cells
 
 
-def placed_masters(def_path):
-    """Cell names in the COMPONENTS section of a DEF."""
-    names = set()
-    inside = False
-    for line in Path(def_path).read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["COMPONENTS"]:
-            inside = True
-        elif words[:2] == ["END", "COMPONENTS"]:
-            inside = False
-        elif inside and words[:1] == ["-"]:
-            if len(words) < 3:
-                raise StreamError(f"{def_path}: component line without a cell: {line.strip()}")
-            names.add(words[2])
+def placed_masters(def_path, tech_lef):
+    """Cell names that a DEF places, after the DEF has been read in full.
+
+    KLayout passes over a cut-off DEF or a via that no LEF defines with no more than a
+    warning, so the DEF is read by the project's strict reader first."""
+    try:
+        design = defread.read(def_path, defread.tech_vias(Path(tech_lef).read_text()))
+    except defread.DefError as error:
+        raise StreamError(str(error)) from None
+    names = {component.master for component in design.components.values()}
     if not names:
         raise StreamError(f"{def_path}: no placed component")
     return names
 
 
 def stream(def_path, lefs, gds_dir, out):
+    """The kit's technology LEF comes first in lefs."""
     def_path = Path(def_path)
     if not def_path.is_file():
         raise StreamError(f"{def_path} is missing")
     for lef in lefs:
         if not Path(lef).is_file():
             raise StreamError(f"{lef} is missing")
-    masters = placed_masters(def_path)
+    masters = placed_masters(def_path, lefs[0])
     cells = read_cells(gds_dir, masters)
 
     # every placed cell comes from its GDS and never from its LEF abstract

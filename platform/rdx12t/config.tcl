@@ -1,12 +1,11 @@
-# OpenROAD platform of the rdx12t library; paths are relative to the project root
-source [file join [file dirname [info script]] library.tcl]
+set rdx12t_platform [file normalize [file dirname [info script]]]
+source [file join $rdx12t_platform library.tcl]
 
-set rdx12t_platform [file dirname [info script]]
+# the library's views, found from the platform folder so that a block elsewhere can use them
+set rdx12t_root [file dirname [file dirname $rdx12t_platform]]
 set rdx12t_tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-set rdx12t_lefs {lef/rdx12t_site.lef lef/rdx12t.lef}
-set rdx12t_lib_pattern lib/rdx12t_%s.lib
-set rdx12t_gds_dir build/gds
-set rdx12t_layer_map $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+set rdx12t_lefs [list $rdx12t_root/lef/rdx12t_site.lef $rdx12t_root/lef/rdx12t.lef]
+set rdx12t_lib_pattern $rdx12t_root/lib/rdx12t_%s.lib
 
 # Metal5 and above carry the supply grid
 set rdx12t_signal_bottom Metal2
@@ -29,8 +28,4 @@ proc rdx12t_read_liberty {} {
   foreach corner $rdx12t_corners {
     read_liberty -corner $corner [format $rdx12t_lib_pattern $corner]
   }
-}
-
-proc rdx12t_um {value} {
-  return [format %.3f $value]
 }
