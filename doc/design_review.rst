@@ -342,8 +342,8 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
      - tests/test_flow.py, test_platform_reads_the_library_from_another_folder.
    * - 29
      - A fixed core would overflow as cells are added
-     - The core was 80 sites by 5 rows, and the next cells' instances would
-       not fit in it.
+     - The core was 80 sites by 5 rows, and by an estimate of their area the
+       instances of xor2_1, fa_1 and detff6_1 would not fit in it.
      - minor
      - The floorplan step sizes the core from the netlist's cell area at a
        set utilisation, in whole sites and rows.
