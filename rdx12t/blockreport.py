@@ -122,13 +122,7 @@ def figures(design, cells, sites):
         area[group] += width * height
         counts[component.master] = counts.get(component.master, 0) + 1
 
-    length = {}
-    vias = {}
-    for wire in design.nets.values():
-        for layer, value in wire.length.items():
-            length[layer] = length.get(layer, 0) + value
-        for layer, value in wire.vias.items():
-            vias[layer] = vias.get(layer, 0) + value
+    length, vias = design.totals()
 
     return {
         "design": design.name,

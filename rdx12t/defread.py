@@ -60,6 +60,17 @@ class Design:
     def um(self, value):
         return value / self.units
 
+    def totals(self):
+        """Routed length and vias of all nets, by layer."""
+        length = {}
+        vias = {}
+        for wire in self.nets.values():
+            for layer, value in wire.length.items():
+                length[layer] = length.get(layer, 0) + value
+            for layer, value in wire.vias.items():
+                vias[layer] = vias.get(layer, 0) + value
+        return length, vias
+
 
 # top-level statements that carry nothing the reports read
 SKIPPED = {"VERSION", "DIVIDERCHAR", "BUSBITCHARS", "GCELLGRID"}

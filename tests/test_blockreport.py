@@ -8,6 +8,8 @@ from rdx12t.blockreport import ReportError
 from rdx12t.rules import kit_root
 from rdx12t.stream import TECH_LEF
 
+from blockcases import edited
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
@@ -21,14 +23,6 @@ ROWS = ["ROW ROW_0 rdx12t_site 1920 5040 N DO 10 BY 1 STEP 480 0 ;",
 
 def lefs():
     return [str(kit_root() / TECH_LEF), SITE_LEF, CELL_LEF]
-
-
-def edited(tmp_path, old, new):
-    text = SMALL.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "edited.def"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def with_rows(tmp_path, rows):

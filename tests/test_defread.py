@@ -8,6 +8,8 @@ from rdx12t.defread import DefError
 from rdx12t.rules import kit_root
 from rdx12t.stream import TECH_LEF
 
+from blockcases import edited
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SMALL = CASES / "block_small.def"
@@ -17,14 +19,6 @@ BLOCK = ROOT / "build" / "block"
 @pytest.fixture(scope="module")
 def kit_vias():
     return defread.tech_vias((kit_root() / TECH_LEF).read_text())
-
-
-def edited(tmp_path, old, new):
-    text = SMALL.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "edited.def"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 # small case
@@ -209,13 +203,7 @@ def test_built_block_agrees_with_the_router(kit_vias):
     design = defread.read(path, kit_vias)
     length_logged, vias_logged, total_logged = last_totals(log)
 
-    length = {}
-    vias = {}
-    for wire in design.nets.values():
-        for layer, value in wire.length.items():
-            length[layer] = length.get(layer, 0) + value
-        for layer, value in wire.vias.items():
-            vias[layer] = vias.get(layer, 0) + value
+    length, vias = design.totals()
 
     # the router prints whole um, cut down
     assert set(length) == {layer for layer, value in length_logged.items() if value}

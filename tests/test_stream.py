@@ -9,6 +9,8 @@ from rdx12t import stream
 from rdx12t.rules import kit_root
 from rdx12t.stream import StreamError
 
+from blockcases import edited
+
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = Path(__file__).resolve().parent / "cases" / "block_small.def"
 SITE_LEF = str(ROOT / "lef" / "rdx12t_site.lef")
@@ -27,14 +29,6 @@ SIZES = {"rdx12t_tap": (1440, 5040), "rdx12t_inv_1": (960, 5040), "rdx12t_tiehi"
 
 def lefs():
     return [str(kit_root() / stream.TECH_LEF), SITE_LEF, CELL_LEF]
-
-
-def edited(tmp_path, old, new):
-    text = SMALL.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "edited.def"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def read_gds(path):
