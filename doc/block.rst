@@ -147,7 +147,7 @@ for the pins and keeps the Metal2 tracks on site centres.
 Floorplan and results
 ---------------------
 
-The figures are those of ``make block`` at commit 7d1c4d2 on the development
+The figures are those of ``make block`` at commit 31f4015 on the development
 machine, printed by ``python -m rdx12t.blockreport`` into
 build/block/report.json. The flow uses one thread and no random seed, and two
 runs gave the same figures.
