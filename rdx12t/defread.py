@@ -142,6 +142,10 @@ def read_component(words):
     raise DefError(f"component {words[1]} is not placed")
 
 
+def is_layer(words, index):
+    return index < len(words) and words[index] != "NEW" and re.fullmatch(r"[A-Za-z_]\w*", words[index])
+
+
 def read_net(words, via_layers):
     """Length and vias of one routed net, by layer."""
     if len(words) < 2 or words[0] != "-":
@@ -158,6 +162,8 @@ def read_net(words, via_layers):
         if word == "+":
             keyword = words[index + 1] if index + 1 < len(words) else ""
             if keyword in ("ROUTED", "FIXED", "COVER"):
+                if not is_layer(words, index + 2):
+                    raise DefError(f"net {name}: + {keyword} without a layer")
                 routing = True
                 layer, last, after_via = words[index + 2], None, False
                 index += 3
@@ -173,6 +179,8 @@ def read_net(words, via_layers):
             index += 4
             continue
         if word == "NEW":
+            if not is_layer(words, index + 1):
+                raise DefError(f"net {name}: NEW without a layer")
             layer, last, after_via = words[index + 1], None, False
             index += 2
         elif word == "(":

@@ -45,29 +45,21 @@ def run(step, command, outputs, into, logs, later=()):
         with open(log, "w") as stream:
             result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
                                     stdin=subprocess.DEVNULL, env=environment)
-    except FileNotFoundError:
-        shutil.rmtree(stage)
-        remove_empty(stage.parent)
-        raise StepError(f"{command[0]} is not installed") from None
-
-    try:
         if result.returncode != 0:
             raise StepError(f"exit status {result.returncode}")
         errors = error_lines(log)
         if errors:
             raise StepError(f"the log holds {len(errors)} error lines, the first: {errors[0]}")
+        missing = [name for name in outputs if not (stage / name).is_file()]
+        if missing:
+            raise StepError(f"{missing[0]} was not written")
         for name in outputs:
-            written = stage / name
-            if not written.is_file():
-                raise StepError(f"{name} was not written")
-    except StepError:
-        shutil.rmtree(stage)
+            (stage / name).replace(into / name)
+    except FileNotFoundError:
+        raise StepError(f"{command[0]} is not installed") from None
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
         remove_empty(stage.parent)
-        raise
-    for name in outputs:
-        (stage / name).replace(into / name)
-    shutil.rmtree(stage)
-    remove_empty(stage.parent)
 
 
 def remove_empty(folder):

@@ -214,3 +214,17 @@ def test_built_block_agrees_with_the_router(kit_vias):
     cut = {layer: upper.get(layer, layer.replace("Metal", "Via")) for layer in vias_logged}
     assert vias == {cut[layer]: count for layer, count in vias_logged.items() if count}
     assert sum(vias.values()) == total_logged
+
+
+@pytest.mark.parametrize("old, new", [
+    pytest.param("NEW Metal1 ( 4080 6300 ) Via1_YY ;", "NEW ;", id="new without layer"),
+    pytest.param("+ ROUTED Metal3 ( 360 7140 120 )", "+ ROUTED", id="routed without layer"),
+])
+def test_routing_without_a_layer_fails(tmp_path, kit_vias, old, new):
+    text = SMALL.read_text()
+    if old not in text:
+        pytest.fail(f"the case holds no {old!r}")
+    path = tmp_path / "edited.def"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(DefError, match="without a layer"):
+        defread.read(path, kit_vias)
