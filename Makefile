@@ -73,9 +73,9 @@ build/verilog/written: $(TYPICAL) rdx12t/verilog.py rdx12t/liberty.py rdx12t/log
 
 platform: build/platform/library.tcl build/platform/rdx12t_block.v
 
-build/platform/rdx12t_block.v: block/netlist.py
+build/platform/rdx12t_block.v: block/netlist.py | $(VENV)
 	mkdir -p build/platform
-	python3 block/netlist.py $@
+	$(PYTHON) block/netlist.py $@
 
 build/platform/library.tcl: rdx12t/platform.py rdx12t/template.py rdx12t/cells.py rdx12t/corners.py \
 		signoff/rdx12t.limits.toml | $(VENV)
@@ -114,7 +114,7 @@ $(BLOCK)/4_final.odb: $(BLOCK)/3_route.odb $(PLATFORM)/flow/finish.tcl
 	$(FLOWSTEP) finish $(call outs,$(FINISH_OUT)) $(call laters,$(STREAM_OUT) $(REPORT_OUT)) -- \
 		$(OPENROAD) $(PLATFORM)/flow/finish.tcl
 
-$(BLOCK)/4_final.gds: $(BLOCK)/4_final.odb $(GDS) rdx12t/stream.py
+$(BLOCK)/4_final.gds: $(BLOCK)/4_final.odb $(GDS) rdx12t/stream.py rdx12t/defread.py
 	$(FLOWSTEP) stream $(call outs,$(STREAM_OUT)) $(call laters,$(REPORT_OUT)) -- \
 		$(PYTHON) -m rdx12t.stream --def $(BLOCK)/4_final.def --lef lef/rdx12t_site.lef --lef lef/rdx12t.lef \
 		--gds-dir build/gds --out {stage}/4_final.gds
