@@ -4,30 +4,13 @@ from pathlib import Path
 
 from . import corners
 from . import template as tp
-from .cells import CELLS
 
 HEADER = ("# written by rdx12t.platform from rdx12t/template.py and the locked corners; "
           "change those, not this file\n")
 
 
-def cell_of_class(lef_class):
-    names = [spec.name for spec in CELLS.values() if spec.lef_class == lef_class]
-    if len(names) != 1:
-        raise ValueError(f"expected one cell of LEF class {lef_class}, found {names}")
-    return names[0]
-
-
-def pin_of(name):
-    outputs = [pin.name for pin in CELLS[name].pins if pin.direction == "OUTPUT"]
-    if len(outputs) != 1:
-        raise ValueError(f"{name}: expected one output pin, found {outputs}")
-    return outputs[0]
-
-
 def figures():
     """The template's figures that the OpenROAD platform needs, by Tcl variable name."""
-    tiehi = cell_of_class("CORE TIEHIGH")
-    tielo = cell_of_class("CORE TIELOW")
     return {
         "site": tp.SITE_NAME,
         "site_width": tp.SITE_WIDTH,
@@ -42,10 +25,6 @@ def figures():
         "tap_distance": tp.TAP_PITCH / 2,
         "tap_cell": tp.TAP_CELL,
         "fill_cell": tp.FILL_CELL,
-        "tiehi_cell": tiehi,
-        "tiehi_pin": pin_of(tiehi),
-        "tielo_cell": tielo,
-        "tielo_pin": pin_of(tielo),
         "corners": list(corners.read()),
     }
 
@@ -71,7 +50,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         content = text()
-    except (ValueError, corners.CornerError) as error:
+    except corners.CornerError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     path = Path(args.out)

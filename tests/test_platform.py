@@ -1,16 +1,16 @@
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from rdx12t import blockreport, defread
+from rdx12t import blockreport, defread, stream
 from rdx12t import template as tp
+from rdx12t.rules import kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "platform" / "rdx12t" / "library.tcl"
 BLOCK = ROOT / "build" / "block"
-TECH_LEF = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+TECH_LEF = kit_root() / stream.TECH_LEF
 UNITS = 1000
 
 

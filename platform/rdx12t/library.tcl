@@ -10,8 +10,4 @@ set rdx12t_rail_width 0.44
 set rdx12t_tap_distance 18
 set rdx12t_tap_cell rdx12t_tap
 set rdx12t_fill_cell rdx12t_fill_1
-set rdx12t_tiehi_cell rdx12t_tiehi
-set rdx12t_tiehi_pin L_HI
-set rdx12t_tielo_cell rdx12t_tielo
-set rdx12t_tielo_pin L_LO
 set rdx12t_corners {typ_1p20V_25C slow_1p08V_125C}
