@@ -222,6 +222,16 @@ def draw_tap(name):
     return canvas
 
 
+def draw_xor2_1(name):
+    from .xor2 import draw
+    return draw(name)
+
+
+def draw_fa_1(name):
+    from .adder import draw
+    return draw(name)
+
+
 def draw_fill_1(name):
     canvas = Canvas(name, tp.SITE_WIDTH)
     canvas.frame()
@@ -236,6 +246,12 @@ CELLS = {
                  (Pin("A", "INPUT"), Pin("Y", "OUTPUT", function="!A")) + SUPPLIES, "CORE"),
         CellSpec("rdx12t_tiehi", draw_tiehi, (Pin("L_HI", "OUTPUT", function="1"),) + SUPPLIES, "CORE TIEHIGH"),
         CellSpec("rdx12t_tielo", draw_tielo, (Pin("L_LO", "OUTPUT", function="0"),) + SUPPLIES, "CORE TIELOW"),
+        CellSpec("rdx12t_xor2_1", draw_xor2_1,
+                 (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("Y", "OUTPUT", function="A^B")) + SUPPLIES, "CORE"),
+        CellSpec("rdx12t_fa_1", draw_fa_1,
+                 (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("CI", "INPUT"),
+                  Pin("CO", "OUTPUT", function="(A&B)|(A&CI)|(B&CI)"), Pin("S", "OUTPUT", function="A^B^CI"))
+                 + SUPPLIES, "CORE"),
         CellSpec("rdx12t_tap", draw_tap, SUPPLIES, "CORE WELLTAP"),
         CellSpec("rdx12t_fill_1", draw_fill_1, SUPPLIES, "CORE SPACER"),
     )
