@@ -1,59 +1,11 @@
-import json
-
 import pytest
 
-from rdx12t import cells, characterise, liberty, logic
+from rdx12t import cells, liberty
 from rdx12t.cells import CellSpec, Pin
 from rdx12t.corners import LOADS_PF, SLEWS_NS
 from rdx12t.liberty import LibertyError
 
-CORNER = "typ_1p20V_25C"
-PIN_STEP = {"A": 0.0, "B": 1.0, "C": 2.0}
-
-
-def delay(job, i, j):
-    """Distinct by pin and edge; of the two side states of a pin, each is the greater at half the points."""
-    parity = job.arc.side[0][1] if job.arc.side else 0
-    bump = 0.005 if (i + j + parity) % 2 else 0.0
-    return 1 + PIN_STEP[job.arc.related] + (0.5 if job.edge == "fall" else 0.0) + 0.1 * i + 0.01 * j + bump
-
-
-def arc_result(job):
-    grid = [[delay(job, i, j) for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
-    input_rising = (job.edge == "rise") == (job.arc.sense == "positive_unate")
-    return {
-        "kind": "arc", "related": job.arc.related, "output": job.arc.output, "edge": job.edge,
-        "sense": job.arc.sense, "side": [[pin, value] for pin, value in job.arc.side],
-        "input_edge": "rise" if input_rising else "fall",
-        "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
-        "delay_ns": grid, "transition_ns": [[value / 2 for value in line] for line in grid],
-        "energy_pj": [[0.002] * len(LOADS_PF) for _ in SLEWS_NS],
-        "capacitance_pf": [[0.0021] * len(LOADS_PF) for _ in SLEWS_NS],
-        "leakage_before_w": 4e-11, "leakage_after_w": 8e-11, "cpu_s": 1.0, "runs": 1,
-    }
-
-
-def leakage_result(cell):
-    inputs, states = characterise.input_states(cell)
-    _, outputs = characterise.cell_pins(cell)
-    found = []
-    for state in states:
-        values = dict(zip(inputs, state))
-        levels = {pin.name: logic.evaluate(logic.parse(pin.function), values) for pin in outputs}
-        found.append({"inputs": values, "outputs": levels, "power_w": 5e-11 + 1e-11 * len(found)})
-    return {"kind": "leakage", "states": found, "cpu_s": 0.3, "runs": 1}
-
-
-def write_results(folder, cell, corner=CORNER):
-    for job in characterise.sessions(corner, cell):
-        result = leakage_result(cell) if job.arc is None else arc_result(job)
-        result.update({"cell": cell, "corner": corner, "session": job.name,
-                       "netlist": f"build/extracted/{cell}.spice", "max_step_s": 5e-12,
-                       "options": characterise.OPTIONS, "wall_s": 1.0})
-        path = folder / corner / cell / job.name / "result.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(result))
-    return folder
+from charcases import CORNER, PIN_STEP, write_results
 
 
 @pytest.fixture
@@ -164,3 +116,4 @@ def test_unate_arc_takes_the_greater_side_state(tmp_path, majority):
             expected = [[1 + PIN_STEP[related] + step + 0.1 * i + 0.01 * j + 0.005 for j in range(5)]
                         for i in range(5)]
             assert liberty.values(table) == [pytest.approx(line) for line in expected]
+
