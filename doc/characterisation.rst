@@ -103,11 +103,9 @@ a project entry and a kit entry compare point for point.
    * - Liberty item
      - Written from
    * - cell_rise, rise_transition, cell_fall, fall_transition
-     - the greatest entry at each point over the side states of a unate arc;
-       an input that moves an output both ways gets one group per side state,
-       with ``when`` and ``sdf_cond``
+     - the greatest entry at each point over the side states of the group
    * - rise_power, fall_power
-     - the mean over the side states
+     - the mean over the side states of the group
    * - capacitance, rise_capacitance, fall_capacitance
      - the mean over every point of the input's rising or falling arcs, with
        the least and greatest as the range
@@ -117,6 +115,35 @@ a project entry and a kit entry compare point for point.
      - cell width x 5.04 um
    * - max_transition, max_capacitance
      - 2.5074 ns and 0.3 pF, the table's ends
+
+A unate arc has one timing group and one internal_power group, with no
+``when``, over all its sensitising side states. An input that moves an output
+both ways (A to S of rdx12t_fa_1, for example) has exactly two of each, one
+positive_unate and one negative_unate. The ``when`` of each is the sum of the
+side states of its sense, and ``sdf_cond`` says the same in SDF syntax.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - timing_sense
+     - when
+     - sdf_cond
+   * - A to S
+     - positive_unate
+     - !B&!CI | B&CI
+     - (B == 1'b0 && CI == 1'b0) || (B == 1'b1 && CI == 1'b1)
+   * - A to S
+     - negative_unate
+     - !B&CI | B&!CI
+     - (B == 1'b0 && CI == 1'b1) || (B == 1'b1 && CI == 1'b0)
+
+A delay of such a group is that of the slowest state that its ``when``
+allows, as the arcs check of ``signoff run`` requires. OpenROAD 26Q2
+(``read_liberty`` in ``openroad -exit -no_init -threads 1``) read a Liberty
+written this way from synthetic measurements of rdx12t_xor2_1 and
+rdx12t_fa_1 with no warning, and listed both conditions of each arc in
+``report_lib_cell``.
 
 rdx12t_tap and rdx12t_fill_1 are in the Liberty with their area and leakage,
 ``dont_use`` and ``dont_touch``, and rdx12t_fill_1 is marked
@@ -132,6 +159,13 @@ specify delay of each arc is the cell_rise and cell_fall entry at an input
 slew of 0.174 ns and a load of 0.039 pF, written as (rise, fall) of the
 output. ``tests/test_verilog.py`` compares one specify line with those two
 entries of a Liberty written by hand.
+
+A timing group with a ``when`` becomes a state-dependent path, such as
+``if (((~B & ~CI) | (B & CI))) (A => S) = (rise, fall);``, so a split arc
+has two paths whose conditions cover every state once. Icarus Verilog 13.0
+(``iverilog -gspecify``) compiled the models written from the synthetic
+Liberty above, and a testbench checked S and CO of rdx12t_fa_1 in all eight
+input states.
 
 Accuracy
 --------

@@ -108,36 +108,29 @@ def timing_groups(cell, results):
 
     groups = {}
     for (output, related), entries in sorted(arcs.items()):
-        senses = {job.arc.sense for job, _ in entries}
-        # one group over every side state for a unate arc, one per state otherwise
-        if len(senses) == 1:
-            splits = [(senses.pop(), (), entries)]
+        by_sense = {}
+        for job, result in entries:
+            by_sense.setdefault(job.arc.sense, []).append((job, result))
+
+        # a non-unate arc gets one group per sense, whose when allows exactly that sense's side states
+        if len(by_sense) == 1:
+            splits = [(sense, None, items) for sense, items in by_sense.items()]
         else:
-            by_side = {}
-            for job, result in entries:
-                by_side.setdefault(job.arc.side, []).append((job, result))
-            splits = [(items[0][0].arc.sense, side, items) for side, items in sorted(by_side.items())]
+            splits = [(sense, sorted({job.arc.side for job, _ in by_sense[sense]}), by_sense[sense])
+                      for sense in ("positive_unate", "negative_unate")]
 
-        for sense, side, items in splits:
-            tables = {}
-            for edge in ("rise", "fall"):
-                chosen = [result for job, result in items if job.edge == edge]
-                if not chosen:
-                    raise LibertyError(f"{cell}: {related} to {output} has no {edge} session")
-                tables[f"cell_{edge}"] = worst([check_table(result, "delay_ns") for result in chosen])
-                tables[f"{edge}_transition"] = worst([check_table(result, "transition_ns") for result in chosen])
-                tables[f"{edge}_power"] = mean([check_table(result, "energy_pj") for result in chosen])
-
+        for sense, sides, items in splits:
+            tables = side_tables(cell, related, output, items)
             pad = " " * 6
             lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";']
-            if side:
-                lines += [f'{pad}  when : "{logic.when(side)}";', f'{pad}  sdf_cond : "{sdf_of(side)}";']
+            if sides:
+                lines += [f'{pad}  when : "{when_of(sides)}";', f'{pad}  sdf_cond : "{sdf_of(sides)}";']
             lines += [f"{pad}  timing_sense : {sense};", f"{pad}  timing_type : combinational;"]
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += table_group(key, "delay_5x5", tables[key], 8)
             lines += [f"{pad}}}", f"{pad}internal_power () {{", f'{pad}  related_pin : "{related}";']
-            if side:
-                lines.append(f'{pad}  when : "{logic.when(side)}";')
+            if sides:
+                lines.append(f'{pad}  when : "{when_of(sides)}";')
             for key in ("rise_power", "fall_power"):
                 lines += table_group(key, "energy_5x5", tables[key], 8)
             lines.append(f"{pad}}}")
@@ -145,8 +138,32 @@ def timing_groups(cell, results):
     return groups
 
 
-def sdf_of(side):
-    return " && ".join(f"{pin} == 1'b{value}" for pin, value in side)
+def side_tables(cell, related, output, items):
+    """Worst delay and transition and mean energy over the side states of one group."""
+    sides = {job.arc.side for job, _ in items}
+    tables = {}
+    for edge in ("rise", "fall"):
+        chosen = {job.arc.side: result for job, result in items if job.edge == edge}
+        missing = sides - set(chosen)
+        if missing:
+            states = "; ".join(logic.when(side) or "no side state" for side in sorted(missing))
+            raise LibertyError(f"{cell}: {related} to {output} has no {edge} session ({states})")
+        chosen = list(chosen.values())
+        tables[f"cell_{edge}"] = worst([check_table(result, "delay_ns") for result in chosen])
+        tables[f"{edge}_transition"] = worst([check_table(result, "transition_ns") for result in chosen])
+        tables[f"{edge}_power"] = mean([check_table(result, "energy_pj") for result in chosen])
+    return tables
+
+
+def when_of(sides):
+    return " | ".join(logic.when(side) for side in sides)
+
+
+def sdf_of(sides):
+    terms = [" && ".join(f"{pin} == 1'b{value}" for pin, value in side) for side in sides]
+    if len(terms) == 1:
+        return terms[0]
+    return " || ".join(f"({term})" if "&&" in term else term for term in terms)
 
 
 def capacitances(results, pin):

@@ -1,11 +1,11 @@
 import pytest
 
-from rdx12t import cells, liberty
+from rdx12t import cells, characterise, liberty, logic
 from rdx12t.cells import CellSpec, Pin
 from rdx12t.corners import LOADS_PF, SLEWS_NS
 from rdx12t.liberty import LibertyError
 
-from charcases import CORNER, PIN_STEP, write_results
+from charcases import CORNER, PIN_STEP, arc_result, edit_arc, undrawn, write_results
 
 
 @pytest.fixture
@@ -117,3 +117,105 @@ def test_unate_arc_takes_the_greater_side_state(tmp_path, majority):
                         for i in range(5)]
             assert liberty.values(table) == [pytest.approx(line) for line in expected]
 
+
+# non-unate arcs, split by sense
+
+# sense of S from A, written out by hand: with B^CI low S follows A, with it high S is !A
+S_FROM_A = {(0, 0): "positive_unate", (0, 1): "negative_unate", (1, 0): "negative_unate", (1, 1): "positive_unate"}
+
+
+def adder_library(tmp_path, monkeypatch, edit=None):
+    undrawn(monkeypatch, "rdx12t_fa_1")
+    runs = write_results(tmp_path / "char", "rdx12t_fa_1")
+    if edit:
+        edit(runs)
+    path = liberty.write(CORNER, ["rdx12t_fa_1"], runs, tmp_path / "lib")
+    return liberty.parse(path.read_text()).one("cell", "rdx12t_fa_1")
+
+
+def groups(cell, output, related, kind="timing"):
+    return [group for group in cell.one("pin", output).find(kind) if group.attributes["related_pin"] == related]
+
+
+def by_sense(cell, output, related):
+    found = {group.attributes["timing_sense"]: group for group in groups(cell, output, related)}
+    assert len(found) == 2 == len(groups(cell, output, related))
+    return found
+
+
+def test_sum_of_side_states_matches_the_hand_table(tmp_path, monkeypatch):
+    found = by_sense(adder_library(tmp_path, monkeypatch), "S", "A")
+    conditions = {sense: logic.parse(group.attributes["when"]) for sense, group in found.items()}
+    for (b, ci), sense in S_FROM_A.items():
+        for candidate, tree in conditions.items():
+            assert logic.evaluate(tree, {"B": b, "CI": ci}) == (candidate == sense), (b, ci, candidate)
+
+
+def test_split_groups_carry_when_and_sdf_cond(tmp_path, monkeypatch):
+    cell = adder_library(tmp_path, monkeypatch)
+    found = by_sense(cell, "S", "A")
+    assert found["positive_unate"].attributes["when"] == "!B&!CI | B&CI"
+    assert found["positive_unate"].attributes["sdf_cond"] == "(B == 1'b0 && CI == 1'b0) || (B == 1'b1 && CI == 1'b1)"
+    assert found["negative_unate"].attributes["when"] == "!B&CI | B&!CI"
+    powers = groups(cell, "S", "A", "internal_power")
+    assert sorted(group.attributes["when"] for group in powers) == ["!B&!CI | B&CI", "!B&CI | B&!CI"]
+
+    # the carry is unate, so one group with no condition
+    for related in ("A", "B", "CI"):
+        carry = groups(cell, "CO", related)
+        assert len(carry) == 1 and "when" not in carry[0].attributes and "sdf_cond" not in carry[0].attributes
+
+
+@pytest.mark.parametrize("first, second", [(0.31, 0.22), (0.22, 0.31)])
+def test_split_group_takes_its_own_worst(tmp_path, monkeypatch, first, second):
+    # the negative states are the slowest of all, so a group that strays across senses shows it
+    def edit(runs):
+        for side, value in (({"B": 0, "CI": 0}, first), ({"B": 1, "CI": 1}, second),
+                            ({"B": 0, "CI": 1}, 0.9), ({"B": 1, "CI": 0}, 0.8)):
+            edit_arc(runs, "rdx12t_fa_1", "A", "S", "rise", side,
+                     delay_ns=value, transition_ns=value / 2, energy_pj=value / 100)
+
+    cell = adder_library(tmp_path, monkeypatch, edit)
+    expected = {"positive_unate": 0.31, "negative_unate": 0.9}
+    for sense, group in by_sense(cell, "S", "A").items():
+        assert liberty.values(group.one("cell_rise")) == [[pytest.approx(expected[sense])] * 5] * 5
+        assert liberty.values(group.one("rise_transition")) == [[pytest.approx(expected[sense] / 2)] * 5] * 5
+
+    # energy stays the mean of the group's own states
+    energy = {"!B&!CI | B&CI": (first + second) / 200, "!B&CI | B&!CI": (0.9 + 0.8) / 200}
+    for group in groups(cell, "S", "A", "internal_power"):
+        assert liberty.values(group.one("rise_power")) == [[pytest.approx(energy[group.attributes["when"]])] * 5] * 5
+
+
+def test_split_arc_with_a_missing_session_fails(tmp_path, monkeypatch):
+    def edit(runs):
+        edit_arc(runs, "rdx12t_fa_1", "A", "S", "fall", {"B": 1, "CI": 0}).unlink()
+
+    with pytest.raises(LibertyError, match="no measurements of session A-S-fall-B1-CI0"):
+        adder_library(tmp_path, monkeypatch, edit)
+
+
+def test_split_arc_with_a_garbled_result_fails(tmp_path, monkeypatch):
+    def edit(runs):
+        edit_arc(runs, "rdx12t_fa_1", "A", "S", "rise", {"B": 1, "CI": 1}).write_text('{"kind": "arc", "delay')
+
+    with pytest.raises(LibertyError, match="A-S-rise-B1-CI1.*result.json"):
+        adder_library(tmp_path, monkeypatch, edit)
+
+
+def test_split_arc_with_a_word_in_a_table_fails(tmp_path, monkeypatch):
+    def edit(runs):
+        edit_arc(runs, "rdx12t_fa_1", "A", "S", "rise", {"B": 0, "CI": 1}, delay_ns="0.2")
+
+    with pytest.raises(LibertyError, match="A-S-rise-B0-CI1: delay_ns holds a value that is not a number"):
+        adder_library(tmp_path, monkeypatch, edit)
+
+
+def test_group_without_a_side_state_fails():
+    # a session list that lost one side state's fall edge
+    runs = {}
+    for job in characterise.sessions(CORNER, "rdx12t_xor2_1"):
+        if job.arc and not (job.edge == "fall" and job.arc.side == (("B", 1),) and job.arc.related == "A"):
+            runs[job.name] = (job, arc_result(job))
+    with pytest.raises(LibertyError, match=r"A to Y has no fall session \(B\)"):
+        liberty.timing_groups("rdx12t_xor2_1", runs)

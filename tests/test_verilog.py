@@ -2,8 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from rdx12t import liberty, verilog
+from rdx12t import liberty, logic, verilog
 from rdx12t.verilog import VerilogError
+
+from charcases import CORNER, edit_arc, undrawn, write_results
 
 CASE = Path(__file__).resolve().parent / "cases" / "rdx12t_inv_1_delays.lib"
 
@@ -75,3 +77,39 @@ def test_missing_liberty_fails(tmp_path):
 def test_conditional_arc_gets_an_if():
     text = CASE.read_text().replace('related_pin : "A";', 'related_pin : "A";\n        when : "!A";', 1)
     assert "    if (~A) (A => Y) = (0.1988, 0.1377);\n" in verilog.model("rdx12t_inv_1", library(text))
+
+
+# sense of S from A, by hand, keyed by (B, CI)
+S_FROM_A = {(0, 0): "positive", (0, 1): "negative", (1, 0): "negative", (1, 1): "positive"}
+
+
+def adder_model(tmp_path, monkeypatch):
+    undrawn(monkeypatch, "rdx12t_fa_1")
+    runs = write_results(tmp_path / "char", "rdx12t_fa_1")
+    for (b, ci), sense in S_FROM_A.items():
+        edit_arc(runs, "rdx12t_fa_1", "A", "S", "rise", {"B": b, "CI": ci},
+                 delay_ns=0.31 if sense == "positive" else 0.9)
+    path = liberty.write(CORNER, ["rdx12t_fa_1"], runs, tmp_path / "lib")
+    return verilog.model("rdx12t_fa_1", liberty.parse(path.read_text()))
+
+
+def test_split_arc_gets_one_if_for_each_sense(tmp_path, monkeypatch):
+    # fall of S from A is the synthetic 1 + 0.5 + 0.1 + 0.01 + 0.005 at slew index 1, load index 1
+    text = adder_model(tmp_path, monkeypatch)
+    assert "    if (((~B & ~CI) | (B & CI))) (A => S) = (0.3100, 1.6150);\n" in text
+    assert "    if (((~B & CI) | (B & ~CI))) (A => S) = (0.9000, 1.6150);\n" in text
+    assert text.count("(A => CO)") == 1 and "    (A => CO) = (" in text
+
+
+def test_split_conditions_cover_each_side_state_once(tmp_path, monkeypatch):
+    text = adder_model(tmp_path, monkeypatch)
+    paths = [line.strip() for line in text.splitlines() if "(A => S)" in line]
+    assert len(paths) == 2
+    for (b, ci), sense in S_FROM_A.items():
+        allowed = []
+        for path in paths:
+            condition = path[len("if ("):path.index(") (A => S)")].replace("~", "!")
+            if logic.evaluate(logic.parse(condition), {"B": b, "CI": ci}):
+                allowed.append(path)
+        assert len(allowed) == 1, (b, ci)
+        assert ("0.3100" if sense == "positive" else "0.9000") in allowed[0]
