@@ -376,3 +376,13 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
        tests/test_blockreport.py, test_garbled_lef_fails and
        test_garbled_tech_lef_fails; tests/test_stream.py,
        test_def_cut_short_fails and test_unknown_via_fails.
+   * - 32
+     - The Liberty writer took NaN and infinite table entries
+     - A result.json with NaN or Infinity in a delay table (Python's json
+       module reads both) passed the writer's check, so the worst of a group
+       could come out as nan.
+     - minor
+     - A table entry that is not a finite number is an error that names the
+       session and the table.
+     - tests/test_liberty.py,
+       test_split_arc_with_a_table_entry_that_is_no_number_fails.

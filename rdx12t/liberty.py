@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -78,7 +79,8 @@ def check_table(result, key):
     if (not isinstance(table, list) or len(table) != len(SLEWS_NS)
             or any(not isinstance(line, list) or len(line) != len(LOADS_PF) for line in table)):
         raise LibertyError(f"{result.get('session')}: {key} is not a {len(SLEWS_NS)} x {len(LOADS_PF)} table")
-    if any(not isinstance(value, (int, float)) for line in table for value in line):
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+           for line in table for value in line):
         raise LibertyError(f"{result.get('session')}: {key} holds a value that is not a number")
     if result.get("slews_ns") != list(SLEWS_NS) or result.get("loads_pf") != list(LOADS_PF):
         raise LibertyError(f"{result.get('session')}: measured on another index")

@@ -203,9 +203,10 @@ def test_split_arc_with_a_garbled_result_fails(tmp_path, monkeypatch):
         adder_library(tmp_path, monkeypatch, edit)
 
 
-def test_split_arc_with_a_word_in_a_table_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("value", ["0.2", float("nan"), float("inf"), True])
+def test_split_arc_with_a_table_entry_that_is_no_number_fails(tmp_path, monkeypatch, value):
     def edit(runs):
-        edit_arc(runs, "rdx12t_fa_1", "A", "S", "rise", {"B": 0, "CI": 1}, delay_ns="0.2")
+        edit_arc(runs, "rdx12t_fa_1", "A", "S", "rise", {"B": 0, "CI": 1}, delay_ns=value)
 
     with pytest.raises(LibertyError, match="A-S-rise-B0-CI1: delay_ns holds a value that is not a number"):
         adder_library(tmp_path, monkeypatch, edit)
