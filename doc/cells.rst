@@ -135,6 +135,57 @@ shorter than the kit's at the typical corner. The tie cells leak less than the
 kit's, whose leakage at the slow corner is 14.3 pW (sg13g2_tiehi) and 12.6 pW
 (sg13g2_tielo) against 5.2 pW and 4.0 pW here.
 
+Kit references for the adder cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rdx12t_xor2_1 is compared with sg13g2_xor2_1, and rdx12t_fa_1 with a one-bit
+full adder built from kit cells, because the kit has no full adder cell.
+``study/kit_compare.py`` synthesises ``study/kit_adder/fa.v`` with Yosys
+(``study/kit_adder/synth.tcl``: ``synth``, then ``abc`` on the kit's typical
+Liberty with every cell that the kit marks dont_use left out) and times the
+netlist, ``study/kit_adder/fa_kit.v``, in OpenSTA under OpenROAD
+(``study/kit_adder/time.tcl``). Each input has a slew of 0.174 ns and each
+output a load of 0.039 pF. No wire load is set, so an internal net carries
+only the capacitance of the pins that it drives. The input capacitance of a
+port is the sum of the Liberty capacitance of the kit pins on it, and the
+delay from an input to an output is the later of the rising and falling
+arrival. The script checks that the netlist is a full adder in all eight
+input states before it reports it.
+
+Yosys 0.69 used sg13g2_a21oi_1, sg13g2_a22oi_1, sg13g2_inv_1, sg13g2_nand3_1
+and two sg13g2_nor2_1, 48.951 um2 in all. The run of the script at the commit
+that added this section gave the figures below. Input a drives sg13g2_nor2_1
+B, sg13g2_a21oi_1 A2 and sg13g2_nand3_1 B, whose typical capacitances
+(2.919, 3.049 and 3.009 fF) add up to the 8.98 fF in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Area, um2
+     - Input capacitance A / B / CI, fF
+     - Worst delay to S from A / B / CI, ps
+     - Worst delay to CO from A / B / CI, ps
+   * - typ_1p20V_25C
+     - kit adder
+     - 48.9510
+     - 8.98 / 8.72 / 8.93
+     - 741.8 / 704.4 / 738.2
+     - 402.6 / 365.2 / 399.0
+   * - slow_1p08V_125C
+     - kit adder
+     - 48.9510
+     - 8.41 / 8.21 / 8.38
+     - 1171.1 / 1117.3 / 1163.0
+     - 605.2 / 551.4 / 597.1
+
+The script prints the same table with a row for rdx12t_fa_1 (its worst delay
+is taken over both ``when`` groups of S and both edges), and a table of
+every timing group of rdx12t_xor2_1 and sg13g2_xor2_1. lib/ does not hold
+either new cell yet, so the script names the missing cells and exits with
+status 1, and the rdx12t rows are not in this manual yet.
+
 Pins
 ----
 
