@@ -143,7 +143,8 @@ allows, as the arcs check of ``signoff run`` requires. OpenROAD 26Q2
 (``read_liberty`` in ``openroad -exit -no_init -threads 1``) read a Liberty
 written this way from synthetic measurements of rdx12t_xor2_1 and
 rdx12t_fa_1 with no warning, and listed both conditions of each arc in
-``report_lib_cell``.
+``report_lib_cell``. OpenSTA 3.1.0 wrote an SDF of one rdx12t_fa_1 from it,
+with each ``sdf_cond`` as a COND, and read that SDF back with no warning.
 
 rdx12t_tap and rdx12t_fill_1 are in the Liberty with their area and leakage,
 ``dont_use`` and ``dont_touch``, and rdx12t_fill_1 is marked
