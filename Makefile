@@ -5,7 +5,8 @@ export PDK_ROOT
 TIMED := scripts/timed
 CELLS := rdx12t_inv_1 rdx12t_tiehi rdx12t_tielo rdx12t_xor2_1 rdx12t_fa_1 rdx12t_tap rdx12t_fill_1
 GDS := $(CELLS:%=build/gds/%.gds)
-GENERATORS := rdx12t/cells.py rdx12t/canvas.py rdx12t/template.py rdx12t/rules.py rdx12t/layers.py
+GENERATORS := rdx12t/cells.py rdx12t/xor2.py rdx12t/adder.py rdx12t/canvas.py rdx12t/template.py rdx12t/rules.py \
+	rdx12t/layers.py
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHARACTERISER := rdx12t/characterise.py rdx12t/measure.py rdx12t/corners.py rdx12t/logic.py \
 	rdx12t/cells.py signoff/rdx12t.limits.toml

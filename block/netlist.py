@@ -6,6 +6,7 @@ HEADER = "// written by block/netlist.py; change the generator, not this file\n"
 CHAIN = 64
 FAN_OUT = 16
 TIED = 2
+ADDER = 4
 
 
 def declaration(keyword, names):
@@ -19,14 +20,20 @@ def netlist():
     fan = [f"fan{index}" for index in range(FAN_OUT)]
     high = [f"hi{index}" for index in range(TIED)]
     low = [f"lo{index}" for index in range(TIED)]
-    outputs = ["chain"] + fan + high + low
+    x = [f"x{index}" for index in range(ADDER)]
+    y = [f"y{index}" for index in range(ADDER)]
+    total = [f"sum{index}" for index in range(ADDER)]
+    carry = ["cin"] + [f"c{index}" for index in range(1, ADDER)] + ["cout"]
+    parity = [f"parity{index}" for index in range(ADDER - 2)] + ["parity"]
+    inputs = ["a"] + x + y + ["cin"]
+    outputs = ["chain"] + fan + high + low + total + ["cout", "parity"]
 
     lines = [HEADER,
-             *textwrap.wrap(f"module rdx12t_block (a, {', '.join(outputs)});", 96,
+             *textwrap.wrap(f"module rdx12t_block ({', '.join(inputs + outputs)});", 96,
                             subsequent_indent="    ", break_on_hyphens=False),
-             "  input a;",
+             *declaration("input", inputs),
              *declaration("output", outputs),
-             *declaration("wire", chain[1:-1]),
+             *declaration("wire", chain[1:-1] + carry[1:-1] + parity[:-1]),
              "  wire hi, lo;",
              "",
              f"  // chain of {CHAIN} inverters"]
@@ -44,6 +51,15 @@ def netlist():
         lines.append(f"  rdx12t_inv_1 u_hi_{index} (.A(hi), .Y({name}));")
     for index, name in enumerate(low):
         lines.append(f"  rdx12t_inv_1 u_lo_{index} (.A(lo), .Y({name}));")
+
+    lines += ["", f"  // {ADDER}-bit ripple-carry adder and the parity of its sum"]
+    for index in range(ADDER):
+        lines.append(f"  rdx12t_fa_1 u_add_{index} (.A({x[index]}), .B({y[index]}), .CI({carry[index]}), "
+                     f".CO({carry[index + 1]}), .S({total[index]}));")
+    previous = total[0]
+    for index, name in enumerate(parity):
+        lines.append(f"  rdx12t_xor2_1 u_parity_{index} (.A({previous}), .B({total[index + 1]}), .Y({name}));")
+        previous = name
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
