@@ -139,6 +139,210 @@ MACRO rdx12t_tielo
   END
 END rdx12t_tielo
 
+MACRO rdx12t_xor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN rdx12t_xor2_1 0 0 ;
+  SIZE 3.36 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE rdx12t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.7722 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.025 1.55 1.185 1.575 ;
+        RECT 1.875 1.55 2.035 1.81 ;
+        RECT 1.025 1.575 1.875 1.785 ;
+        RECT 1.025 1.785 1.185 1.81 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.7722 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.575 4.095 0.865 4.29 ;
+        RECT 1.055 4.095 1.345 4.29 ;
+        RECT 0.38 4.29 2.42 4.45 ;
+        RECT 2.42 4.29 2.68 4.61 ;
+        RECT 0.38 4.45 0.64 4.61 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.1286 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.705 0.4 1.865 1.155 ;
+        RECT 1.535 1.155 2.375 1.365 ;
+        RECT 1.705 1.365 1.865 1.37 ;
+        RECT 2.215 1.365 2.375 3.63 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.975 4.63 1.575 4.82 ;
+        RECT 0 4.82 3.36 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0.175 0.22 0.335 1.335 ;
+        RECT 1.195 0.22 1.355 1.3 ;
+        RECT 2.725 0.22 2.885 1.335 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.685 0.4 0.845 2.08 ;
+      RECT 0.175 2.08 0.335 3.97 ;
+      RECT 0.335 2.08 1.66 2.24 ;
+      RECT 1.705 2.715 1.865 3.95 ;
+      RECT 2.725 2.715 2.885 3.95 ;
+      RECT 1.655 3.95 2.935 4.11 ;
+  END
+END rdx12t_xor2_1
+
+MACRO rdx12t_fa_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN rdx12t_fa_1 0 0 ;
+  SIZE 8.16 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE rdx12t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.37 2.02 7.225 2.18 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.935 2.44 6.79 2.6 ;
+    END
+  END B
+  PIN CI
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.88 2.86 6.355 3.02 ;
+    END
+  END CI
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.7161 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.125 0.42 0.385 0.92 ;
+        RECT 0.135 0.92 0.345 3.745 ;
+        RECT 0.125 3.745 0.385 4.585 ;
+    END
+  END CO
+  PIN S
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.7161 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.775 0.42 8.035 0.92 ;
+        RECT 7.815 0.92 8.025 3.745 ;
+        RECT 7.775 3.745 8.035 4.585 ;
+    END
+  END S
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.68 3.76 0.94 4.82 ;
+        RECT 2.645 3.76 2.905 4.82 ;
+        RECT 3.8 3.76 4.06 4.82 ;
+        RECT 4.82 3.76 5.08 4.82 ;
+        RECT 7.22 3.76 7.48 4.82 ;
+        RECT 0 4.82 8.16 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 8.16 0.22 ;
+        RECT 0.68 0.22 0.94 0.89 ;
+        RECT 2.645 0.22 2.905 0.89 ;
+        RECT 3.8 0.22 4.06 0.89 ;
+        RECT 4.82 0.22 5.08 0.89 ;
+        RECT 7.22 0.22 7.48 0.89 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.625 0.42 1.885 0.92 ;
+      RECT 2.135 0.42 2.395 0.92 ;
+      RECT 3.155 0.42 3.415 0.92 ;
+      RECT 4.31 0.42 4.57 0.92 ;
+      RECT 5.33 0.42 5.59 0.92 ;
+      RECT 5.84 0.42 6.1 0.92 ;
+      RECT 1.675 0.92 1.835 1.18 ;
+      RECT 2.185 0.92 2.345 1.18 ;
+      RECT 3.205 0.92 3.365 1.18 ;
+      RECT 4.36 0.92 4.52 1.18 ;
+      RECT 5.38 0.92 5.54 1.18 ;
+      RECT 5.89 0.92 6.05 1.18 ;
+      RECT 0.525 1.18 1.885 1.34 ;
+      RECT 2.135 1.18 3.415 1.34 ;
+      RECT 4.31 1.18 5.59 1.34 ;
+      RECT 5.84 1.18 7.635 1.34 ;
+      RECT 0.525 1.6 5.845 1.76 ;
+      RECT 0.525 3.28 1.885 3.44 ;
+      RECT 2.135 3.28 3.415 3.44 ;
+      RECT 4.31 3.28 5.59 3.44 ;
+      RECT 5.84 3.28 7.635 3.44 ;
+      RECT 1.675 3.44 1.835 3.745 ;
+      RECT 2.185 3.44 2.345 3.745 ;
+      RECT 3.205 3.44 3.365 3.745 ;
+      RECT 4.36 3.44 4.52 3.745 ;
+      RECT 5.38 3.44 5.54 3.745 ;
+      RECT 5.89 3.44 6.05 3.745 ;
+      RECT 1.625 3.745 1.885 4.585 ;
+      RECT 2.135 3.745 2.395 4.585 ;
+      RECT 3.155 3.745 3.415 4.585 ;
+      RECT 4.31 3.745 4.57 4.585 ;
+      RECT 5.33 3.745 5.59 4.585 ;
+      RECT 5.84 3.745 6.1 4.585 ;
+  END
+END rdx12t_fa_1
+
 MACRO rdx12t_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
