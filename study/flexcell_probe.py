@@ -74,6 +74,13 @@ def build(variant, rail):
     cells.append(fab.inv(drive=1))
     cells.append(fab.one())
     cells.append(fab.zero())
+
+    # with 1.12 um rails and the edge at 2.22 um the xor's layouter gives up
+    unbuilt = {}
+    try:
+        cells.append(fab.xor())
+    except ValueError as error:
+        unbuilt["xor2_x0"] = str(error)
     for cell in cells:
         cell.layout
     merge(lib)
@@ -86,7 +93,7 @@ def build(variant, rail):
     gds_dir.mkdir(parents=True, exist_ok=True)
     for cell in cells:
         layout.cell(cell.name).write(str(gds_dir / f"{cell.name}.gds"))
-    return cells, layout
+    return cells, layout, unbuilt
 
 
 def run_drc(variant, cell_name):
@@ -136,26 +143,35 @@ def main():
     for variant, rail in VARIANTS.items():
         built[variant] = build(variant, rail)
 
-    jobs = [(v, c.name) for v, (cells, _) in built.items() for c in cells]
+    jobs = [(v, c.name) for v, (cells, _, _) in built.items() for c in cells]
     with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run_drc(*job), jobs)))
 
     failed = False
     say(f"drc: run_drc.py {' '.join(DRC_OPTIONS)} (deep mode, main deck + sg13g2_maximal)")
-    for variant, (cells, _) in built.items():
+    for variant, (cells, _, unbuilt) in built.items():
         say(f"{variant} (Metal1 rails {VARIANTS[variant]} um)")
         for cell in cells:
             counts, error = results[(variant, cell.name)]
             label = f"  {cell.name} ({sites(cell)} sites)"
             failed = failed or bool(error)
             say(f"{label}: DRC FAILED: {error}" if error else f"{label}: {kitdrc.describe(counts)}")
+        for name, error in unbuilt.items():
+            say(f"  {name}: not built: {error}")
     say()
 
-    cells, layout = built["rail0p44"]
+    cells, layout, _ = built["rail0p44"]
     inverter = next(c for c in cells if c.name.startswith("inv"))
     say(f"rail0p44 {inverter.name}")
     inverter_findings(layout, inverter)
     say()
+
+    xor = next((c for c in cells if c.name.startswith("xor")), None)
+    if xor is not None:
+        devices = [i for i in xor.circuit.instances if i.prim.name.endswith(("nmos", "pmos"))]
+        widths = sorted({(i.prim.name, i.params["w"]) for i in devices})
+        say(f"rail0p44 {xor.name}: {sites(xor)} sites, {len(devices)} transistors, widths {widths}")
+        say()
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     cpu = sum(u.ru_utime + u.ru_stime for u in usage)
