@@ -143,7 +143,7 @@ def draw(name):
     canvas.rect(layers.METAL1, snap(s0 - CONTACT / 2), snap(nor_y - CONTACT / 2),
                 snap(g_nor + CONTACT / 2 + endcap), snap(nor_y + CONTACT / 2))
 
-    # A: pads pushed apart so that the nor and Y strips pass beside them
+    # A: pads shifted toward the nor gate so that the nor and Y strips pass beside them
     a_left = poly_pad(canvas, g_a1, a_y, pad_shift)
     a_right = poly_pad(canvas, g_a2, a_y, -pad_shift)
     for x in (a_left, a_right):
