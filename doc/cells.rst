@@ -2,15 +2,17 @@ Cells
 =====
 
 The first cells of the library are the gate column cells rdx12t_inv_1,
-rdx12t_tiehi and rdx12t_tielo, the tie cell rdx12t_tap and the filler
-rdx12t_fill_1. Each has a generator in ``rdx12t/cells.py``, a schematic
+rdx12t_tiehi and rdx12t_tielo, the exclusive OR rdx12t_xor2_1, the tie cell
+rdx12t_tap and the filler rdx12t_fill_1. Each has a generator in
+``rdx12t/cells.py`` (``rdx12t/xor2.py`` for rdx12t_xor2_1), a schematic
 ``cells/CELL.spice`` written as a transistor netlist and never derived from
 the layout, a LEF macro in ``lef/rdx12t.lef`` written
 from its GDS by ``rdx12t/lef.py``, and a Verilog model in ``verilog/CELL.v``.
 The models of rdx12t_tap and rdx12t_fill_1 are empty modules, so that a
 netlist that places them still simulates. The Liberty at both corners and the
 specify delays of the Verilog models come from the characteriser (see
-Characterisation).
+Characterisation). rdx12t_xor2_1 is not characterised yet, so it has no
+Liberty entry and no Verilog model.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +41,12 @@ Characterisation).
      - 2 sites, 0.96 um
      - 4.8384
      - sg13g2_tielo, 7.2576
+   * - rdx12t_xor2_1
+     - Y = A ^ B
+     - 10: nMOS 1.19 um, pMOS 1.78 um
+     - 7 sites, 3.36 um
+     - 16.934
+     - sg13g2_xor2_1, 14.5152
    * - rdx12t_tap
      - NWell tie to VDD, substrate tie to VSS
      - none
@@ -217,6 +225,21 @@ Pins
      - output
      - 0.24 on track 2.10 um, 0.72 on tracks 0.84 to 2.10 um
      - diffusion 0.2516
+   * - rdx12t_xor2_1
+     - A
+     - input
+     - 1.20 and 1.68 on track 1.68 um
+     - gate 0.7722
+   * - rdx12t_xor2_1
+     - B
+     - input
+     - 0.72 and 1.20 on track 4.20 um
+     - gate 0.7722
+   * - rdx12t_xor2_1
+     - Y
+     - output
+     - 1.68 and 2.16 on track 1.26 um
+     - diffusion 1.1286
 
 Every cell has VDD and VSS on its rails.
 
@@ -255,6 +278,113 @@ diode-connected nMOS holds the gate low and the pMOS drives L_HI. rdx12t_tielo
 is the mirror: the diode-connected pMOS holds the gate high and the nMOS
 drives L_LO. No gate of the tie cells connects to a pin or a rail.
 
+Exclusive OR
+------------
+
+rdx12t_xor2_1 is a NOR2 whose output, net nor, drives the third input of an
+AOI21, so Y = !(A & B | nor). Every nMOS is 1.19 um and every pMOS 1.78 um
+wide. The AOI21 pulls Y through two devices in series in both directions, so
+each device is about 1.6 times the inverter's, and a series pair then drives
+about 80 % as hard as rdx12t_inv_1 both ways (0.595 um against 0.74 um, and
+0.89 um against 1.12 um) at the inverter's pMOS to nMOS ratio of 1.5. The
+pMOS is the widest that fits below the VDD strap, as in the gate column, and
+the nMOS the widest that leaves the A pads on track 1.68 um. The NOR2 has the same widths, so that
+each strip is one rectangle of diffusion.
+
+One nMOS strip and one pMOS strip share five straight poly gates, in the order
+B, A, nor, A, B. The first two belong to the NOR2 and the last three to the
+AOI21, whose pMOS stack is drawn with the nor device next to VDD. With that
+order both networks share all their diffusion. The columns, from left to
+right, are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - x, um
+     - Column
+     - nMOS
+     - pMOS
+   * - 0.255
+     - contacts
+     - VSS
+     - nor
+   * - 0.51
+     - gate B
+     - NOR2, to VSS
+     - NOR2, in series
+   * - 0.765
+     - contacts
+     - nor
+     - none (between the series pMOS)
+   * - 1.02
+     - gate A
+     - NOR2, to VSS
+     - NOR2, in series
+   * - 1.275
+     - contacts
+     - VSS
+     - VDD, through the strap
+   * - 1.53
+     - gate nor
+     - AOI21, Y to VSS
+     - AOI21, VDD to aoi_p
+   * - 1.785
+     - contacts
+     - Y
+     - aoi_p
+   * - 2.04
+     - gate A
+     - AOI21, in series
+     - AOI21, aoi_p to Y
+   * - 2.295
+     - contacts
+     - none (between the series nMOS)
+     - Y
+   * - 2.55
+     - gate B
+     - AOI21, in series
+     - AOI21, Y to aoi_p
+   * - 2.805
+     - contacts
+     - VSS
+     - aoi_p
+
+The nMOS needs no contact at 2.295 um and the pMOS none at 0.765 um, but the
+two gaps differ, so with straight gates every gap keeps the 0.38 um of two
+Cnt.f spaces and a contact. The diffusion is then 2.85 um long, against the
+2.67 um that six sites leave between the 0.105 um keep-outs, so the cell is
+seven sites wide and 0.30 um of the last site is unused. An order with the
+nor gate anywhere but in the middle breaks one of the strips and needs eight
+sites.
+
+All wiring is Metal1 and poly.
+
+- nor runs on a wire at y = 2.16 um from the pMOS column at 0.255 um, over the
+  nMOS drain strip at 0.765 um, to a poly pad on the nor gate. That pad sits
+  one poly space (Gat.b) above the A pads.
+- The A pads sit on the two A gates at y = 1.68 um, shifted 0.085 um toward
+  the nor gate, so that the nor strip and the Y strip pass them at M1.b. The
+  pin is the wire between the pads, 0.21 um high on track 1.68 um.
+- Y is a bar on track 1.26 um over the nMOS, from the drain column at
+  1.785 um to a strip at 2.295 um that climbs to the pMOS drain contacts.
+- A wire at y = 3.95 to 4.11 um joins the two aoi_p columns over the Y
+  contacts, which stop one M1.b below it.
+- The pMOS source between the A and nor gates runs up as a neck to a row of two
+  contacts under the VDD rail, as in the gate column, so that the B wire can
+  pass between the pMOS and the rail.
+- B has a pad above the pMOS on each B gate, at y = 4.53 um, joined by a wire
+  at 4.29 to 4.45 um that keeps M1.b below the strap's Metal1 tab. Two
+  landings hang from it onto track 4.20 um.
+- The nMOS sources at 0.255, 1.275 and 2.805 um have Metal1 strips to the VSS
+  rail. The A wire keeps M1.b above the one at 1.275 um.
+
+``signoff run signoff/rdx12t.toml --only drc,lvs,abutment,original,lef`` at
+the commit that added this section found no drc violation with the cell
+between taps, matched 10 devices and 5 ports in lvs, found no violation on
+105 side-by-side junctions in 13 rows in the abutment check of the library,
+found the cell different from all 168 kit cells, and passed the lef items of
+the cell (size, pins and cover).
+
 Generator paths
 ---------------
 
@@ -277,6 +407,11 @@ DRC deck. The two earlier paths were tried first and fell short, as below.
      - klayout.db
      - c4m-flexcell's one_x1 and zero_x1 break 13 rules with 0.44 um rails and
        are 3 sites wide; they are gate column cells like the inverter
+   * - rdx12t_xor2_1
+     - klayout.db
+     - c4m-flexcell's xor2_x0 is not built with 1.12 um rails and, with
+       0.44 um rails, is 8 sites wide with twelve 0.78 um devices and breaks
+       12 rules; PDKMaster's circuit layouter was not tried on it
    * - rdx12t_tap
      - klayout.db
      - c4m-flexcell's well ties lie under the rails and break LU.a and pSD.c
@@ -294,9 +429,10 @@ c4m-flexcell
 ~~~~~~~~~~~~
 
 The flexcell probe builds flexcell's fill, well tie, inverter, tie-high
-(one_x1) and tie-low (zero_x1) on a c4m-flexcell canvas with cell_height
-5.04 um, a 0.48 um grid, well_edge_height 2.22 um and nmos_min_w and
-pmos_min_w of 0.78 um, once with 1.12 um rails and once with 0.44 um rails.
+(one_x1), tie-low (zero_x1) and exclusive OR (xor2_x0) on a c4m-flexcell
+canvas with cell_height 5.04 um, a 0.48 um grid, well_edge_height 2.22 um and
+nmos_min_w and pmos_min_w of 0.78 um, once with 1.12 um rails and once with
+0.44 um rails.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +472,12 @@ pmos_min_w of 0.78 um, once with 1.12 um rails and once with 0.44 um rails.
      - 3 sites
      - clean
      - 24 markers of the same 13 rules as one_x1
+   * - xor2_x0
+     - 8 sites
+     - not built
+     - 73 markers of 12 rules: Cnt.d 2, Cnt.f 4, Cnt.j 10, CntB.a 8,
+       CntB.a1 4, CntB.b2 14, CntB.f 4, CntB.h1 4, Gat.c 12, LU.a 1,
+       M1.c1 4, pSD.i 6
 
 This repeats the earlier finding: flexcell's inverter at 5.04 um is clean with
 1.12 um rails and breaks CntB, Cnt.f, Gat.c, pSD.i, M1.c1 and LU.a with 0.44 um
@@ -347,6 +489,14 @@ rails lie inside the cell, from the edge inward, not centred on the edge, and
 the inverter's VDD and VSS pins reach the top and bottom edges. With 1.12 um
 rails the ties fit under the rails, which a tapless template does not want,
 and the inverter's devices grow to 1.02 and 1.62 um.
+
+With 1.12 um rails flexcell's layouter stops on xor2_x0 with "Not enough
+height for fitting one row". With 0.44 um rails it draws twelve devices of
+0.78 um in 8 sites, where rdx12t_xor2_1 has ten in 7, and breaks the
+inverter's contact bar, end cap and pSD rules and also Cnt.d and Cnt.j. The
+xor2_x0 figures come from a run of ``study/flexcell_probe.py`` alone, at the
+commit that added them. ``study/pdkmaster_probe.py`` and
+``study/row_ends.py`` were not run again then.
 
 PDKMaster's circuit layouter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
