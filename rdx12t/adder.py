@@ -198,9 +198,11 @@ def draw(name):
             return -PAD_OFFSET
         return 0.0
 
+    via_half = rule("V1.a") / 2 + rule("V1.c")
+
     def track(y, xs, net=None):
         left, right = snap(min(xs) - pad_half), snap(max(xs) + pad_half)
-        half = CONTACT / 2
+        half = via_half if net else CONTACT / 2
         if net:
             canvas.pin(net, left, snap(y - half), right, snap(y + half))
         else:
@@ -237,13 +239,16 @@ def draw(name):
         else:
             track(y, points, net)
 
-    # outputs: vertical strips through the band at the strip ends, on the site centre
-    via_half = rule("V1.a") / 2 + rule("V1.c")
-    for node, net in ((left_end, "CO"), (right_end, "S")):
+    # outputs: vertical strips through the band at the strip ends, on the site centre, with a stub
+    # to the next site centre on a gate track that ends far enough away
+    via_end = rule("V1.a") / 2 + rule("V1.c1")
+    for node, net, stub_y, step in ((left_end, "CO", GATE_TRACKS["A"], 1), (right_end, "S", GATE_TRACKS["CI"], -1)):
         centre = round(tp.M2_OFFSET + tp.M2_PITCH * round((node.x - tp.M2_OFFSET) / tp.M2_PITCH), 3)
         left = snap(min(node.x - CONTACT / 2, centre - via_half))
         right = snap(max(node.x + CONTACT / 2, centre + via_half))
         canvas.pin(net, left, snap(n_signal[0] - CONTACT / 2), right, snap(p_signal[-1] + CONTACT / 2))
+        reach = snap(centre + step * (tp.M2_PITCH + via_end))
+        canvas.pin(net, min(left, reach), snap(stub_y - via_half), max(right, reach), snap(stub_y + via_half))
     return canvas
 
 
