@@ -232,7 +232,7 @@ MACRO rdx12t_fa_1
     ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.37 2.02 7.225 2.18 ;
+        RECT 1.37 1.995 7.225 2.205 ;
     END
   END A
   PIN B
@@ -242,7 +242,7 @@ MACRO rdx12t_fa_1
     ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.935 2.44 6.79 2.6 ;
+        RECT 0.935 2.415 6.79 2.625 ;
     END
   END B
   PIN CI
@@ -252,7 +252,7 @@ MACRO rdx12t_fa_1
     ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.88 2.86 6.355 3.02 ;
+        RECT 1.88 2.835 6.355 3.045 ;
     END
   END CI
   PIN CO
@@ -263,6 +263,7 @@ MACRO rdx12t_fa_1
       LAYER Metal1 ;
         RECT 0.125 0.42 0.385 0.92 ;
         RECT 0.135 0.92 0.345 3.745 ;
+        RECT 0.345 1.995 0.865 2.205 ;
         RECT 0.125 3.745 0.385 4.585 ;
     END
   END CO
@@ -274,6 +275,7 @@ MACRO rdx12t_fa_1
       LAYER Metal1 ;
         RECT 7.775 0.42 8.035 0.92 ;
         RECT 7.815 0.92 8.025 3.745 ;
+        RECT 7.295 2.835 7.815 3.045 ;
         RECT 7.775 3.745 8.035 4.585 ;
     END
   END S
