@@ -1,14 +1,15 @@
 // written by block/netlist.py; change the generator, not this file
 
-module rdx12t_block (a, chain, fan0, fan1, fan2, fan3, fan4, fan5, fan6, fan7, fan8, fan9,
-    fan10, fan11, fan12, fan13, fan14, fan15, hi0, hi1, lo0, lo1);
-  input a;
+module rdx12t_block (a, x0, x1, x2, x3, y0, y1, y2, y3, cin, chain, fan0, fan1, fan2, fan3,
+    fan4, fan5, fan6, fan7, fan8, fan9, fan10, fan11, fan12, fan13, fan14, fan15, hi0, hi1, lo0,
+    lo1, sum0, sum1, sum2, sum3, cout, parity);
+  input a, x0, x1, x2, x3, y0, y1, y2, y3, cin;
   output chain, fan0, fan1, fan2, fan3, fan4, fan5, fan6, fan7, fan8, fan9, fan10, fan11, fan12,
-    fan13, fan14, fan15, hi0, hi1, lo0, lo1;
+    fan13, fan14, fan15, hi0, hi1, lo0, lo1, sum0, sum1, sum2, sum3, cout, parity;
   wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, n11, n12, n13, n14, n15, n16, n17, n18, n19,
     n20, n21, n22, n23, n24, n25, n26, n27, n28, n29, n30, n31, n32, n33, n34, n35, n36, n37,
     n38, n39, n40, n41, n42, n43, n44, n45, n46, n47, n48, n49, n50, n51, n52, n53, n54, n55,
-    n56, n57, n58, n59, n60, n61, n62, n63;
+    n56, n57, n58, n59, n60, n61, n62, n63, c1, c2, c3, parity0, parity1;
   wire hi, lo;
 
   // chain of 64 inverters
@@ -102,4 +103,13 @@ module rdx12t_block (a, chain, fan0, fan1, fan2, fan3, fan4, fan5, fan6, fan7, f
   rdx12t_inv_1 u_hi_1 (.A(hi), .Y(hi1));
   rdx12t_inv_1 u_lo_0 (.A(lo), .Y(lo0));
   rdx12t_inv_1 u_lo_1 (.A(lo), .Y(lo1));
+
+  // 4-bit ripple-carry adder and the parity of its sum
+  rdx12t_fa_1 u_add_0 (.A(x0), .B(y0), .CI(cin), .CO(c1), .S(sum0));
+  rdx12t_fa_1 u_add_1 (.A(x1), .B(y1), .CI(c1), .CO(c2), .S(sum1));
+  rdx12t_fa_1 u_add_2 (.A(x2), .B(y2), .CI(c2), .CO(c3), .S(sum2));
+  rdx12t_fa_1 u_add_3 (.A(x3), .B(y3), .CI(c3), .CO(cout), .S(sum3));
+  rdx12t_xor2_1 u_parity_0 (.A(sum0), .B(sum1), .Y(parity0));
+  rdx12t_xor2_1 u_parity_1 (.A(parity0), .B(sum2), .Y(parity1));
+  rdx12t_xor2_1 u_parity_2 (.A(parity1), .B(sum3), .Y(parity));
 endmodule
