@@ -157,6 +157,7 @@ probe: | $(VENV)
 study: lib
 	PYTHONPATH=. $(PYTHON) study/char_step.py
 	PYTHONPATH=. $(PYTHON) study/kit_compare.py
+	PYTHONPATH=. $(PYTHON) study/fa_fold.py
 	signoff extract signoff/rdx12t.toml sg13g2_dfrbpq_1
 	python3 study/register_step_cost/run.py
 	mkdir -p build/study

@@ -120,7 +120,7 @@ puts its tracks at 0, so that a Via3 can stack over a Metal2 track.
 OpenROAD's tapcell places taps in a checkerboard, so its ``-distance`` is
 half of the template's in-row pitch (see :doc:`template`). In the block below
 the largest distance between neighbouring tap centres in one row is
-35.52 um, inside the pitch of 36.00 um. The platform sets no wire resistance
+36.00 um, exactly the pitch. The platform sets no wire resistance
 or capacitance for parasitic estimates yet, because no step of the flow
 uses them before repair_design and clock-tree synthesis are taken up.
 
@@ -132,9 +132,12 @@ compares it with the copy that ``make`` writes. It holds a chain of
 64 rdx12t_inv_1 from input ``a`` to output ``chain``, 16 more rdx12t_inv_1
 that the 32nd chain node drives (outputs ``fan0`` to ``fan15``), and
 rdx12t_tiehi and rdx12t_tielo each driving the inputs of two inverters
-(outputs ``hi0``, ``hi1``, ``lo0``, ``lo1``). The flow adds the taps and the
-filler, so the block holds every row cell of the library. Every later cell is
-added to this netlist.
+(outputs ``hi0``, ``hi1``, ``lo0``, ``lo1``). A 4-bit ripple-carry adder of
+rdx12t_fa_1 adds inputs ``x0`` to ``x3``, ``y0`` to ``y3`` and ``cin`` into
+``sum0`` to ``sum3`` and ``cout``, and a chain of three rdx12t_xor2_1 gives
+the parity of the sum on ``parity``. The flow adds the taps and the filler, so
+the block holds every row cell of the library. Every later cell is added to
+this netlist.
 
 block/rdx12t_block.sdc times the ports on a 10 ns virtual clock, because the
 block has no register yet. block/config.tcl holds the floorplan and the
@@ -147,7 +150,7 @@ for the pins and keeps the Metal2 tracks on site centres.
 Floorplan and results
 ---------------------
 
-The figures are those of ``make block`` at commit 31f4015 on the development
+The figures are those of ``make block`` at commit d51e603 on the development
 machine, printed by ``python -m rdx12t.blockreport`` into
 build/block/report.json. The flow uses one thread and no random seed, and two
 runs gave the same figures.
@@ -159,25 +162,26 @@ runs gave the same figures.
    * - Figure
      - Value
    * - Die
-     - 46.56 x 35.28 um, origin at (0, 0)
+     - 56.16 x 40.32 um, origin at (0, 0)
    * - Core
-     - 36.96 x 25.20 um, 77 sites by 5 rows, at (4.80, 5.04) um, which is
+     - 46.56 x 30.24 um, 97 sites by 6 rows, at (4.80, 5.04) um, which is
        10 sites and 1 row from the die origin
    * - Instances
-     - 84 rdx12t_inv_1, 1 rdx12t_tiehi, 1 rdx12t_tielo, 15 rdx12t_tap
-       (10 at row ends), 168 rdx12t_fill_1; 269 in all
+     - 84 rdx12t_inv_1, 1 rdx12t_tiehi, 1 rdx12t_tielo, 4 rdx12t_fa_1,
+       3 rdx12t_xor2_1, 20 rdx12t_tap (12 at row ends), 261 rdx12t_fill_1;
+       374 in all
    * - Utilisation
-     - 56.36 % (416.10 um² of logic and 108.86 um² of taps in 931.39 um²)
+     - 55.15 % (631.41 um² of logic and 145.15 um² of taps in 1407.97 um²)
    * - Signal nets and pins
-     - 87 nets, 22 signal pins, VDD and VSS
+     - 107 nets, 39 signal pins, VDD and VSS
    * - Wire length
-     - 280.26 um (198.48 um on Metal2, 81.78 um on Metal3)
+     - 537.72 um (336.18 um on Metal2, 201.54 um on Metal3)
    * - Vias
-     - 197 (170 Via1, 27 Via2)
+     - 239 (199 Via1, 40 Via2)
    * - Router violations
      - 0 after the detailed router's last iteration
    * - ``make block`` time
-     - 3.8 s wall and 3.8 s CPU
+     - 20.4 s wall and 20.2 s CPU
 
 The block report reads the wire length and vias from the DEF and the
 violations from the router's report. tests/test_platform.py compares the wire
@@ -185,7 +189,7 @@ length and vias with the detailed router's own log and the utilisation with
 OpenROAD's ``report_design_area``.
 
 ``signoff run`` passed its routed check on this block: every row cell is used
-as now drawn, LVS matched 172 devices, and the kit's KLayout DRC deck found no
+as now drawn, LVS matched 314 devices, and the kit's KLayout DRC deck found no
 violation. The block's timing, antennas and density are not checked there,
 and the project does not check them either while the block has no register
 or buffer.

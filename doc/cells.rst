@@ -2,17 +2,17 @@ Cells
 =====
 
 The first cells of the library are the gate column cells rdx12t_inv_1,
-rdx12t_tiehi and rdx12t_tielo, the exclusive OR rdx12t_xor2_1, the tie cell
-rdx12t_tap and the filler rdx12t_fill_1. Each has a generator in
-``rdx12t/cells.py`` (``rdx12t/xor2.py`` for rdx12t_xor2_1), a schematic
+rdx12t_tiehi and rdx12t_tielo, the exclusive OR rdx12t_xor2_1, the full adder
+rdx12t_fa_1, the tie cell rdx12t_tap and the filler rdx12t_fill_1. Each has a
+generator in ``rdx12t/cells.py`` (``rdx12t/xor2.py`` for rdx12t_xor2_1 and
+``rdx12t/adder.py`` for rdx12t_fa_1), a schematic
 ``cells/CELL.spice`` written as a transistor netlist and never derived from
 the layout, a LEF macro in ``lef/rdx12t.lef`` written
 from its GDS by ``rdx12t/lef.py``, and a Verilog model in ``verilog/CELL.v``.
 The models of rdx12t_tap and rdx12t_fill_1 are empty modules, so that a
 netlist that places them still simulates. The Liberty at both corners and the
 specify delays of the Verilog models come from the characteriser (see
-Characterisation). rdx12t_xor2_1 is not characterised yet, so it has no
-Liberty entry and no Verilog model.
+Characterisation).
 
 .. list-table::
    :header-rows: 1
@@ -47,6 +47,12 @@ Liberty entry and no Verilog model.
      - 7 sites, 3.36 um
      - 16.934
      - sg13g2_xor2_1, 14.5152
+   * - rdx12t_fa_1
+     - S = A ^ B ^ CI, CO = majority of A, B and CI
+     - 28: nMOS 0.74 um, pMOS 1.12 um
+     - 17 sites, 8.16 um
+     - 41.126
+     - none; six kit cells of 48.951 um2 (see below)
    * - rdx12t_tap
      - NWell tie to VDD, substrate tie to VSS
      - none
@@ -161,10 +167,12 @@ arrival. The script checks that the netlist is a full adder in all eight
 input states before it reports it.
 
 Yosys 0.69 used sg13g2_a21oi_1, sg13g2_a22oi_1, sg13g2_inv_1, sg13g2_nand3_1
-and two sg13g2_nor2_1, 48.951 um2 in all. The run of the script at the commit
-that added this section gave the figures below. Input a drives sg13g2_nor2_1
-B, sg13g2_a21oi_1 A2 and sg13g2_nand3_1 B, whose typical capacitances
-(2.919, 3.049 and 3.009 fF) add up to the 8.98 fF in the table.
+and two sg13g2_nor2_1, 48.951 um2 in all. Input a drives sg13g2_nor2_1 B,
+sg13g2_a21oi_1 A2 and sg13g2_nand3_1 B, whose typical capacitances (2.919,
+3.049 and 3.009 fF) add up to the 8.98 fF in the table. The tables below are
+the output of ``study/kit_compare.py`` at commit d51e603, whose lib/ holds the
+characterisation of that commit. The worst delay of rdx12t_fa_1 is taken over
+both ``when`` groups of each arc and both edges.
 
 .. list-table::
    :header-rows: 1
@@ -176,11 +184,23 @@ B, sg13g2_a21oi_1 A2 and sg13g2_nand3_1 B, whose typical capacitances
      - Worst delay to S from A / B / CI, ps
      - Worst delay to CO from A / B / CI, ps
    * - typ_1p20V_25C
+     - rdx12t_fa_1
+     - 41.1264
+     - 12.80 / 11.97 / 8.59
+     - 366.3 / 366.0 / 358.7
+     - 298.1 / 292.2 / 288.5
+   * - typ_1p20V_25C
      - kit adder
      - 48.9510
      - 8.98 / 8.72 / 8.93
      - 741.8 / 704.4 / 738.2
      - 402.6 / 365.2 / 399.0
+   * - slow_1p08V_125C
+     - rdx12t_fa_1
+     - 41.1264
+     - 12.36 / 11.59 / 8.33
+     - 547.0 / 553.0 / 534.1
+     - 446.3 / 440.2 / 427.1
    * - slow_1p08V_125C
      - kit adder
      - 48.9510
@@ -188,11 +208,177 @@ B, sg13g2_a21oi_1 A2 and sg13g2_nand3_1 B, whose typical capacitances
      - 1171.1 / 1117.3 / 1163.0
      - 605.2 / 551.4 / 597.1
 
-The script prints the same table with a row for rdx12t_fa_1 (its worst delay
-is taken over both ``when`` groups of S and both edges), and a table of
-every timing group of rdx12t_xor2_1 and sg13g2_xor2_1. lib/ does not hold
-either new cell yet, so the script names the missing cells and exits with
-status 1, and the rdx12t rows are not in this manual yet.
+rdx12t_fa_1 is 16 % smaller than the kit adder and its sum is about twice as
+fast at this point. Both reach S through three stages, but the kit netlist
+computes S from its co output, so the 0.039 pF on CO delays S as well, while
+the mirror adder buffers both outputs. The A and B inputs of rdx12t_fa_1 each
+drive eight gates, so they load 12.8 and 12.0 fF against 9.0 and 8.7 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Area, um2
+     - Input capacitance A / B, fF
+     - Leakage, pW
+   * - typ_1p20V_25C
+     - rdx12t_xor2_1
+     - 16.9344
+     - 7.12 / 7.52
+     - 296.1
+   * - typ_1p20V_25C
+     - sg13g2_xor2_1
+     - 14.5152
+     - 5.75 / 5.14
+     - 184.8
+   * - slow_1p08V_125C
+     - rdx12t_xor2_1
+     - 16.9344
+     - 6.85 / 7.24
+     - 1619.4
+   * - slow_1p08V_125C
+     - sg13g2_xor2_1
+     - 14.5152
+     - 5.31 / 4.84
+     - 861.6
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Arc
+     - Sense
+     - when
+     - Delay rise / fall, ps
+   * - typ_1p20V_25C
+     - rdx12t_xor2_1
+     - A to Y
+     - positive_unate
+     - !B
+     - 255.4 / 179.8
+   * - typ_1p20V_25C
+     - rdx12t_xor2_1
+     - A to Y
+     - negative_unate
+     - B
+     - 229.3 / 180.1
+   * - typ_1p20V_25C
+     - rdx12t_xor2_1
+     - B to Y
+     - positive_unate
+     - !A
+     - 244.9 / 179.8
+   * - typ_1p20V_25C
+     - rdx12t_xor2_1
+     - B to Y
+     - negative_unate
+     - A
+     - 235.8 / 178.2
+   * - typ_1p20V_25C
+     - sg13g2_xor2_1
+     - A to X
+     - positive_unate
+     - !B
+     - 356.6 / 236.1
+   * - typ_1p20V_25C
+     - sg13g2_xor2_1
+     - A to X
+     - non_unate
+     - none
+     - 343.0 / 275.8
+   * - typ_1p20V_25C
+     - sg13g2_xor2_1
+     - A to X
+     - negative_unate
+     - B
+     - 343.0 / 275.8
+   * - typ_1p20V_25C
+     - sg13g2_xor2_1
+     - B to X
+     - positive_unate
+     - !A
+     - 347.8 / 233.3
+   * - typ_1p20V_25C
+     - sg13g2_xor2_1
+     - B to X
+     - non_unate
+     - none
+     - 334.2 / 281.4
+   * - typ_1p20V_25C
+     - sg13g2_xor2_1
+     - B to X
+     - negative_unate
+     - A
+     - 334.2 / 281.4
+   * - slow_1p08V_125C
+     - rdx12t_xor2_1
+     - A to Y
+     - positive_unate
+     - !B
+     - 382.1 / 266.8
+   * - slow_1p08V_125C
+     - rdx12t_xor2_1
+     - A to Y
+     - negative_unate
+     - B
+     - 328.3 / 252.9
+   * - slow_1p08V_125C
+     - rdx12t_xor2_1
+     - B to Y
+     - positive_unate
+     - !A
+     - 368.6 / 260.9
+   * - slow_1p08V_125C
+     - rdx12t_xor2_1
+     - B to Y
+     - negative_unate
+     - A
+     - 337.9 / 256.4
+   * - slow_1p08V_125C
+     - sg13g2_xor2_1
+     - A to X
+     - positive_unate
+     - !B
+     - 537.5 / 355.9
+   * - slow_1p08V_125C
+     - sg13g2_xor2_1
+     - A to X
+     - non_unate
+     - none
+     - 507.0 / 409.0
+   * - slow_1p08V_125C
+     - sg13g2_xor2_1
+     - A to X
+     - negative_unate
+     - B
+     - 507.0 / 409.0
+   * - slow_1p08V_125C
+     - sg13g2_xor2_1
+     - B to X
+     - positive_unate
+     - !A
+     - 526.3 / 347.6
+   * - slow_1p08V_125C
+     - sg13g2_xor2_1
+     - B to X
+     - non_unate
+     - none
+     - 495.0 / 406.9
+   * - slow_1p08V_125C
+     - sg13g2_xor2_1
+     - B to X
+     - negative_unate
+     - A
+     - 495.0 / 406.9
+
+rdx12t_xor2_1 is 17 % larger than sg13g2_xor2_1 in area, and its devices are
+wider, so its inputs load 1.4 to 2.4 fF more and it leaks 1.6 times as much at
+the typical corner and 1.9 times at the slow corner. Its delays at this point
+are 25 to 32 % shorter. The kit's Liberty gives each arc a third group,
+non_unate with no ``when``, beside the two split ones; rdx12t's Liberty has only
+the two split groups.
 
 Pins
 ----
@@ -240,6 +426,31 @@ Pins
      - output
      - 1.68 and 2.16 on track 1.26 um
      - diffusion 1.1286
+   * - rdx12t_fa_1
+     - A
+     - input
+     - 1.68 to 6.96 on track 2.10 um
+     - gate 0.9672
+   * - rdx12t_fa_1
+     - B
+     - input
+     - 1.20 to 6.48 on track 2.52 um
+     - gate 0.9672
+   * - rdx12t_fa_1
+     - CI
+     - input
+     - 2.16 to 6.00 on track 2.94 um
+     - gate 0.7254
+   * - rdx12t_fa_1
+     - CO
+     - output
+     - 0.24 on tracks 0.84 to 4.20 um, 0.72 on track 2.10 um
+     - diffusion 0.7161
+   * - rdx12t_fa_1
+     - S
+     - output
+     - 7.92 on tracks 0.84 to 4.20 um, 7.44 on track 2.94 um
+     - diffusion 0.7161
 
 Every cell has VDD and VSS on its rails.
 
@@ -385,6 +596,98 @@ between taps, matched 10 devices and 5 ports in lvs, found no violation on
 found the cell different from all 168 kit cells, and passed the lef items of
 the cell (size, pins and cover).
 
+Full adder
+----------
+
+rdx12t_fa_1 is the 28-transistor mirror adder. Its carry stage pulls node x
+to !CO, the sum stage pulls node y to !S from x and the three inputs, and two
+inverters drive CO and S. Each pull-up network has the same series and
+parallel form as its pull-down, with pMOS for nMOS. Every nMOS is 0.74 um and
+every pMOS 1.12 um wide, so both output inverters equal rdx12t_inv_1, and the
+longest stacks, the three series devices of the sum stage, have the same
+widths.
+
+One nMOS strip and one pMOS strip share 14 straight poly gates, with one
+diffusion break between the carry and the sum stage. Both strips take the
+gates in the same order and share every node they can.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Gates, left to right
+     - nMOS nodes between them
+   * - carry stage and CO inverter
+     - x, B, A, CI, A, B
+     - CO, VSS, n2, x, n1, VSS, n1
+   * - sum stage and S inverter
+     - A, B, CI, x, CI, B, A, y
+     - VSS, n3, VSS, n3, y, n4, n5, VSS, S
+
+The pMOS nodes are the same with VDD for VSS and p1 to p5 for n1 to n5. The
+nodes n2, n4 and n5 lie between two series devices and need no contact, and
+the two gates beside them sit 0.305 um apart, far enough for their poly pads
+on neighbouring tracks to keep Gat.b corner to corner. The pMOS strip ends
+0.30 um below the top edge (pSD.i), because a cell alone in a row has no pSD
+above it.
+
+All wiring is Metal1 and poly. The band between the strips holds six
+horizontal tracks, and no Metal1 wire crosses another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track, um
+     - Nets
+   * - 1.26
+     - nMOS nodes: x to the pad on the first x gate, n1, n3, and y to the pad
+       on the y gate
+   * - 1.68
+     - x, from the first x gate to the x gate of the sum stage
+   * - 2.10, 2.52, 2.94
+     - A, B and CI, each a pin 0.21 um high with a pad on every gate of its net
+   * - 3.36
+     - pMOS nodes, as on track 1.26 um
+
+The gate nets need no vertical Metal1, because the poly of each gate carries
+its net between the tracks, and x and y reach their pMOS nodes through the
+poly of the gates they drive. CO and S leave at the two ends, as vertical
+strips on the site centres x = 0.24 and 7.92 um, and each has a stub on a
+gate track to the next site centre. The pads on the first and last gate sit
+0.10 um inward of the gate, and the end contacts 0.045 um farther out, so
+that the pads keep M1.b to the output strips. The cell is 17 sites wide.
+
+``signoff run signoff/rdx12t.toml`` at commit d51e603 found no drc violation
+with the cell between taps, matched 28 devices in lvs, found no abutment
+violation, found the cell different from every kit cell, and passed its lef,
+logic, liberty and arcs items.
+
+Folding
+~~~~~~~
+
+The plan folds cells of more than about 12 transistors into two device rows
+in each well half, to save columns. rdx12t_fa_1 is not folded, and
+signoff/pending holds the fold. ``study/fa_fold.py`` searched every
+arrangement of the carry and sum networks, with the output inverters on
+either side, into an outer and an inner nMOS row, with one poly column a gate
+through all four rows and pMOS rows that mirror the nMOS rows. For each
+arrangement it counted the Metal1 tracks of the three channels, between the
+nMOS rows, between the inner rows and between the pMOS rows, over every
+choice of channel for each net, for one layer with no doglegs and with poly
+joining neighbouring columns of one gate. The run at commit d51e603 found
+8,160 arrangements with one gate a column, of which 1,048 route at all. The
+best needs 3 tracks in each channel and spans 11 columns, against the 14
+gates and one break of the unfolded layout.
+
+Three tracks do not fit between the nMOS rows. The nMOS half has 1.64 um
+between the poly end clearance at y = 0.27 um and NW.d at 1.91 um. Three
+tracks between two rows take 1.34 um of it (Cnt.c, M1.b, three wires of M1.a
+with two M1.b spaces, M1.b and Cnt.c), which leaves 0.15 um for each row,
+where a row with contacts needs 0.30 um (Cnt.a and twice Cnt.c). Two tracks
+would leave 0.32 um. The study did not try poly cuts between the rows,
+Metal2 in the cell (the template keeps Metal2 free for the macro's trunks) or
+another adder circuit.
+
 Generator paths
 ---------------
 
@@ -412,6 +715,11 @@ DRC deck. The two earlier paths were tried first and fell short, as below.
      - c4m-flexcell's xor2_x0 is not built with 1.12 um rails and, with
        0.44 um rails, is 8 sites wide with twelve 0.78 um devices and breaks
        12 rules; PDKMaster's circuit layouter was not tried on it
+   * - rdx12t_fa_1
+     - klayout.db
+     - c4m-flexcell has no full adder generator; PDKMaster's circuit layouter
+       was not tried on it, because it would draw only the transistors and
+       contacts of a layout whose wiring is the hard part
    * - rdx12t_tap
      - klayout.db
      - c4m-flexcell's well ties lie under the rails and break LU.a and pSD.c

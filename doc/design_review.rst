@@ -386,3 +386,17 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
        session and the table.
      - tests/test_liberty.py,
        test_split_arc_with_a_table_entry_that_is_no_number_fails.
+   * - 33
+     - The mirror adder does not fold into two device rows a well half on
+       Metal1 alone
+     - Every arrangement that study/fa_fold.py found routable (1,048 of
+       8,160 with one gate a poly column) needs at least 3 Metal1 tracks
+       between two device rows of one half. Between the nMOS rows that leaves
+       0.15 um for each row, under the 0.30 um of a row with contacts.
+     - breaks a plan requirement
+     - rdx12t_fa_1 is drawn on one device row a well half, 17 sites wide, and
+       the fold stays in signoff/pending. A fold would need poly cuts between
+       the rows, Metal2 in the cell or another circuit, and each is a change
+       to the plan.
+     - The run of study/fa_fold.py at commit d51e603; tests/test_fa_fold.py
+       for its channel track count.

@@ -49,4 +49,4 @@ and platform/rdx12t/.
 | `make picture` | doc/images/rdx12t_inv_1.png from the inverter's GDS |
 | `make block-picture` | doc/images/rdx12t_block.png from the routed block's GDS |
 | `make probe` | the generator-path probes and the row-end DRC run in study/, about 3 minutes on 8 cores |
-| `make study` | the characteriser's step study, the comparison with the kit's Liberty, the register transient cost and the accumulator X-start runs in study/ |
+| `make study` | the characteriser's step study, the comparison with the kit's Liberty and the kit adder, the full adder's fold search, the register transient cost and the accumulator X-start runs in study/ |
