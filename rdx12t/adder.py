@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 from . import layers
 from . import template as tp
@@ -27,18 +28,17 @@ END_ROOM = 0.045
 PAD_OFFSET = 0.10
 
 
-class Column:
-    def __init__(self, net, x):
-        self.net = net
-        self.x = x
+@dataclass
+class Gate:
+    net: str
+    x: float
 
 
+@dataclass
 class Node:
-    def __init__(self, name, x, contacted, end):
-        self.name = name
-        self.x = x
-        self.contacted = contacted
-        self.end = end
+    name: str
+    x: float
+    contacted: bool
 
 
 def parse(sequence):
@@ -75,24 +75,24 @@ def place(groups, width=None):
         first = tokens[0]
         end_room = END_ROOM if index == 0 else 0.0
         node_x = snap(x + enclosure + CONTACT / 2)
-        group["nodes"].append(Node(first, node_x, True, "left"))
+        group["nodes"].append(Node(first, node_x, True))
         gate_x = snap(node_x + CONTACT / 2 + to_gate + end_room + half_gate)
         for position in range(1, len(tokens), 2):
             gate = tokens[position]
             node = tokens[position + 1]
-            group["columns"].append(Column(GATE_NETS[gate], gate_x))
+            group["columns"].append(Gate(GATE_NETS[gate], gate_x))
             bare = node.endswith("*")
             name = node.rstrip("*")
             last = position + 1 == len(tokens) - 1
             if last:
                 extra = END_ROOM if index == len(groups) - 1 else 0.0
                 node_x = snap(gate_x + half_gate + to_gate + extra + CONTACT / 2)
-                group["nodes"].append(Node(name, node_x, True, "right"))
+                group["nodes"].append(Node(name, node_x, True))
                 x = snap(node_x + CONTACT / 2 + enclosure)
             else:
                 gap = bare_gap if bare else contacted_gap
                 node_x = snap(gate_x + half_gate + gap / 2)
-                group["nodes"].append(Node(name, node_x, not bare, None))
+                group["nodes"].append(Node(name, node_x, not bare))
                 gate_x = snap(gate_x + GATE_LENGTH + gap)
         group["right"] = x
         placed.append(group)
