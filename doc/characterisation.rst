@@ -24,10 +24,15 @@ The sessions are make targets (``build/char/sessions.mk``, written by
 ``python -m rdx12t.characterise makefile``), so ``make -j`` runs them one a
 core. Each session has its own folder, and its .spiceinit sets
 ``num_threads=1`` and loads the kit's OSDI models by their absolute paths.
-The first library has 7 sessions at each corner, 14 in all. In a run of
-.ci/run on a clean clone on an 8-core machine, the typical corner took 4.9 s
-of wall time and 12.4 s of CPU time and the slow corner 5.0 s and 12.6 s,
-with extraction of the five cells before them 2.8 s and 13.1 s.
+The library has 53 sessions at each corner, 106 in all, of which
+rdx12t_fa_1 has 37 and rdx12t_xor2_1 9 at each corner. In a run of .ci/run on
+a clean clone at commit 8a88034 on an 8-core machine, with one other
+single-threaded job running, the typical corner took
+188 s of wall time and 1321 s of CPU time and the slow corner 164 s and
+1234 s, with extraction of the seven cells before them 2.6 s and 15.4 s. A
+session of rdx12t_fa_1 takes about 30 s of CPU time, and its sessions are
+about 90 % of the whole, so on the two cores of the CI budget both corners
+take about 21 minutes.
 
 .. list-table::
    :header-rows: 1
