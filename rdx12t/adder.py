@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from . import layers
 from . import template as tp
 from .canvas import Canvas
-from .cells import CONTACT, GATE_LENGTH, snap
+from .cells import CONTACT, GATE_LENGTH, contact_centres, snap
 from .rules import rule
 
 H = tp.CELL_HEIGHT
@@ -116,13 +116,10 @@ def contact_rows(bottom, top, low_limit, high_limit):
     """Centres of a stack of contacts inside the diffusion and inside the given limits."""
     low = max(bottom + rule("Cnt.c"), low_limit)
     high = min(top - rule("Cnt.c"), high_limit)
-    pitch = CONTACT + rule("Cnt.b")
-    count = int(math.floor((high - low - CONTACT) / pitch + 1e-9)) + 1
-    if count < 1:
+    rows = contact_centres(low, high)
+    if not rows:
         raise ValueError(f"no contact fits between {low} and {high} um")
-    stack = CONTACT + (count - 1) * pitch
-    first = snap((low + high - stack) / 2 + CONTACT / 2)
-    return [snap(first + index * pitch) for index in range(count)]
+    return rows
 
 
 def draw(name):

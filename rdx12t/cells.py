@@ -17,6 +17,15 @@ def snap(value):
     return round(round(value / 0.005) * 0.005, 4)
 
 
+def contact_centres(low, high):
+    """Centres of as many contacts as fit between low and high, the stack centred; none is an empty list."""
+    pitch = CONTACT + rule("Cnt.b")
+    count = int(math.floor((high - low + rule("Cnt.b")) / pitch + 1e-9))
+    stack = count * CONTACT + (count - 1) * rule("Cnt.b")
+    first = snap((low + high - stack) / 2 + CONTACT / 2)
+    return [snap(first + index * pitch) for index in range(max(count, 0))]
+
+
 @dataclass(frozen=True)
 class Pin:
     name: str
@@ -104,11 +113,7 @@ class Column:
             canvas.rect(layers.METAL1, tab_left, snap(contact_y - CONTACT / 2 - endcap), tab_right, H)
 
         # drain contacts, centred in the channel
-        count = int(math.floor((top - bottom - 2 * rule("Cnt.c") + rule("Cnt.b")) / self.contact_pitch + 1e-9))
-        stack = count * CONTACT + (count - 1) * rule("Cnt.b")
-        first = snap((bottom + top - stack) / 2 + CONTACT / 2)
-        ys = [snap(first + index * self.contact_pitch) for index in range(count)]
-        for y in ys:
+        for y in contact_centres(bottom + rule("Cnt.c"), top - rule("Cnt.c")):
             canvas.contact(self.drain_x, y)
 
     def gate_contact(self, y):

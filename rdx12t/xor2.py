@@ -1,9 +1,7 @@
-import math
-
 from . import layers
 from . import template as tp
 from .canvas import Canvas
-from .cells import CONTACT, GATE_LENGTH, snap
+from .cells import CONTACT, GATE_LENGTH, contact_centres, snap
 from .rules import rule
 
 H = tp.CELL_HEIGHT
@@ -18,15 +16,12 @@ GATES = ("B", "A", "nor", "A", "B")
 
 def contact_stack(canvas, x, low, high):
     """As many contacts as fit between low and high, centred; returns the bottom and top edges."""
-    pitch = CONTACT + rule("Cnt.b")
-    count = int(math.floor((high - low + rule("Cnt.b")) / pitch + 1e-9))
-    if count < 1:
+    ys = contact_centres(low, high)
+    if not ys:
         raise ValueError(f"{canvas.name}: no contact fits at x = {x} between {low} and {high} um")
-    stack = count * CONTACT + (count - 1) * rule("Cnt.b")
-    first = snap((low + high - stack) / 2 + CONTACT / 2)
-    for index in range(count):
-        canvas.contact(x, snap(first + index * pitch))
-    return snap(first - CONTACT / 2), snap(first + (count - 1) * pitch + CONTACT / 2)
+    for y in ys:
+        canvas.contact(x, y)
+    return snap(ys[0] - CONTACT / 2), snap(ys[-1] + CONTACT / 2)
 
 
 def strip(canvas, x, bottom, top):
