@@ -31,6 +31,7 @@ class RunError(Exception):
 class Wave:
     time: list
     columns: dict
+    final: dict = None
 
     def __getitem__(self, name):
         return self.columns[name]
