@@ -238,7 +238,17 @@ def cell_lines(corner, cell, folder):
 
 
 def library(corner, cells, folder):
-    name = f"{LIBRARY}_{corner.name}"
+    lines = library_lines(f"{LIBRARY}_{corner.name}", corner)
+    for cell in cells:
+        if cell not in CELLS:
+            raise LibertyError(f"unknown cell {cell}; known cells: {', '.join(CELLS)}")
+        lines += cell_lines(corner.name, cell, folder)
+    lines.append("}")
+    return HEADER + "\n".join(lines) + "\n"
+
+
+def library_lines(name, corner):
+    """The library group's opening: units, thresholds, the corner and the 5 x 5 templates."""
     lines = [
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -283,12 +293,7 @@ def library(corner, cells, folder):
         f'    index_2 ("{row(LOADS_PF)}");',
         "  }",
     ]
-    for cell in cells:
-        if cell not in CELLS:
-            raise LibertyError(f"unknown cell {cell}; known cells: {', '.join(CELLS)}")
-        lines += cell_lines(corner.name, cell, folder)
-    lines.append("}")
-    return HEADER + "\n".join(lines) + "\n"
+    return lines
 
 
 def write(corner_name, cells, folder, out):
