@@ -1,0 +1,641 @@
+import json
+import re
+from collections import Counter
+
+import pytest
+
+from rdx12t import ngshared, register
+from rdx12t.measure import MeasureError, RunError, Wave, crossing, value_at
+from rdx12t.register import (AMPLE, CONSTRAINT_SLEWS_NS, GROWTH, HALF_WIDTH, RESOLUTION, WIDENINGS, Bench, Capture,
+                             Register, SearchError, Stimulus, measure_capture, passes, ramp, schedule, search, settle,
+                             table_point)
+
+VDD = 1.2
+CORNER = "typ_1p20V_25C"
+FLOP = register.REGISTERS["sg13g2_dfrbpq_1"]
+TWO_EDGE = Register("demo_dfrq_2", "CLK", "D", "Q", ("rise", "fall"))
+LOAD = register.CONSTRAINT_LOAD_PF * 1e-12
+
+
+def line_through(points, t):
+    if t <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def wave_of(signals, stop):
+    """A wave of straight segments through each signal's (time, volts) points, sampled at every corner."""
+    times = sorted({0.0, stop} | {t for points in signals.values() for t, _ in points if 0.0 <= t <= stop})
+    return Wave(times, {name: [line_through(points, t) for t in times] for name, points in signals.items()})
+
+
+# search
+
+class Bound:
+    """A capture that passes from bound on, and the offsets it was tried at."""
+
+    def __init__(self, bound):
+        self.bound = bound
+        self.tried = []
+
+    def __call__(self, offset):
+        self.tried.append(offset)
+        return offset >= self.bound
+
+
+GUESS = 100e-12
+
+
+@pytest.mark.parametrize("bound", [
+    GUESS + HALF_WIDTH + 0.4e-12,
+    GUESS + HALF_WIDTH + 60e-12,
+    GUESS - HALF_WIDTH - 0.4e-12,
+    GUESS - HALF_WIDTH - 90e-12,
+])
+def test_bound_past_the_first_bracket_widens(bound):
+    trial = Bound(bound)
+    found, count = search(trial, GUESS)
+    assert bound <= found <= bound + RESOLUTION
+    assert any(abs(offset - GUESS) > HALF_WIDTH for offset in trial.tried)
+    assert count == len(trial.tried)
+
+
+def test_ends_that_both_fail_widen_upward():
+    trial = Bound(GUESS + 2 * HALF_WIDTH)
+    search(trial, GUESS)
+    assert trial.tried[:3] == pytest.approx([GUESS - HALF_WIDTH, GUESS + HALF_WIDTH, GUESS + 5 * HALF_WIDTH],
+                                            abs=1e-18)
+
+
+def test_ends_that_both_pass_widen_downward():
+    trial = Bound(GUESS - 2 * HALF_WIDTH)
+    search(trial, GUESS)
+    assert trial.tried[:3] == pytest.approx([GUESS - HALF_WIDTH, GUESS + HALF_WIDTH, GUESS - 5 * HALF_WIDTH],
+                                            abs=1e-18)
+
+
+def test_fail_low_pass_high_narrows_inside_the_bracket():
+    trial = Bound(GUESS + 7.3e-12)
+    found, count = search(trial, GUESS)
+    assert all(GUESS - HALF_WIDTH <= offset <= GUESS + HALF_WIDTH for offset in trial.tried)
+
+    # two ends, then halving 50 ps down to 1 ps
+    assert count == 2 + 6
+    assert trial.bound <= found <= trial.bound + RESOLUTION
+
+
+def test_pass_low_fail_high_fails():
+    trial = Bound(GUESS)
+    with pytest.raises(SearchError, match="does not improve with margin"):
+        search(lambda offset: not trial(offset), GUESS)
+    assert len(trial.tried) == 2
+
+
+def test_capture_that_never_happens_fails():
+    tried = []
+
+    def never(offset):
+        tried.append(offset)
+        return False
+
+    with pytest.raises(SearchError, match=f"every trial fails .* after {WIDENINGS} widenings"):
+        search(never, GUESS)
+    assert len(tried) == 2 + WIDENINGS
+
+
+def test_capture_that_always_happens_fails():
+    with pytest.raises(SearchError, match="every trial passes"):
+        search(lambda offset: True, GUESS)
+
+
+@pytest.mark.parametrize("bound", [
+    GUESS - HALF_WIDTH, GUESS + HALF_WIDTH, GUESS, 83.37e-12, 101.999e-12, -41.5e-12, 0.0, 612.25e-12,
+])
+def test_returned_bound_is_the_passing_end(bound):
+    trial = Bound(bound)
+    found, count = search(trial, GUESS)
+    assert count == len(trial.tried)
+    assert found in trial.tried
+    assert bound <= found <= bound + RESOLUTION
+
+
+# ngspice sessions
+
+NAMES = ["v(clk)", "v(q)"]
+STOP = 4e-9
+
+
+class Shared(ngshared.Shared):
+    """libngspice stand-in: each transient plays the next outcome, printing through the real callback."""
+
+    def __init__(self, outcomes):
+        self.lines = []
+        self.errors = []
+        self.exited = None
+        self.outcomes = list(outcomes)
+        self.commands = []
+        self.end = None
+
+    def say(self, line, stream="stdout"):
+        self._print(f"{stream} {line}\n".encode(), 0, None)
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran "):
+            self.transient(float(text.split()[2]))
+
+    def transient(self, stop):
+        outcome = self.outcomes.pop(0)
+        self.end = stop
+        self.say("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000")
+        if outcome in ("timestep", "refused"):
+            self.end = stop * 0.4
+            self.say(f"doAnalyses: TRAN:  Timestep too small; time = {self.end:g}, timestep = 1.25e-22: "
+                     f'trouble with node "xdut.net5"', "stderr")
+            self.say("tran simulation(s) aborted", "stderr")
+        elif outcome == "error":
+            self.say("Error: vclk: no such parameter pwl", "stderr")
+        elif outcome == "short":
+            self.end = stop * 0.9
+        # the real Shared.command raises so when ngSpice_Command returns non-zero, after the printing
+        if outcome == "refused":
+            raise RunError(f"ngspice refused: tran at {stop:g}")
+        self.say("No. of Data Rows : 3")
+
+    def vector(self, name):
+        if name == "time":
+            return [0.0, self.end / 2, self.end]
+        return [0.0, VDD / 2, VDD]
+
+
+def ngspice_session(tmp_path, monkeypatch, outcomes):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    shared = Shared(outcomes)
+    session = ngshared.Session(tmp_path / "session", "* deck\n.end\n", NAMES, register.MAX_STEP, shared=shared)
+    return session, shared
+
+
+def transients(shared):
+    return [text for text in shared.commands if text.startswith("tran ")]
+
+
+def test_good_run_returns_its_wave(tmp_path, monkeypatch):
+    session, shared = ngspice_session(tmp_path, monkeypatch, ["good"])
+    wave = session.run(["alter cload = 1e-15"], STOP)
+    session.close()
+    assert wave.time[-1] == STOP and wave["v(q)"][-1] == VDD
+    assert (session.transients, session.reruns) == (1, 0)
+    assert shared.commands[0].startswith("source ") and "alter cload = 1e-15" in shared.commands
+    assert "Doing analysis" in (tmp_path / "session" / "ngspice.log").read_text()
+
+
+@pytest.mark.parametrize("outcome, message", [
+    ("timestep", "Timestep too small"),
+    ("error", "no such parameter"),
+    ("short", "before"),
+])
+def test_run_stopped_twice_fails(tmp_path, monkeypatch, outcome, message):
+    session, shared = ngspice_session(tmp_path, monkeypatch, [outcome, outcome])
+    with pytest.raises(RunError, match=message):
+        session.run([], STOP)
+    session.close()
+    assert len(transients(shared)) == 2 and session.transients == 2
+
+
+@pytest.mark.parametrize("outcome", ["timestep", "error", "short"])
+def test_run_stopped_once_is_run_again(tmp_path, monkeypatch, outcome):
+    session, shared = ngspice_session(tmp_path, monkeypatch, [outcome, "good"])
+    wave = session.run([], STOP)
+    session.close()
+    assert wave.time[-1] == STOP
+    assert (session.transients, session.reruns) == (2, 1)
+    assert "run failed" in (tmp_path / "session" / "ngspice.log").read_text()
+
+
+def test_refused_run_leaves_nothing_for_the_next(tmp_path, monkeypatch):
+    session, shared = ngspice_session(tmp_path, monkeypatch, ["refused", "good"])
+    wave = session.run([], STOP)
+    session.close()
+    assert wave.time[-1] == STOP and session.reruns == 1
+
+
+def test_deck_that_does_not_load_fails(tmp_path, monkeypatch):
+    class Broken(Shared):
+        def command(self, text):
+            super().command(text)
+            if text.startswith("source "):
+                self.say("Error on line 4 : xdut clk d q vdd vss sg13g2_dfrbpq_1", "stderr")
+
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    with pytest.raises(RunError, match="Error on line 4"):
+        ngshared.Session(tmp_path, "* deck\n.end\n", NAMES, register.MAX_STEP, shared=Broken([]))
+
+
+def test_stopped_run_is_never_a_failed_capture(tmp_path, monkeypatch):
+    session, _ = ngspice_session(tmp_path, monkeypatch, ["timestep", "timestep"])
+    bench = Bench(FLOP, VDD, session)
+    stim = schedule(FLOP, "rise", 0.0186e-9, 0.0186e-9, LOAD, 0, "setup", 80e-12)
+    with pytest.raises(RunError, match="Timestep too small"):
+        bench.capture(stim)
+    session.close()
+
+
+# capture measurement
+
+# clock 50 % at 1.05 ns; Q ramps 1.2 to 1.4 ns unless a case says otherwise
+CLOCK = [(1.0, 0.0), (1.1, VDD)]
+TESTED = 1.0e-9
+WINDOW_END = 3.0e-9
+
+
+def capture_of(q, old=0, clock=CLOCK):
+    """Q's (ns, share of VDD) points for a rising Q; a falling Q mirrors them."""
+    rising = old == 0
+    q = [(t * 1e-9, (share if rising else 1 - share) * VDD) for t, share in q]
+    clock = [(t * 1e-9, v) for t, v in clock]
+    stim = Stimulus([], [], LOAD, WINDOW_END, TESTED, TESTED + 0.1e-9, True, old, 1 - old)
+    return measure_capture(wave_of({"v(clk)": clock, "v(q)": q}, WINDOW_END), stim, VDD)
+
+
+@pytest.mark.parametrize("old", [0, 1])
+def test_capture_by_hand(old):
+    capture = capture_of([(0.0, 0.0), (1.2, 0.0), (1.4, 1.0)], old)
+    assert capture.captured and capture.settled and capture.held
+
+    # Q 50 % at 1.3 ns; 20 % at 1.24 ns and 80 % at 1.36 ns
+    assert capture.delay == pytest.approx(0.25e-9)
+    assert capture.transition == pytest.approx(0.12e-9)
+    assert table_point(capture) is capture
+
+
+@pytest.mark.parametrize("old", [0, 1])
+@pytest.mark.parametrize("early, settled", [(0.0099, True), (0.0101, False)])
+def test_q_must_rest_before_the_tested_edge(old, early, settled):
+    q = [(0.0, early), (1.2, early), (1.4, 1.0)]
+    if settled:
+        assert capture_of(q, old).captured
+    else:
+        with pytest.raises(MeasureError, match="when the tested clock edge starts"):
+            capture_of(q, old)
+
+
+@pytest.mark.parametrize("old", [0, 1])
+def test_q_short_of_its_last_slew_threshold_fails(old):
+    capture = capture_of([(0.0, 0.0), (1.2, 0.0), (1.4, 0.75)], old)
+    assert capture.captured and capture.transition is None
+    with pytest.raises(MeasureError, match="last slew threshold"):
+        table_point(capture)
+
+
+# SETTLE is 1 % of the swing
+@pytest.mark.parametrize("old", [0, 1])
+@pytest.mark.parametrize("short, settled", [(0.0099, True), (0.0101, False)])
+def test_q_must_settle_by_the_window_end(old, short, settled):
+    capture = capture_of([(0.0, 0.0), (1.2, 0.0), (1.4, 1.0 - short)], old)
+    assert capture.captured and capture.transition is not None
+    assert capture.settled == settled
+    if settled:
+        table_point(capture)
+    else:
+        with pytest.raises(MeasureError, match="did not settle"):
+            table_point(capture)
+
+
+@pytest.mark.parametrize("old", [0, 1])
+def test_q_that_moved_before_the_tested_edge_is_no_capture(old):
+    # a glitch that settles back before the edge, then no answer to it
+    capture = capture_of([(0.0, 0.0), (0.3, 0.0), (0.4, 1.0), (0.6, 1.0), (0.7, 0.0)], old)
+    assert not capture.captured and capture.delay is None
+    assert not passes(capture, 0.25e-9)
+    with pytest.raises(MeasureError, match="did not take the new data"):
+        table_point(capture)
+
+
+@pytest.mark.parametrize("old", [0, 1])
+def test_q_that_crossed_before_the_clock_mid_is_no_capture(old):
+    capture = capture_of([(0.0, 0.0), (1.0, 0.0), (1.04, 1.0)], old)
+    assert capture.delay is None or capture.delay >= 0
+    assert not capture.captured
+    with pytest.raises(MeasureError):
+        table_point(capture)
+
+
+@pytest.mark.parametrize("old", [0, 1])
+def test_q_that_crosses_back_does_not_pass(old):
+    capture = capture_of([(0.0, 0.0), (1.2, 0.0), (1.4, 1.0), (1.6, 0.25), (1.8, 1.0)], old)
+    assert capture.captured and capture.settled and not capture.held
+    assert capture.delay == pytest.approx(0.25e-9)
+    assert not passes(capture, capture.delay)
+    with pytest.raises(MeasureError):
+        table_point(capture)
+
+
+# passing
+
+REFERENCE = 0.25e-9
+
+
+@pytest.mark.parametrize("share, passing", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_growth_limit(share, passing):
+    capture = Capture(True, GROWTH * REFERENCE * share, 0.1e-9, True, True)
+    assert passes(capture, REFERENCE) == passing
+
+
+def test_missed_capture_does_not_pass():
+    assert not passes(Capture(False), REFERENCE)
+
+
+# stimulus
+
+def steps(levels):
+    found = [levels[0][1]]
+    for _, level in levels[1:]:
+        if level != found[-1]:
+            found.append(level)
+    return found
+
+
+def mid(levels, rising, after=0.0):
+    return crossing([t for t, _ in levels], [v for _, v in levels], 0.5, rising, after)
+
+
+def level_at(levels, at):
+    return value_at([t for t, _ in levels], [v for _, v in levels], at)
+
+
+def last_ramp_end(stim):
+    return max(t for levels in (stim.clock, stim.data) for t, _ in levels[:-1])
+
+
+CLOCK_SLEW = 0.174e-9
+DATA_SLEW = 0.6408e-9
+REGISTERS = [(FLOP, "rise"), (TWO_EDGE, "rise"), (TWO_EDGE, "fall")]
+
+
+@pytest.mark.parametrize("reg, edge, levels", [
+    (FLOP, "rise", [0, 1, 0, 1]),
+    (TWO_EDGE, "rise", [1, 0, 1]),
+    (TWO_EDGE, "fall", [0, 1, 0]),
+])
+@pytest.mark.parametrize("mode, offset", [("table", None), ("setup", 80e-12), ("setup", -3e-9), ("hold", 40e-12)])
+def test_clock_levels(reg, edge, levels, mode, offset):
+    stim = schedule(reg, edge, CLOCK_SLEW, DATA_SLEW, LOAD, 0, mode, offset)
+    assert steps(stim.clock) == levels
+    assert stim.rising == (edge == "rise")
+    assert stim.tested == stim.clock_edges[-1] and len(stim.clock_edges) == len(levels) - 1
+    assert stim.tested_end == pytest.approx(stim.tested + ramp(CLOCK_SLEW))
+    assert level_at(stim.clock, stim.tested) == levels[-2]
+
+
+@pytest.mark.parametrize("reg, edge", REGISTERS)
+@pytest.mark.parametrize("old", [0, 1])
+@pytest.mark.parametrize("offset", [150e-12, 0.0, -70e-12, 4e-9])
+def test_setup_data_leads_the_tested_clock_by_offset(reg, edge, old, offset):
+    stim = schedule(reg, edge, CLOCK_SLEW, DATA_SLEW, LOAD, old, "setup", offset)
+    clock_mid = mid(stim.clock, stim.rising, stim.tested)
+    data_mid = mid(stim.data, old == 0)
+    assert clock_mid - data_mid == pytest.approx(offset, abs=1e-18)
+    assert steps(stim.data) == [old, 1 - old]
+
+
+@pytest.mark.parametrize("reg, edge", REGISTERS)
+@pytest.mark.parametrize("old", [0, 1])
+@pytest.mark.parametrize("offset", [60e-12, 0.0, -45e-12, -600e-12])
+def test_hold_data_returns_offset_after_the_tested_clock(reg, edge, old, offset):
+    stim = schedule(reg, edge, CLOCK_SLEW, DATA_SLEW, LOAD, old, "hold", offset)
+    clock_mid = mid(stim.clock, stim.rising, stim.tested)
+    arrival = mid(stim.data, old == 0)
+    back = mid(stim.data, old == 1, arrival)
+    assert back - clock_mid == pytest.approx(offset, abs=1e-18)
+    assert steps(stim.data) == [old, 1 - old, old]
+
+    # the data reaches its new level with ample margin before the clock moves
+    assert arrival <= clock_mid - AMPLE - ramp(DATA_SLEW) / 2 - ramp(CLOCK_SLEW) / 2 + 1e-18
+    assert level_at(stim.data, stim.tested + min(offset, 0.0) - AMPLE) == pytest.approx(1 - old, abs=1e-9)
+
+
+@pytest.mark.parametrize("data_slew", CONSTRAINT_SLEWS_NS[:2])
+@pytest.mark.parametrize("clock_slew", CONSTRAINT_SLEWS_NS)
+@pytest.mark.parametrize("offset", [-200e-12, 0.0, 200e-12])
+def test_hold_data_times_increase(data_slew, clock_slew, offset):
+    stim = schedule(FLOP, "rise", clock_slew * 1e-9, data_slew * 1e-9, LOAD, 0, "hold", offset)
+    times = [t for t, _ in stim.data]
+    assert all(early < late for early, late in zip(times, times[1:]))
+
+
+def test_slow_hold_data_reaches_its_new_level():
+    stim = schedule(FLOP, "rise", 0.0186e-9, 2.5074e-9, LOAD, 0, "hold", 0.0)
+    times = [t for t, _ in stim.data]
+    assert all(early < late for early, late in zip(times, times[1:]))
+    reached = stim.data_edges[0] + ramp(2.5074e-9)
+    assert level_at(stim.data, reached) == 1
+    assert stim.data_edges[1] - reached >= AMPLE - 1e-18
+
+
+@pytest.mark.parametrize("reg, edge", REGISTERS)
+@pytest.mark.parametrize("mode, offset", [("table", None), ("setup", 80e-12), ("setup", 6e-9), ("setup", -2e-9),
+                                          ("hold", 30e-12), ("hold", -3e-9)])
+def test_data_waits_for_the_loading_edge(reg, edge, mode, offset):
+    stim = schedule(reg, edge, CLOCK_SLEW, DATA_SLEW, LOAD, 1, mode, offset)
+    loaded = stim.clock_edges[0] + ramp(CLOCK_SLEW)
+    assert stim.data_edges[0] == stim.data[1][0]
+    assert stim.data_edges[0] >= loaded + AMPLE - 1e-18
+
+
+def test_early_data_moves_the_tested_edge():
+    offset = 6e-9
+    stim = schedule(FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 0, "setup", offset)
+    loaded = stim.clock_edges[0] + ramp(CLOCK_SLEW)
+    assert stim.data_edges[0] == pytest.approx(loaded + AMPLE, abs=1e-18)
+    assert mid(stim.clock, True, stim.tested) - mid(stim.data, True) == pytest.approx(offset, abs=1e-18)
+
+
+@pytest.mark.parametrize("reg, edge", REGISTERS)
+@pytest.mark.parametrize("mode, offset", [("table", None), ("setup", 80e-12), ("setup", -2e-9), ("hold", 30e-12),
+                                          ("hold", 900e-12)])
+@pytest.mark.parametrize("load", [register.LOADS_PF[0], register.LOADS_PF[-1]])
+def test_window_ends_a_settle_after_the_last_ramp(reg, edge, mode, offset, load):
+    stim = schedule(reg, edge, CLOCK_SLEW, DATA_SLEW, load * 1e-12, 0, mode, offset)
+    assert stim.stop == pytest.approx(last_ramp_end(stim) + settle(load * 1e-12), abs=1e-18)
+    assert stim.clock[-1][0] == stim.data[-1][0] == stim.stop
+
+
+def test_unknown_mode_or_level_fails():
+    with pytest.raises(register.RegisterError, match="unknown mode"):
+        schedule(FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 0, "recovery", 0.0)
+    with pytest.raises(register.RegisterError, match="not 0 or 1"):
+        schedule(FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 2, "table")
+
+
+def test_sessions_of_the_kit_register():
+    names = [job.name for job in register.sessions(CORNER, FLOP.cell)]
+    assert names == ["leakage", "CLK-Q-rise-rise", "CLK-Q-rise-fall", "setup-rise-Drise", "setup-rise-Dfall",
+                     "hold-rise-Drise", "hold-rise-Dfall"]
+    with pytest.raises(register.RegisterError, match="unknown register nokit"):
+        register.sessions(CORNER, "nokit")
+
+
+# whole sessions on a stand-in flip-flop
+
+PWL = re.compile(r"alter @(\w+)\[pwl\] = \[ (.*) \]$")
+
+
+def setup_of(data_ramp, clock_ramp):
+    return 60e-12 + 0.03 * data_ramp + 0.01 * clock_ramp
+
+
+def hold_of(data_ramp, clock_ramp):
+    return -20e-12 - 0.01 * data_ramp + 0.02 * clock_ramp
+
+
+class Flop:
+    """Simulator stand-in: at an active clock edge Q takes the data when the data holds one level from
+    setup_of() before the clock's 50 % point to hold_of() after it, and otherwise keeps its level."""
+
+    def __init__(self, edges=("rise",), delay=150e-12, q_ramp=60e-12):
+        self.edges = edges
+        self.delay = delay
+        self.q_ramp = q_ramp
+        self.points = Counter()
+        self.transients = 0
+        self.reruns = 0
+
+    def run(self, alters, stop, final=False):
+        self.transients += 1
+        sources = {}
+        for line in alters:
+            found = PWL.match(line)
+            if found:
+                numbers = [float(text) for text in found.group(2).split()]
+                sources[found.group(1)] = list(zip(numbers[0::2], numbers[1::2]))
+        clock, data = sources["vclk"], sources["vdata"]
+        for levels in (clock, data):
+            times = [t for t, _ in levels]
+            assert all(early < late for early, late in zip(times, times[1:])), f"pwl times go back: {times}"
+            assert times[-1] == pytest.approx(stop, rel=1e-12)
+
+        clock_ramp = clock[2][0] - clock[1][0]
+        data_ramp = data[2][0] - data[1][0]
+        self.points[round(data_ramp, 15), round(clock_ramp, 15)] += 1
+        setup, hold = setup_of(data_ramp, clock_ramp), hold_of(data_ramp, clock_ramp)
+
+        def level(at):
+            return int(line_through(data, at) > VDD / 2)
+
+        q = level(0.0)
+        q_points = [(0.0, q * VDD)]
+        for (t0, v0), (t1, v1) in zip(clock, clock[1:]):
+            if v0 == v1 or ("rise" if v1 > v0 else "fall") not in self.edges:
+                continue
+            clock_mid = t0 + (VDD / 2 - v0) / (v1 - v0) * (t1 - t0)
+            taken = level(clock_mid - setup)
+            if taken == level(clock_mid + hold) != q:
+                q_mid = clock_mid + self.delay
+                q_points += [(q_mid - self.q_ramp / 2, q * VDD), (q_mid + self.q_ramp / 2, taken * VDD)]
+                q = taken
+        q_points.append((stop, q * VDD))
+        signals = {"v(clk)": clock, "v(d)": data, "v(q)": q_points}
+        signals.update({name: [(0.0, 0.0)] for name in ("i(vvdd)", "i(vclk)", "i(vdata)", "i(vheld_reset_b)")})
+        return wave_of(signals, stop)
+
+
+def expected_bounds(rule):
+    return [[rule(ramp(data_slew * 1e-9), ramp(clock_slew * 1e-9)) for clock_slew in CONSTRAINT_SLEWS_NS]
+            for data_slew in CONSTRAINT_SLEWS_NS]
+
+
+def check_constraint(result, rule, flop):
+    expected = expected_bounds(rule)
+    size = len(CONSTRAINT_SLEWS_NS)
+    assert len(result["bound_ns"]) == size
+    for i, data_slew in enumerate(CONSTRAINT_SLEWS_NS):
+        for j, clock_slew in enumerate(CONSTRAINT_SLEWS_NS):
+            bound = result["bound_ns"][i][j] * 1e-9
+            assert expected[i][j] - 1e-15 <= bound <= expected[i][j] + RESOLUTION + 1e-15, (i, j)
+            assert result["reference_delay_ns"][i][j] == pytest.approx(0.15)
+            key = round(ramp(data_slew * 1e-9), 15), round(ramp(clock_slew * 1e-9), 15)
+            assert result["search_transients"][i][j] == flop.points[key]
+    assert sum(map(sum, result["search_transients"])) == flop.transients
+
+
+def test_setup_session_finds_the_known_setup(tmp_path, monkeypatch):
+    monkeypatch.setattr(register, "OUT", tmp_path)
+    flop = Flop()
+    path = register.run(CORNER, FLOP.cell, "setup-rise-Drise", simulator=flop)
+    assert path == tmp_path / CORNER / FLOP.cell / "setup-rise-Drise" / "result.json"
+    assert not path.with_suffix(".part").exists()
+
+    result = json.loads(path.read_text())
+    assert (result["kind"], result["edge"], result["data_edge"]) == ("setup", "rise", "rise")
+    assert (result["session"], result["corner"], result["cell"]) == ("setup-rise-Drise", CORNER, FLOP.cell)
+    assert result["transients"] == flop.transients and result["reruns"] == 0
+    check_constraint(result, setup_of, flop)
+
+
+@pytest.mark.parametrize("reg, edge, sense", [(FLOP, "rise", "fall"), (TWO_EDGE, "fall", "rise")])
+def test_setup_bound_on_every_grid_point(reg, edge, sense):
+    flop = Flop(reg.edges)
+    job = register.Job(CORNER, reg.cell, f"setup-{edge}-D{sense}", "setup", edge, sense)
+    result = register.constraint(Bench(reg, VDD, flop), job)
+    check_constraint(result, setup_of, flop)
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_hold_bound_on_the_faster_data_slews(monkeypatch, sense):
+    monkeypatch.setattr(register, "CONSTRAINT_SLEWS_NS", CONSTRAINT_SLEWS_NS[:2])
+    flop = Flop()
+    job = register.Job(CORNER, FLOP.cell, f"hold-rise-D{sense}", "hold", "rise", sense)
+    result = register.constraint(Bench(FLOP, VDD, flop), job)
+    for i, data_slew in enumerate(CONSTRAINT_SLEWS_NS[:2]):
+        for j, clock_slew in enumerate(CONSTRAINT_SLEWS_NS[:2]):
+            expected = hold_of(ramp(data_slew * 1e-9), ramp(clock_slew * 1e-9))
+            assert expected - 1e-15 <= result["bound_ns"][i][j] * 1e-9 <= expected + RESOLUTION + 1e-15
+    assert sum(map(sum, result["search_transients"])) == flop.transients
+
+
+def test_hold_bound_on_every_grid_point():
+    flop = Flop()
+    job = register.Job(CORNER, FLOP.cell, "hold-rise-Drise", "hold", "rise", "rise")
+    result = register.constraint(Bench(FLOP, VDD, flop), job)
+    check_constraint(result, hold_of, flop)
+
+
+class Failing(Flop):
+    def __init__(self, good):
+        super().__init__()
+        self.good = good
+
+    def run(self, alters, stop, final=False):
+        if self.transients == self.good:
+            raise RunError("ngspice stopped: doAnalyses: TRAN:  Timestep too small (2 runs)")
+        return super().run(alters, stop, final)
+
+
+@pytest.mark.parametrize("good", [0, 1, 2, 6])
+def test_stopped_run_stops_the_constraint(good):
+    job = register.session(CORNER, FLOP.cell, "setup-rise-Drise")
+    with pytest.raises(RunError, match="Timestep too small"):
+        register.constraint(Bench(FLOP, VDD, Failing(good)), job)
+
+
+# first guesses
+
+SLEWS = [0.0186e-9, 0.51636e-9, 2.5074e-9]
+
+
+def test_first_column_follows_the_data_slew():
+    found = [[100e-12, None, None], [300e-12, None, None], [None, None, None]]
+    assert register.first_guess("setup", found, 0, 0, SLEWS) == register.FIRST_GUESS["setup"]
+    assert register.first_guess("setup", found, 1, 0, SLEWS) == 100e-12
+    slope = 200e-12 / (SLEWS[1] - SLEWS[0])
+    assert register.first_guess("setup", found, 2, 0, SLEWS) == pytest.approx(300e-12 + slope * (SLEWS[2] - SLEWS[1]))
+
+
+def test_later_column_moves_by_the_first_row_shift():
+    found = [[171e-12, 77e-12, None], [342e-12, None, None], [656e-12, None, None]]
+    assert register.first_guess("setup", found, 0, 1, SLEWS) == 171e-12
+    assert register.first_guess("setup", found, 1, 1, SLEWS) == pytest.approx(342e-12 - 94e-12)
+    assert register.first_guess("setup", found, 2, 1, SLEWS) == pytest.approx(656e-12 - 94e-12)
