@@ -68,3 +68,22 @@ def test_inverter_rise_energy_against_a_second_simulation(tmp_path):
     assert swing > 1.18
     assert rise == pytest.approx(second, rel=0.05)
     assert abs(fall - second) > 0.5 * second
+
+
+def test_register_rise_energy_against_a_second_simulation(tmp_path):
+    kitref = ROOT / "build" / "kitref" / "kitref_typ_1p20V_25C.lib"
+    assert kitref.is_file(), f"{kitref} is missing; make kitref writes it"
+    text = ngspice(tmp_path, "dfrbpq_rise_energy.cir", netlist=netlist("sg13g2_dfrbpq_1"))
+    vdd, load, window = 1.2, 1e-15, 3.1e-9 - 2e-9
+
+    charge = -measured(text, "charge")
+    leakage = -measured(text, "leak") * window
+    swing = measured(text, "vend") - measured(text, "vstart")
+    second = vdd * (charge - leakage - load * swing) * 1e12
+
+    power = liberty.parse(kitref.read_text()).one("cell", "sg13g2_dfrbpq_1").one("pin", "Q").one("internal_power")
+    rise = liberty.values(power.one("rise_power"))[0][0]
+    fall = liberty.values(power.one("fall_power"))[0][0]
+    assert swing > 1.18
+    assert rise == pytest.approx(second, rel=0.03)
+    assert abs(fall - second) > 0.05 * second
