@@ -14,6 +14,10 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 _THREAD = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
+class LibraryExit(RunError):
+    """ngspice called its exit: this process can run nothing more, so its session starts again."""
+
+
 class _Vector(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
@@ -132,6 +136,8 @@ class Session:
         self._checked("loading the deck")
         self.transients = 0
         self.reruns = 0
+        self.simulated = 0.0
+        self.time_points = 0
 
     def _checked(self, what):
         text = "\n".join(self.shared.lines)
@@ -155,6 +161,7 @@ class Session:
             # what a failed try printed must not judge the next
             self.shared.lines = []
             self.shared.errors = []
+            self.log.write("".join(f"* {line}\n" for line in alters))
             try:
                 for line in alters:
                     self.shared.command(line)
@@ -162,6 +169,8 @@ class Session:
                 self.shared.command(f"tran {step} {stop:.12g} 0 {step}")
                 self._checked(f"transient {self.transients} to {stop:.6g} s")
                 wave = self._wave(stop)
+                self.simulated += stop
+                self.time_points += len(wave.time)
                 if final:
                     wave.final = {name: self.shared.vector(name)[-1] for name in self.shared.names()
                                   if name != "time" and "#" not in name and not name.startswith("n.")}
@@ -170,11 +179,13 @@ class Session:
             except RunError as error:
                 failure = error
                 self.log.write(f"* run failed: {error}\n")
+                if getattr(self.shared, "exited", None) is not None:
+                    raise LibraryExit(f"{error}; the library exited and takes no further run") from None
                 try:
                     self.shared.command("destroy all")
                 except RunError:
                     break
-        raise RunError(f"{failure} ({self.ATTEMPTS} runs)")
+        raise RunError(f"{failure} ({attempt} runs)")
 
     def operating_point(self, name, deck, names):
         """A deck of its own, loaded beside the session's circuit, and its operating point.

@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -9,6 +10,7 @@ from pathlib import Path
 from . import corners as corner_table
 from .corners import LOADS_PF, SLEWS_NS
 from .measure import DELAY_LEVEL, SETTLE, SLEW_HIGH, SLEW_LOW, MeasureError, RunError, crossing, integral, value_at
+from .ngshared import LibraryExit, Session
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -31,8 +33,9 @@ PULSE = 0.5e-9
 # constraint tables: index_1 is the data slew, index_2 the clock slew, on the kit's constraint index
 CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 2.5074)
 CONSTRAINT_LOAD_PF = LOADS_PF[0]
-# data slew of the clock-to-Q tables
+# data slew of the clock-to-Q tables, and the slew of the clock edges that only set the state
 DATA_SLEW_NS = SLEWS_NS[0]
+SETTING_SLEW_NS = SLEWS_NS[0]
 # a capture passes while clock-to-Q stays within this factor of its value at ample margin
 GROWTH = 1.10
 RESOLUTION = 1e-12
@@ -153,7 +156,7 @@ def clock_sequence(reg, edge):
     return (0 if rising else 1), [edge, other, edge]
 
 
-def schedule(reg, edge, clock_slew, data_slew, load, old, mode, offset=None):
+def schedule(reg, edge, clock_slew, data_slew, load, old, mode, offset=None, stretch=1):
     """Edge times of one transient; mode is table, setup or hold.
 
     setup: data moves from old to new with its 50 % point offset before the clock's.
@@ -167,20 +170,23 @@ def schedule(reg, edge, clock_slew, data_slew, load, old, mode, offset=None):
     if edge not in reg.edges:
         raise RegisterError(f"{reg.cell} is not clocked on the {edge} edge")
     clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
-    wait = settle(load)
+    wait = settle(load) * stretch
     ample_setup = AMPLE + data_ramp / 2 + clock_ramp / 2
     new = 1 - old
 
+    # the edges before the tested one only set the state, so they take the fastest slew;
     # a single-edge register's idle edge follows the loading one after a pulse
     level, edges = clock_sequence(reg, edge)
+    setting = ramp(SETTING_SLEW_NS * 1e-9)
+    ramps = [setting] * (len(edges) - 1) + [clock_ramp]
     starts = [EDGE_START]
-    loaded = EDGE_START + clock_ramp
+    loaded = EDGE_START + setting
     if len(edges) == 3:
         starts.append(loaded + PULSE)
     earliest_data = loaded + AMPLE
     if mode == "table":
-        earliest_data = max(earliest_data, starts[-1] + clock_ramp)
-    earliest_test = max(loaded + wait, starts[-1] + clock_ramp + PULSE)
+        earliest_data = max(earliest_data, starts[-1] + setting)
+    earliest_test = max(loaded + wait, starts[-1] + setting + PULSE)
 
     # the tested edge moves later until the data fits after the loading edge
     if mode == "setup":
@@ -196,8 +202,8 @@ def schedule(reg, edge, clock_slew, data_slew, load, old, mode, offset=None):
     tested_mid = tested + clock_ramp / 2
 
     clock = [(0.0, level)]
-    for start in starts:
-        clock += [(start, level), (start + clock_ramp, 1 - level)]
+    for start, length in zip(starts, ramps):
+        clock += [(start, level), (start + length, 1 - level)]
         level = 1 - level
     data = [(0.0, old), (data_start, old), (data_start + data_ramp, new)]
     data_edges = [data_start]
@@ -417,6 +423,20 @@ class Bench:
         return wave, measure_capture(wave, stim, self.vdd, self.clock_name, self.output_name)
 
 
+def settled_point(bench, make):
+    """A table point, run once more with twice the settle time when Q did not settle in its window."""
+    failure = None
+    for stretch in (1, 2):
+        stim = make(stretch)
+        try:
+            wave, capture = bench.capture(stim)
+            table_point(capture)
+            return stim, wave, capture, stretch - 1
+        except MeasureError as error:
+            failure = error
+    raise failure
+
+
 def clock_to_q(bench, job):
     """Delay, transition, energy and pin charges of one clock edge and Q edge over the 25 points."""
     reg, vdd = bench.reg, bench.vdd
@@ -424,14 +444,17 @@ def clock_to_q(bench, job):
     tables = {key: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
               for key in ("delay", "transition", "energy", "window")}
     charges = {"clock_rise": [], "clock_fall": [], "data": []}
+    longer = 0
     for i, slew in enumerate(SLEWS_NS):
         for j, load in enumerate(LOADS_PF):
-            stim = schedule(reg, job.edge, slew * 1e-9, DATA_SLEW_NS * 1e-9, load * 1e-12, old, "table")
-            wave, capture = bench.capture(stim)
+            def make(stretch):
+                return schedule(reg, job.edge, slew * 1e-9, DATA_SLEW_NS * 1e-9, load * 1e-12, old, "table",
+                                stretch=stretch)
             try:
-                table_point(capture)
+                stim, wave, capture, rerun = settled_point(bench, make)
             except MeasureError as error:
                 raise MeasureError(f"{job.name} slew {slew:g} ns load {load:g} pF: {error}") from None
+            longer += rerun
 
             # supply energy from the tested edge on, less the load's share where the supply charged it
             supply = -integral(wave.time, wave["i(vvdd)"], stim.tested, stim.stop)
@@ -450,7 +473,7 @@ def clock_to_q(bench, job):
         "kind": "clock_to_q", "edge": job.edge, "q_edge": job.sense,
         "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF), "data_slew_ns": DATA_SLEW_NS,
         "delay_ns": tables["delay"], "transition_ns": tables["transition"], "energy_pj": tables["energy"],
-        "window_ns": tables["window"], "clock_capacitance_pf": {"rise": charges["clock_rise"], "fall": charges["clock_fall"]},
+        "window_ns": tables["window"], "longer_windows": longer, "clock_capacitance_pf": {"rise": charges["clock_rise"], "fall": charges["clock_fall"]},
         "data_capacitance_pf": {job.sense: charges["data"]},
     }
 
@@ -486,12 +509,15 @@ def constraint(bench, job):
     trials = [[None] * size for _ in range(size)]
     found = [[None] * size for _ in range(size)]
     slews = [slew * 1e-9 for slew in CONSTRAINT_SLEWS_NS]
+    longer = 0
     for j, clock_slew in enumerate(CONSTRAINT_SLEWS_NS):
         for i, data_slew in enumerate(CONSTRAINT_SLEWS_NS):
-            ample = schedule(reg, job.edge, clock_slew * 1e-9, data_slew * 1e-9, load, old, "table")
-            _, reference = bench.capture(ample)
+            def make(stretch):
+                return schedule(reg, job.edge, clock_slew * 1e-9, data_slew * 1e-9, load, old, "table",
+                                stretch=stretch)
             try:
-                table_point(reference)
+                _, _, reference, rerun = settled_point(bench, make)
+                longer += rerun
             except MeasureError as error:
                 raise MeasureError(f"{job.name} at ample margin, data slew {data_slew:g} ns, "
                                    f"clock slew {clock_slew:g} ns: {error}") from None
@@ -515,6 +541,7 @@ def constraint(bench, job):
         "data_slews_ns": list(CONSTRAINT_SLEWS_NS), "clock_slews_ns": list(CONSTRAINT_SLEWS_NS),
         "load_pf": CONSTRAINT_LOAD_PF, "growth": GROWTH, "resolution_ps": RESOLUTION * 1e12,
         "bound_ns": bounds, "reference_delay_ns": references, "search_transients": trials,
+        "longer_windows": longer,
     }
 
 
@@ -611,7 +638,6 @@ def held_charges(bench):
 
 class Ngspice:
     def __init__(self, folder, reg, corner, ports):
-        from .ngshared import Session
         self.reg, self.corner, self.ports = reg, corner, ports
         self.session = Session(folder, deck(reg, corner, ports), wave_names(reg), MAX_STEP)
 
@@ -629,6 +655,14 @@ class Ngspice:
     @property
     def reruns(self):
         return self.session.reruns
+
+    @property
+    def simulated(self):
+        return self.session.simulated
+
+    @property
+    def time_points(self):
+        return self.session.time_points
 
 
 def run(corner_name, cell, name, simulator=None):
@@ -656,6 +690,7 @@ def run(corner_name, cell, name, simulator=None):
         "cell": cell, "corner": corner_name, "session": name, "netlist": shown(reg.netlist),
         "max_step_s": MAX_STEP, "options": OPTIONS,
         "transients": simulator.transients, "reruns": simulator.reruns,
+        "simulated_ns": simulator.simulated * 1e9, "time_points": simulator.time_points,
         "cpu_s": (after.user - before.user) + (after.system - before.system),
         "wall_s": time.monotonic() - started,
     })
@@ -692,7 +727,8 @@ def budget(cells, corners, folder=OUT):
     for cell in cells:
         for corner in corners:
             cpu = wall = 0.0
-            transients = reruns = 0
+            transients = reruns = points = 0
+            simulated = 0.0
             trials = []
             for job in sessions(corner, cell):
                 path = Path(folder) / corner / cell / job.name / "result.json"
@@ -702,6 +738,8 @@ def budget(cells, corners, folder=OUT):
                     wall += float(result["wall_s"])
                     transients += int(result["transients"])
                     reruns += int(result["reruns"])
+                    simulated += float(result["simulated_ns"])
+                    points += int(result["time_points"])
                     if job.kind in ("setup", "hold"):
                         trials += [int(count) for line in result["search_transients"] for count in line]
                 except (OSError, ValueError, KeyError, TypeError) as error:
@@ -709,19 +747,40 @@ def budget(cells, corners, folder=OUT):
             if not trials:
                 raise RegisterError(f"{cell} at {corner}: no search")
             lines.append(f"{cell} {corner}: {len(sessions(corner, cell))} sessions, {transients} transients "
-                         f"({reruns} reruns), cpu {cpu:.1f} s, wall {wall:.1f} s summed over the sessions; "
+                         f"({reruns} reruns), {simulated:.0f} ns simulated in {points} time points, "
+                         f"cpu {cpu:.1f} s, wall {wall:.1f} s summed over the sessions; "
                          f"{len(trials)} searches of {min(trials)} to {max(trials)} transients, "
                          f"mean {sum(trials) / len(trials):.1f}")
     return "\n".join(lines)
 
 
+# exit status of a session whose ngspice exited or whose process died, which starts once more
+LIBRARY_EXIT = 3
+ATTEMPTS = 2
+
+
+def session_process(corner, cell, name):
+    """The session in a process of its own, started once more if ngspice exited or the process died."""
+    command = [sys.executable, "-m", "rdx12t.register", "session", corner, cell, name]
+    for attempt in range(1, ATTEMPTS + 1):
+        code = subprocess.run(command, cwd=ROOT).returncode
+        if code == 0 or (code > 0 and code != LIBRARY_EXIT):
+            return code
+        print(f"rdx12t.register: {corner} {cell} {name} ended with status {code} in run {attempt}", file=sys.stderr)
+    return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the register sessions of the characteriser in ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("run", help="one session")
+    one = commands.add_parser("run", help="one session, in a process that is started once more after a crash")
     one.add_argument("corner")
     one.add_argument("cell")
     one.add_argument("session")
+    inner = commands.add_parser("session", help="one session in this process")
+    inner.add_argument("corner")
+    inner.add_argument("cell")
+    inner.add_argument("session")
     listing = commands.add_parser("makefile", help="make rules for every register session")
     listing.add_argument("--out", required=True)
     listing.add_argument("--variable", default="REGISTER_RESULTS")
@@ -729,8 +788,10 @@ def main(argv=None):
     totals = commands.add_parser("budget", help="CPU time and transients of the register sessions")
     totals.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
+    if args.command == "run":
+        return session_process(args.corner, args.cell, args.session)
     try:
-        if args.command == "run":
+        if args.command == "session":
             path = run(args.corner, args.cell, args.session)
             print(f"{args.corner} {args.cell} {args.session}: {shown(path)}")
         elif args.command == "budget":
@@ -742,6 +803,9 @@ def main(argv=None):
             out = Path(args.out)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(text)
+    except LibraryExit as error:
+        print(f"rdx12t.register: {error}", file=sys.stderr)
+        return LIBRARY_EXIT
     except (RegisterError, MeasureError, RunError, corner_table.CornerError) as error:
         print(f"rdx12t.register: {error}", file=sys.stderr)
         return 1

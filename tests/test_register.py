@@ -440,7 +440,7 @@ def test_slow_hold_data_reaches_its_new_level():
                                           ("hold", 30e-12), ("hold", -3e-9)])
 def test_data_waits_for_the_loading_edge(reg, edge, mode, offset):
     stim = schedule(reg, edge, CLOCK_SLEW, DATA_SLEW, LOAD, 1, mode, offset)
-    loaded = stim.clock_edges[0] + ramp(CLOCK_SLEW)
+    loaded = stim.clock_edges[0] + ramp(register.SETTING_SLEW_NS * 1e-9)
     assert stim.data_edges[0] == stim.data[1][0]
     assert stim.data_edges[0] >= loaded + AMPLE - 1e-18
 
@@ -448,7 +448,7 @@ def test_data_waits_for_the_loading_edge(reg, edge, mode, offset):
 def test_early_data_moves_the_tested_edge():
     offset = 6e-9
     stim = schedule(FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 0, "setup", offset)
-    loaded = stim.clock_edges[0] + ramp(CLOCK_SLEW)
+    loaded = stim.clock_edges[0] + ramp(register.SETTING_SLEW_NS * 1e-9)
     assert stim.data_edges[0] == pytest.approx(loaded + AMPLE, abs=1e-18)
     assert mid(stim.clock, True, stim.tested) - mid(stim.data, True) == pytest.approx(offset, abs=1e-18)
 
@@ -502,6 +502,8 @@ class Flop:
         self.points = Counter()
         self.transients = 0
         self.reruns = 0
+        self.simulated = 0.0
+        self.time_points = 0
 
     def run(self, alters, stop, final=False):
         self.transients += 1
@@ -517,7 +519,8 @@ class Flop:
             assert all(early < late for early, late in zip(times, times[1:])), f"pwl times go back: {times}"
             assert times[-1] == pytest.approx(stop, rel=1e-12)
 
-        clock_ramp = clock[2][0] - clock[1][0]
+        # the tested edge is the clock's last ramp; the ones before it take the setting slew
+        clock_ramp = clock[-2][0] - clock[-3][0]
         data_ramp = data[2][0] - data[1][0]
         self.points[round(data_ramp, 15), round(clock_ramp, 15)] += 1
         setup, hold = setup_of(data_ramp, clock_ramp), hold_of(data_ramp, clock_ramp)
@@ -639,3 +642,69 @@ def test_later_column_moves_by_the_first_row_shift():
     assert register.first_guess("setup", found, 0, 1, SLEWS) == 171e-12
     assert register.first_guess("setup", found, 1, 1, SLEWS) == pytest.approx(342e-12 - 94e-12)
     assert register.first_guess("setup", found, 2, 1, SLEWS) == pytest.approx(656e-12 - 94e-12)
+
+
+# library exits, crashed sessions and short windows
+
+def test_library_exit_is_no_second_run(tmp_path, monkeypatch):
+    session, shared = ngspice_session(tmp_path, monkeypatch, ["timestep", "good"])
+    original = shared.transient
+
+    def exiting(stop):
+        original(stop)
+        shared.exited = 1
+
+    shared.transient = exiting
+    with pytest.raises(ngshared.LibraryExit, match="library exited"):
+        session.run(["alter cload = 1e-15"], STOP)
+    assert len(transients(shared)) == 1
+
+
+@pytest.mark.parametrize("codes, status, runs", [
+    ([0], 0, 1),
+    ([1], 1, 1),
+    ([register.LIBRARY_EXIT, 0], 0, 2),
+    ([-11, 0], 0, 2),
+    ([-11, -11], 1, 2),
+    ([register.LIBRARY_EXIT, 1], 1, 2),
+])
+def test_session_process_starts_once_more_after_a_crash(monkeypatch, codes, status, runs):
+    started = []
+
+    def fake_run(command, cwd):
+        started.append(command)
+        return type("Done", (), {"returncode": codes[len(started) - 1]})()
+
+    monkeypatch.setattr(register.subprocess, "run", fake_run)
+    assert register.session_process("typ_1p20V_25C", "sg13g2_dfrbpq_1", "leakage") == status
+    assert len(started) == runs
+    assert started[0][-4:] == ["session", "typ_1p20V_25C", "sg13g2_dfrbpq_1", "leakage"]
+
+
+class SlowFlop(Flop):
+    """Q settles only in a window twice the usual length."""
+
+    def run(self, alters, stop, final=False):
+        wave = super().run(alters, stop, final)
+        if stop < self.needed:
+            wave.columns["v(q)"][-1] = VDD / 2
+        return wave
+
+
+def test_short_window_runs_once_more_at_twice_its_length():
+    flop = SlowFlop()
+    usual = schedule(FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 0, "table")
+    flop.needed = usual.stop + 1e-12
+    stim, _, capture, reruns = register.settled_point(
+        Bench(FLOP, VDD, flop), lambda stretch: schedule(FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 0, "table",
+                                                         stretch=stretch))
+    assert reruns == 1 and capture.settled
+    assert stim.stop - stim.tested_end == pytest.approx(2 * register.settle(LOAD))
+
+
+def test_window_short_at_twice_its_length_fails():
+    flop = SlowFlop()
+    flop.needed = 1.0
+    with pytest.raises(MeasureError, match="did not settle"):
+        register.settled_point(Bench(FLOP, VDD, flop), lambda stretch: schedule(
+            FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 0, "table", stretch=stretch))
