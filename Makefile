@@ -11,6 +11,9 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHARACTERISER := rdx12t/characterise.py rdx12t/measure.py rdx12t/corners.py rdx12t/logic.py \
 	rdx12t/cells.py signoff/rdx12t.limits.toml
 TYPICAL := build/lib/rdx12t_typ_1p20V_25C.lib
+KITREF := sg13g2_dfrbpq_1
+REGISTER_STAGE := rdx12t/register.py rdx12t/ngshared.py rdx12t/measure.py rdx12t/corners.py \
+	signoff/rdx12t.limits.toml
 
 BLOCK := build/block
 PLATFORM := platform/rdx12t
@@ -20,7 +23,8 @@ PLATFORM_FILES := $(wildcard $(PLATFORM)/*.tcl) $(PLATFORM)/flow/common.tcl
 BLOCK_SOURCES := block/config.tcl block/rdx12t_block.v block/rdx12t_block.sdc
 export BLOCK_CONFIG := block/config.tcl
 
-.PHONY: all venv gds lef extract lib verilog views platform block block-picture check test signoff picture probe study clean
+.PHONY: all venv gds lef extract lib verilog views platform block block-picture kitref check test signoff picture probe \
+	study clean
 
 all: gds lef lib verilog platform block
 
@@ -58,6 +62,21 @@ endif
 build/char/sessions.mk: $(CHARACTERISER) | $(VENV)
 	$(PYTHON) -m rdx12t.characterise makefile --out $@ $(CELLS)
 
+# the kit's register, characterised by the register stage and judged by signoff/kitref.toml
+ifeq (,$(filter clean venv,$(MAKECMDGOALS)))
+include build/char/kitref.mk
+endif
+
+build/char/kitref.mk: $(REGISTER_STAGE) | $(VENV)
+	$(PYTHON) -m rdx12t.register makefile --variable KITREF_RESULTS --out $@ $(KITREF)
+
+build/extracted/$(KITREF).spice: signoff/kitref.toml
+	signoff extract signoff/kitref.toml $(KITREF)
+
+KITREF_LIBS := $(CORNERS:%=build/kitref/kitref_%.lib)
+
+kitref: $(KITREF_LIBS)
+
 LIBS := $(CORNERS:%=build/lib/rdx12t_%.lib)
 
 lib: $(LIBS)
@@ -65,6 +84,9 @@ lib: $(LIBS)
 .SECONDEXPANSION:
 build/lib/rdx12t_%.lib: $$(RESULTS_$$*) $(CHARACTERISER) rdx12t/liberty.py rdx12t/template.py
 	$(PYTHON) -m rdx12t.liberty --corner $* $(CELLS)
+
+build/kitref/kitref_%.lib: $$(KITREF_RESULTS_$$*) rdx12t/regliberty.py rdx12t/liberty.py rdx12t/logic.py
+	$(PYTHON) -m rdx12t.regliberty --corner $* --out build/kitref --name kitref $(KITREF)
 
 verilog: build/verilog/written
 
@@ -135,9 +157,10 @@ views: lef lib verilog platform
 	cp $(LIBS) lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
-check: all
+check: all kitref
 	$(TIMED) tests $(PYTHON) -m pytest -q -rx tests
 	$(TIMED) signoff signoff run signoff/rdx12t.toml
+	$(TIMED) kitref-signoff signoff run signoff/kitref.toml
 
 # the second simulations read the extracted netlists
 test: extract block | $(VENV)
@@ -157,8 +180,10 @@ probe: | $(VENV)
 study: lib
 	PYTHONPATH=. $(PYTHON) study/char_step.py
 	PYTHONPATH=. $(PYTHON) study/kit_compare.py
+	PYTHONPATH=. $(PYTHON) study/kitref_compare.py
 	PYTHONPATH=. $(PYTHON) study/fa_fold.py
 	signoff extract signoff/rdx12t.toml sg13g2_dfrbpq_1
+	PYTHONPATH=. $(PYTHON) study/register_accuracy.py
 	python3 study/register_step_cost/run.py
 	mkdir -p build/study
 	iverilog -g2012 -o build/study/acc_x_start study/acc_x_start.v
