@@ -29,8 +29,12 @@ TABLES = ("clock_to_q", "setup", "hold")
 KINDS = {"clock_to_q": ("delay", "transition"), "setup": ("setup",), "hold": ("hold",)}
 SETTINGS = ("chosen", "reference")
 
-# the reference keeps the options line and AMPLE, and only refines the step and widens the window
+# the reference keeps the options line and AMPLE, and only refines the step and widens the window.
+# At the largest hold points ngspice stops the 1 ps reference, and a 0.5 ps one, with 'Timestep too
+# small' at the tested clock edge, so a stopped reference runs again at 2 ps, still a tenth of the chosen step
 REFERENCE_STEP = 1e-12
+FINE = "reference_2ps"
+FINE_STEP = 2e-12
 SETTLE_BASE_FACTOR = 3
 SETTLE_PER_FARAD_FACTOR = 2
 
@@ -70,6 +74,7 @@ class Row:
     reference: float
     chosen_cpu: float
     reference_cpu: float
+    reference_step_ps: float = REFERENCE_STEP * 1e12
 
 
 def runs():
@@ -86,8 +91,8 @@ def runs():
 def settings(setting):
     if setting == "chosen":
         return register.MAX_STEP, register.SETTLE_BASE, register.SETTLE_PER_FARAD
-    if setting == "reference":
-        return (REFERENCE_STEP, SETTLE_BASE_FACTOR * register.SETTLE_BASE,
+    if setting in ("reference", FINE):
+        return (REFERENCE_STEP if setting == "reference" else FINE_STEP, SETTLE_BASE_FACTOR * register.SETTLE_BASE,
                 SETTLE_PER_FARAD_FACTOR * register.SETTLE_PER_FARAD)
     raise StudyError(f"unknown setting {setting}")
 
@@ -250,7 +255,8 @@ def table_rows(answers):
                         chosen, reference = pair
                         rows.append(Row(corner, kind, sense_text(table, sense), point_text(table, point),
                                         chosen["values"][kind], reference["values"][kind],
-                                        chosen["cpu_s"], reference["cpu_s"]))
+                                        chosen["cpu_s"], reference["cpu_s"],
+                                        reference.get("step_ps", REFERENCE_STEP * 1e12)))
     return rows
 
 
@@ -258,15 +264,17 @@ def report(rows, windows):
     print(f"{CELL}, one transient a clock-to-Q point, a {register.RESOLUTION * 1e12:g} ps search a constraint point")
     for setting in SETTINGS:
         print(f"  {setting:9}  {described(setting)}")
+    print(f"  {'':9}  {FINE_STEP * 1e12:g} ps where ngspice stopped the 1 ps reference")
     print(f"  options    {register.OPTIONS}")
     print(f"  window after the tested clock edge: chosen {windows['chosen'][0]:.3g} to {windows['chosen'][1]:.3g} ns, "
           f"reference {windows['reference'][0]:.3g} to {windows['reference'][1]:.3g} ns")
     print()
     print(f"{'corner':16} {'kind':10} {'edge':6} {'point':22} {'chosen ns':>10} {'ref ns':>10} "
-          f"{'diff ps':>8} {'diff %':>7} {'cpu s':>7} {'ref cpu s':>9}")
+          f"{'diff ps':>8} {'diff %':>7} {'cpu s':>7} {'ref cpu s':>9} {'ref step ps':>11}")
     for row in rows:
         print(f"{row.corner:16} {row.kind:10} {row.sense:6} {row.point:22} {row.chosen:10.5f} {row.reference:10.5f} "
-              f"{difference_ps(row):8.2f} {percent(row):>7} {row.chosen_cpu:7.1f} {row.reference_cpu:9.1f}")
+              f"{difference_ps(row):8.2f} {percent(row):>7} {row.chosen_cpu:7.1f} {row.reference_cpu:9.1f} "
+              f"{row.reference_step_ps:11g}")
     print()
     print("largest difference by kind")
     for kind, row in largest(rows).items():
@@ -284,6 +292,20 @@ def study():
                                               run.point != "largest"))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         outcomes = dict(zip(planned, pool.map(launch, planned)))
+
+    # a stopped 1 ps reference runs again at the finer step, and the table says so
+    stopped = [run for run, (result, failure) in outcomes.items()
+               if result is None and run.setting == "reference" and "timestep too small" in failure.lower()]
+    finer = [Run(run.corner, run.table, run.sense, run.point, FINE) for run in stopped]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for run, fine, outcome in zip(stopped, finer, pool.map(launch, finer)):
+            print(f"1 ps reference stopped, run again at {FINE_STEP * 1e12:g} ps: {outcomes[run][1]}")
+            result, failure = outcome
+            if result is not None:
+                result["step_ps"] = FINE_STEP * 1e12
+            outcomes[run] = (result, failure)
+    if stopped:
+        print()
 
     answers = {run: result for run, (result, _) in outcomes.items() if result is not None}
     failures = [failure for _, failure in outcomes.values() if failure is not None]
@@ -316,7 +338,7 @@ def main(argv=None):
     one.add_argument("table", choices=TABLES)
     one.add_argument("sense", choices=("rise", "fall"))
     one.add_argument("point", choices=tuple(CLOCK_TO_Q_POINTS))
-    one.add_argument("setting", choices=SETTINGS)
+    one.add_argument("setting", choices=SETTINGS + (FINE,))
     args = parser.parse_args(argv)
     if args.command != "run":
         return study()

@@ -708,3 +708,4 @@ def test_window_short_at_twice_its_length_fails():
     with pytest.raises(MeasureError, match="did not settle"):
         register.settled_point(Bench(FLOP, VDD, flop), lambda stretch: schedule(
             FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 0, "table", stretch=stretch))
+

@@ -51,3 +51,34 @@ def test_whole_result_reads(tmp_path):
     path = tmp_path / "result.json"
     path.write_text('{"values": {"delay": 0.1346, "transition": 0.0172}, "window_ns": 1.056, "cpu_s": 0.9}')
     assert study.read_result(path, ("delay", "transition"))["values"]["delay"] == 0.1346
+
+
+def fake_launch(stops):
+    def launch(run):
+        if run.setting == "reference" and run.point in stops:
+            return None, f"{run.corner} {run.name}: ngspice stopped: Timestep too small"
+        if run.setting == "reference" and run.point == "broken":
+            return None, f"{run.corner} {run.name}: Q did not settle"
+        value = 0.2 if run.setting == "chosen" else 0.1999
+        kinds = study.KINDS[run.table]
+        return {"values": {kind: value for kind in kinds}, "window_ns": 2.0, "cpu_s": 1.0}, None
+    return launch
+
+
+def test_stopped_reference_runs_again_at_the_finer_step(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(study, "launch", fake_launch({"largest"}))
+    monkeypatch.setattr(study.register, "register", lambda cell: type("Reg", (), {"netlist": PATH})())
+    assert study.study() == 0
+    printed = capsys.readouterr().out
+    assert "run again at 2 ps" in printed
+    steps = {line.split()[-1] for line in printed.splitlines() if "largest" in line or "2.5074" in line}
+    assert "2" in steps
+
+
+def test_reference_that_fails_otherwise_fails_the_study(monkeypatch, capsys):
+    monkeypatch.setattr(study, "launch", fake_launch(set()))
+    monkeypatch.setattr(study, "runs", lambda: [study.Run("typ_1p20V_25C", "setup", "rise", "smallest", "chosen"),
+                                                study.Run("typ_1p20V_25C", "setup", "rise", "broken", "reference")])
+    monkeypatch.setattr(study.register, "register", lambda cell: type("Reg", (), {"netlist": PATH})())
+    assert study.study() == 1
+    assert "Q did not settle" in capsys.readouterr().out
