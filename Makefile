@@ -12,7 +12,7 @@ CHARACTERISER := rdx12t/characterise.py rdx12t/measure.py rdx12t/corners.py rdx1
 	rdx12t/cells.py signoff/rdx12t.limits.toml
 TYPICAL := build/lib/rdx12t_typ_1p20V_25C.lib
 KITREF := sg13g2_dfrbpq_1
-REGISTER_STAGE := rdx12t/register.py rdx12t/ngshared.py rdx12t/measure.py rdx12t/corners.py \
+REGISTER_STAGE := rdx12t/register.py rdx12t/ngshared.py rdx12t/measure.py rdx12t/corners.py rdx12t/characterise.py \
 	signoff/rdx12t.limits.toml
 
 BLOCK := build/block

@@ -34,18 +34,19 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
-def read_results(corner, cell, folder):
+def read_results(corner, cell, folder, jobs=None):
     """Every session's measurements of one cell; a missing or unfinished session is an error."""
     found = {}
-    for job in characterise.sessions(corner, cell):
+    for job in jobs if jobs is not None else characterise.sessions(corner, cell):
         path = Path(folder) / corner / cell / job.name / "result.json"
         if not path.is_file():
             raise LibertyError(f"{cell}: no measurements of session {job.name} at {corner} ({path})")
         try:
             result = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
             raise LibertyError(f"{path}: {error}") from None
-        if result.get("session") != job.name or result.get("corner") != corner or result.get("cell") != cell:
+        if (not isinstance(result, dict) or result.get("session") != job.name or result.get("corner") != corner
+                or result.get("cell") != cell):
             raise LibertyError(f"{path}: holds another session's measurements")
         found[job.name] = (job, result)
     return found

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners as corner_table
+from .characterise import CharError, shown, subcircuit_ports
 from .corners import LOADS_PF, SLEWS_NS
 from .measure import DELAY_LEVEL, SETTLE, SLEW_HIGH, SLEW_LOW, MeasureError, RunError, crossing, integral, value_at
 from .ngshared import LibraryExit, Session
@@ -346,17 +347,6 @@ def first_guess(kind, found, i, j, slews):
 
 
 # decks
-
-def subcircuit_ports(netlist, cell):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise RegisterError(f"{netlist} is missing; run signoff extract for {cell}")
-    for line in netlist.read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
-    raise RegisterError(f"{netlist} has no subcircuit {cell}")
-
 
 def deck(reg, corner, ports, levels=None, nodes=None):
     """The session's circuit; with levels, every input is a DC source and nodes give .nodeset values."""
@@ -700,11 +690,6 @@ def run(corner_name, cell, name, simulator=None):
     return result_path
 
 
-def shown(path):
-    path = Path(path)
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def makefile(cells, corners, variable):
     lines = ["# written by rdx12t.register; every register session of every corner", ""]
     for corner in corners:
@@ -806,7 +791,7 @@ def main(argv=None):
     except LibraryExit as error:
         print(f"rdx12t.register: {error}", file=sys.stderr)
         return LIBRARY_EXIT
-    except (RegisterError, MeasureError, RunError, corner_table.CornerError) as error:
+    except (RegisterError, CharError, MeasureError, RunError, corner_table.CornerError) as error:
         print(f"rdx12t.register: {error}", file=sys.stderr)
         return 1
     return 0

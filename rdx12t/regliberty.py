@@ -1,11 +1,10 @@
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
 
 from . import corners as corner_table
-from . import logic, register
+from . import liberty, logic, register
 from .corners import LOADS_PF, SLEWS_NS
 from .liberty import LibertyError, library_lines, number, row
 
@@ -20,21 +19,10 @@ CONSTRAINT_TYPES = {("setup", "rise"): "setup_rising", ("setup", "fall"): "setup
 
 def read_results(corner, cell, folder):
     """Every session of one register; a missing or foreign result is an error."""
-    found = {}
-    for job in register.sessions(corner, cell):
-        path = Path(folder) / corner / cell / job.name / "result.json"
-        if not path.is_file():
-            raise LibertyError(f"{cell}: no measurements of session {job.name} at {corner} ({path})")
-        try:
-            result = json.loads(path.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError) as error:
-            raise LibertyError(f"{path}: {error}") from None
-        if not isinstance(result, dict):
-            raise LibertyError(f"{path}: holds no session's measurements")
-        if (result.get("session"), result.get("corner"), result.get("cell"), result.get("kind")) != \
-                (job.name, corner, cell, job.kind):
-            raise LibertyError(f"{path}: holds another session's measurements")
-        found[job.name] = (job, result)
+    found = liberty.read_results(corner, cell, folder, register.sessions(corner, cell))
+    for job, result in found.values():
+        if result.get("kind") != job.kind:
+            raise LibertyError(f"{job.name} at {corner}: holds another session's measurements")
     return found
 
 
