@@ -87,3 +87,35 @@ def test_register_rise_energy_against_a_second_simulation(tmp_path):
     assert swing > 1.18
     assert rise == pytest.approx(second, rel=0.03)
     assert abs(fall - second) > 0.05 * second
+
+
+def register_capture(folder, lead):
+    """Clock-to-Q in seconds with D rising lead before the clock, or None where Q did not rise after it."""
+    mid = 3015.5e-12 - lead
+    text = ngspice(folder, "dfrbpq_setup.cir", netlist=netlist("sg13g2_dfrbpq_1"), lead=f"{lead * 1e12:g} ps",
+                   start=f"{(mid - 15.5e-12) * 1e12:.3f}p", end=f"{(mid + 15.5e-12) * 1e12:.3f}p")
+    clock = measured(text, "tclk")
+    found = re.findall(r"^tq\s*=\s*(\S+)", text, flags=re.M | re.I)
+    return float(found[0]) - clock if found else None
+
+
+def test_register_setup_against_a_second_simulation(tmp_path):
+    kitref = ROOT / "build" / "kitref" / "kitref_typ_1p20V_25C.lib"
+    assert kitref.is_file(), f"{kitref} is missing; make kitref writes it"
+    setup = [group for group in liberty.parse(kitref.read_text()).one("cell", "sg13g2_dfrbpq_1").one("pin", "D")
+             .find("timing") if group.attributes.get("timing_type") == "setup_rising"]
+    assert len(setup) == 1
+    rise = liberty.values(setup[0].one("rise_constraint"))[0][0] * 1e-9
+    fall = liberty.values(setup[0].one("fall_constraint"))[0][0] * 1e-9
+
+    # D rising captures at its own setup with clock-to-Q within 10 % of its ample value, and not at the
+    # falling edge's setup, which is more than 10 ps shorter here
+    runs = {}
+    for name, lead in (("ample", 1.5e-9), ("at", rise + 2e-12), ("short", fall)):
+        folder = tmp_path / name
+        folder.mkdir()
+        runs[name] = register_capture(folder, lead)
+    assert rise - fall > 10e-12
+    assert runs["ample"] is not None and runs["at"] is not None
+    assert runs["at"] <= 1.10 * runs["ample"]
+    assert runs["short"] is None or runs["short"] > 1.10 * runs["ample"]
