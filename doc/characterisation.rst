@@ -173,6 +173,326 @@ has two paths whose conditions cover every state once. Icarus Verilog 13.0
 Liberty above, and a testbench checked S and CO of rdx12t_fa_1 in all eight
 input states.
 
+Registers
+---------
+
+The register stage (``rdx12t/register.py``) characterises a register clocked
+on one edge or on both. A setup or hold search chooses each transient from
+the result of the last, so the stage drives ngspice as a shared library
+(``libngspice.so.0``, loaded through ctypes by ``rdx12t/ngshared.py``): a
+session loads the extracted netlist and the kit's models once, then runs its
+transients one by one and reads their vectors directly. ngspice can be started
+only once in a process, so each session is a process and a make target, and
+its .spiceinit settings (``num_threads=1``, the OSDI models by absolute path)
+are given as commands. Every transient is logged in the session's
+``ngspice.log``.
+
+A register has one leakage session and, for each active clock edge, a
+clock-to-Q session for each edge of Q and a setup and a hold session for
+each edge of the data. sg13g2_dfrbpq_1, clocked on the rising edge, has 7
+sessions a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Session
+     - Table
+     - Points
+   * - CLK-Q-EDGE-rise, CLK-Q-EDGE-fall
+     - cell_rise or cell_fall, the transition and the internal energy, by
+       clock slew and load
+     - 5 x 5, the combinational index
+   * - setup-EDGE-Drise, setup-EDGE-Dfall, hold-EDGE-Drise, hold-EDGE-Dfall
+     - rise_constraint or fall_constraint of setup_EDGE or hold_EDGE, by data
+       slew (index_1) and clock slew (index_2)
+     - 3 x 3, slews 0.0186, 0.51636 and 2.5074 ns, a subset of the kit's
+       constraint index
+   * - leakage
+     - leakage by state of clock, data and Q, and the capacitance of each pin
+       held inactive
+     - 8 states
+
+Stimulus
+~~~~~~~~
+
+Each transient starts with a loading edge, the last active edge before the
+tested one, which stores the old level of D in Q. A register clocked on one
+edge gets its idle edge 0.5 ns after the loading edge. Both only set the
+state, so they take the fastest slew (0.0186 ns) whatever the point. D moves
+to the new level, at the earliest 1 ns after the loading ramp ends, and then
+the tested edge comes. All edges are straight ramps of slew / 0.6. The times
+follow from each point's slews and load: after the loading ramp and after the
+tested ramp, Q is given 1 ns + 25 ns/pF x load to settle, and the window ends
+that long after the last ramp. In a clock-to-Q table the data ends its ramp
+1 ns before the tested clock ramp starts, and no clock edge starts during the
+data ramp or the 0.2 ns after it. A transient lasts 3.2 ns at 0.0186 ns and
+0.001 pF and 21.3 ns at 2.5074 ns and 0.3 pF, of which 1.1 and 12.7 ns follow
+the start of the tested edge.
+
+A transient is read in Python from its vectors, with every crossing bounded
+in time:
+
+- Q must lie within 1 % of the supply of the old level when the tested clock
+  ramp starts, or the point is an error.
+- Q's 50 % crossing is searched for only after the clock's own 50 % crossing
+  at the tested edge, so a Q that moved before it is a missed capture and
+  never a negative delay.
+- A clock-to-Q point must also cross 20 % and 80 % and end within 1 % of the
+  new level without crossing back. A point that does not runs once more with
+  twice the settle time, and then it is an error; the session counts such
+  points as ``longer_windows``. A point that fails is never written as a
+  measurement.
+- A transient that ngspice stops, that prints an error or that ends before
+  its stop time is run once more, and a second failure ends the session with
+  an error. The search never reads it as a failed capture. Where ngspice
+  calls its own exit or the process dies, no command can follow in that
+  process, so the session ends with status 3 and ``python -m rdx12t.register
+  run`` starts it once more in a new process.
+- Each transient's ``alter`` lines are written to the session's log before
+  it runs, so any trial can be run again from the log and deck.cir.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+A trial passes when Q takes the new level with a clock-to-Q of at most 1.10
+times the clock-to-Q of the same point at ample margin, ends within 1 % of
+the new level and does not cross back. The ample-margin transient runs first
+at every grid point and must pass the clock-to-Q checks. The load is
+0.001 pF, the least of the table, because the least clock-to-Q gives the
+tightest bound. Setup is the time from the data's 50 % point to the clock's,
+the data moving from the old level to the new. Hold is the time from the
+clock's 50 % point to the data's return to the old level, after the new
+level was set up with ample margin. The session's data edge is the
+constrained one, so hold-rise-Drise captures 0 and returns D to 1.
+
+Each search starts from a bracket of 25 ps either side of a first guess. The
+first guess of the first column (the fastest clock) is 100 ps for setup and
+0 for hold at the fastest data, then the bound of the point before, then a
+line through the last two bounds. A later column takes the bound of its left
+neighbour moved by the shift between the two columns in the first row. Both
+ends are tried. While they agree, the bracket doubles on the side where the
+bound must lie, at most 8 times; then it halves until it is 1 ps wide, and
+the passing end is the bound. A bracket whose low end passes while its high
+end fails, and one that never disagrees, end the session with an error.
+
+Measurements and Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Measured as
+   * - Clock capacitance
+     - charge from the clock source over each edge after the loading one,
+       up to the next event, divided by the supply voltage
+   * - Data capacitance
+     - charge from the data source over its ramp and 0.2 ns after it, with
+       the clock still at the level before the tested edge (a single-edge
+       register's master is then transparent, which gives its larger figure)
+   * - Internal energy
+     - supply energy from the tested clock edge to the window's end, less the
+       energy that the supply gave the load on a rising Q, less the leakage
+       of the state after the edge over the same time
+   * - Leakage
+     - a transient sets the state, and an operating point started from that
+       transient's last node voltages (``.nodeset``) gives the power of
+       every source
+   * - Held pin capacitance
+     - charge of the pin's edge away from its level and back, with Q at 0
+
+Leakage is not read from the transient itself. In a trial of the stage
+before its first commit, the power read over the last 1 ns of a 5 ns settle
+after the state was set gave 1.9 to 13.8 nW at the typical corner, against
+0.42 to 0.54 nW at the operating point, because nodes behind off switches
+were still settling: the supply current of one state fell from 12.6 nA 4 ns
+after the data edge to 0.70 nA 200 ns later, against 0.40 nA at the
+operating point.
+
+``rdx12t/regliberty.py`` writes the register's Liberty from these files, with
+an ``ff`` group (``clocked_on``, ``next_state`` and the held pins' ``clear``),
+a non_unate rising_edge or falling_edge timing group on Q for each active
+edge, setup_rising and hold_rising (or _falling) groups on D with 3 x 3
+tables, and one internal_power group from the clock to Q. A pin held
+inactive, such as RESET_B, gets its capacitance and no arc. A register
+clocked on both edges needs a statetable, which this writer does not write
+yet, and it stops with an error for such a register.
+
+Three parts of a register's Liberty are not characterised yet, and each is a
+row of signoff/pending: the arcs of a pin held inactive (clear, recovery,
+removal and its pulse width), the clock's min_pulse_width, and the internal
+power of clock edges that leave Q where it is and of data edges, which no
+group gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Maximum time step
+     - 20 ps, in every transient
+   * - Options
+     - method=gear reltol=1e-4 chgtol=1e-17 abstol=1e-12 vntol=1e-6
+   * - Settle after a clock ramp
+     - 1 ns + 25 ns/pF x load
+   * - Ample margin
+     - 1 ns between the data ramp and the clock ramp
+   * - Loading and idle edges
+     - 0.0186 ns slew; the idle edge of a single-edge register 0.5 ns after
+       the loading ramp
+   * - Data slew of the clock-to-Q tables
+     - 0.0186 ns
+   * - Criterion
+     - clock-to-Q at most 1.10 times its ample-margin value, at 0.001 pF
+   * - Search
+     - 25 ps either side of the first guess, up to 8 doublings, 1 ps
+       resolution
+
+These settings are constants at the top of ``rdx12t/register.py``.
+
+The kit's register
+~~~~~~~~~~~~~~~~~~
+
+The stage is proven on the kit's sg13g2_dfrbpq_1, which no one here drew.
+``make kitref`` extracts it with ``signoff extract signoff/kitref.toml``,
+characterises it at both corners with RESET_B held at the supply, and writes
+``build/kitref/kitref_CORNER.lib``, which is not committed. ``make check``
+judges it with ``signoff run signoff/kitref.toml``, a configuration of kind
+models that compares the Liberty with fresh ngspice runs of the kit's
+extracted layout and with the kit's own tables. RESET_B's clear, recovery,
+removal and pulse-width arcs are not characterised, so the liberty check notes
+the RESET_B to Q arc as left out, and signoff/pending lists it
+(plan:arcs:sg13g2_dfrbpq_1_reset).
+
+In the run of .ci/run on a clean clone at commit 2137354, ``signoff run
+signoff/kitref.toml`` ended in SIGNOFF PASS at both corners: liberty 14 of 14
+items, reference 2 of 2, logic 2 of 2 and arcs 38 of 38. The reference check
+put the delay and slew tables 0.96 % (typical) and 0.70 % (slow) from its own
+ngspice runs at the median of 100 entries. It noted that the constraints lie
+23 % from the kit's tables at the median and does not judge them, and that it
+compares setup, hold, capacitance, leakage and energy only roughly; the second
+simulations under Checks below cover the register's rise energy and setup.
+In that clone ``signoff`` found no locked files beside the project, so its lock
+check was not applicable there.
+
+The project's figures beside the kit's Liberty, at the points that both
+indexes hold (``study/kitref_compare.py`` run on the Liberty that ``make kitref`` wrote at commit b7086f9), differ as
+below. A difference is project minus kit, and the largest is the largest in
+magnitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - typ_1p20V_25C median
+     - typ_1p20V_25C largest
+     - slow_1p08V_125C median
+     - slow_1p08V_125C largest
+   * - CLK to Q cell_rise, 25 points
+     - -24.3 ps (-4.0 %)
+     - -32.3 ps at 0.174 ns, 0.3 pF
+     - -34.3 ps (-3.7 %)
+     - -44.8 ps at 0.174 ns, 0.3 pF
+   * - CLK to Q cell_fall
+     - -8.1 ps (-1.5 %)
+     - -17.3 ps at 0.174 ns, 0.3 pF
+     - -9.2 ps (-1.3 %)
+     - -23.8 ps at 0.174 ns, 0.3 pF
+   * - CLK to Q rise_transition
+     - -2.1 ps (-0.5 %)
+     - -7.8 ps at 2.5074 ns, 0.3 pF
+     - -1.9 ps (-0.3 %)
+     - -7.2 ps at 2.5074 ns, 0.3 pF
+   * - CLK to Q fall_transition
+     - -2.3 ps (-0.7 %)
+     - -8.8 ps at 1.263 ns, 0.3 pF
+     - -3.7 ps (-0.6 %)
+     - -9.0 ps at 2.5074 ns, 0.3 pF
+   * - setup_rising, D rising, 9 points
+     - +58.6 ps
+     - +139.0 ps at 2.5074 ns data, 0.0186 ns clock
+     - +89.3 ps
+     - +195.4 ps at 2.5074 ns data, 0.0186 ns clock
+   * - setup_rising, D falling
+     - +41.3 ps
+     - +102.6 ps at 2.5074 ns data, 0.0186 ns clock
+     - +61.8 ps
+     - +160.8 ps at 2.5074 ns data, 0.0186 ns clock
+   * - hold_rising, D rising
+     - +24.4 ps
+     - +51.4 ps at 2.5074 ns data, 0.0186 ns clock
+     - +70.5 ps
+     - +105.6 ps at 2.5074 ns data, 0.0186 ns clock
+   * - hold_rising, D falling
+     - -7.9 ps
+     - +54.9 ps at 2.5074 ns data, 0.0186 ns clock
+     - -22.7 ps
+     - -101.8 ps at 2.5074 ns data, 2.5074 ns clock
+
+At the fastest point (0.0186 ns data and clock slew) the project's setup is
+171.1 ps (D rising) and 148.4 ps (D falling) at the typical corner against
+the kit's 112.5 ps, and 289.1 and 245.3 ps at the slow corner against 190.7
+and 178.5 ps. The pin capacitances are 3.32 fF (CLK), 2.00 fF (D) and
+5.73 fF (RESET_B) at the typical corner against the kit's 2.77, 1.42 and
+5.09 fF, the mean leakage 487.6 pW against 510.5 pW, and the clock-to-Q
+energy at 0.0186 ns and 0.001 pF 22.3 fJ (Q rising) and 23.9 fJ (Q falling)
+against 25.1 and 26.0 fJ.
+
+The project's clock-to-Q is faster than the kit's tables at every point, by
+8 to 34 ps at the median, while the transitions agree within 4 ps at the
+median. The kit's tables are not its extracted cell: ``signoff run`` finds the
+project's tables within 1 % of its own ngspice runs at the median. The setup
+times are 20 to 195 ps larger than the kit's. The criterion of the kit's
+characterisation is not known here, and a looser one than the 10 % growth of
+clock-to-Q used here would give smaller setup times. The
+arcs check of ``signoff run`` works the cell at the project's setup and hold
+and disturbs it 30 % short of them, and both held at the point that it
+simulated.
+
+Budget
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, sg13g2_dfrbpq_1
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - Sessions
+     - 7
+     - 7
+   * - Transients
+     - 461
+     - 471
+   * - Simulated time, time points
+     - 3070 ns, 340,331
+     - 3121 ns, 319,988
+   * - CPU time of the sessions
+     - 239.6 s
+     - 224.6 s
+   * - Leakage, clock-to-Q, setup and hold sessions
+     - 7.0 s, 14.8 s each, 50.8 s each on average
+     - 8.3 s, 14.2 s each, 47.0 s each on average
+   * - Transients a search
+     - 9 to 15, mean 11.2
+     - 9 to 15, mean 11.4
+
+The figures come from the run of .ci/run on a clean clone at commit 2137354
+on an 8-core machine, where the stage took 78.6 s of wall time and 469.9 s of
+CPU time for both corners. That CPU time, counted by scripts/timed over the
+make run, agrees within 1.3 % with the 464.2 s that the sessions counted for
+themselves. No transient was run twice and no window was doubled.
+
+A register clocked on one edge has 7 sessions a corner and one clocked on
+both 13. Taken at the kit register's mean session times, the kit register and
+rdx12t_dff_1 cost about 232 CPU s a corner each and rdx12t_detff6_1 and
+rdx12t_detff3_1 about 456 s each, so the four take about 45.9 CPU minutes
+over both corners, against the 24 that the plan's budget gives them. That is
+about 23 minutes of wall time on two cores. The projection assumes that a DET
+register's transient costs as much as the kit register's, which its similar
+size makes likely but no run has shown. The pending row
+plan:budget:register_characterisation stays with these figures.
+
 Accuracy
 --------
 
@@ -199,6 +519,66 @@ that added it gave these worst differences over the 25 points.
      - 0.55 %, 0.016 fJ
      - 6.2 s and 27.2 s
 
+``study/register_accuracy.py`` (in ``make study``) runs the register stage's
+transients for the kit's sg13g2_dfrbpq_1 at the smallest and the largest point
+of each table kind, at both corners, once with the chosen settings and once
+as a reference with a 1 ps maximum step and a settle time of 3 ns + 50 ns/pF,
+which gives windows of 3.1 to 22.2 ns after the tested edge against 1.1 to
+12.7 ns. Each setup and hold search starts from the stage's first guess in
+both runs, so both bisect on the same grid. At the largest hold point (data
+and clock slew 2.5074 ns) ngspice stopped the 1 ps reference with 'Timestep
+too small' at the tested clock edge, at both corners and for both data edges,
+and in a trial also a 0.5 ps one, so the study runs those four references at
+2 ps. The run at commit d8c6138 took 1202 CPU s and gave these differences,
+chosen minus reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Point
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - clock-to-Q delay, Q rising and falling
+     - 0.0186 ns, 0.001 pF
+     - 0.08 and 0.11 ps
+     - 0.14 and 0.18 ps
+   * - clock-to-Q delay
+     - 2.5074 ns, 0.3 pF
+     - -0.02 and -0.06 ps
+     - 0.01 and 0.06 ps
+   * - Q transition, rising and falling
+     - 0.0186 ns, 0.001 pF
+     - 0.27 ps (1.57 %) and 0.14 ps (0.98 %)
+     - 0.39 ps (1.47 %) and 0.25 ps (1.06 %)
+   * - Q transition
+     - 2.5074 ns, 0.3 pF
+     - 0.08 and 0.12 ps
+     - 0.06 and 0.10 ps
+   * - setup, D rising and falling
+     - 0.0186 ns data and clock
+     - 0 and 0 ps
+     - 0 and 0 ps
+   * - setup
+     - 2.5074 ns data and clock
+     - 0 and 0 ps
+     - 0.78 and 0.78 ps
+   * - hold, D rising and falling
+     - 0.0186 ns data and clock
+     - 0 and 0 ps
+     - 0 and 0 ps
+   * - hold, against a 2 ps reference
+     - 2.5074 ns data and clock
+     - 0 and -0.78 ps
+     - -0.78 and -0.78 ps
+
+The search's grid is 0.78 ps at its end, so a difference of 0 means that both
+runs ended in the same step, not that they agree exactly. The largest
+differences are 0.18 ps (0.08 %) in delay, 0.39 ps (1.47 %) in transition, at
+the 17 to 27 ps edges of the smallest point, and one grid step in setup and
+hold. Every reference took 2.6 to 70.2 CPU s against 0.9 to 10.5 s for the
+chosen settings.
+
 Checks
 ------
 
@@ -212,4 +592,14 @@ cells, which have no arc, or rise_power apart from fall_power, so
 characteriser: the leakage of rdx12t_tiehi and rdx12t_tielo at the typical
 corner, against cell_leakage_power within 5 %, and the inverter's rise energy
 at 18.6 ps and 1 fF, against rise_power within 5 % and at least 50 % away
-from fall_power.
+from fall_power. For the register stage it runs the kit register's clock-to-Q
+energy with Q rising at 18.6 ps and 1 fF, at a 1 ps step and with edge times
+of its own, against rise_power of the kit register's typical Liberty within
+3 % and at least 5 % away from fall_power, which is 7 % above rise_power
+there. The arcs check simulates setup and hold at one grid point (0.51636 ns
+data slew, 0.0186 ns clock slew), where the rising and falling data edges'
+setups lie 3 ps apart, so a swap of the two would pass it. The same test file
+therefore runs the kit register at 0.0186 ns and 0.001 pF with a deck of its
+own: D rising captures 2 ps above setup_rising's rise_constraint with a
+clock-to-Q within 10 % of its value at 1.5 ns of margin, and at the
+fall_constraint, 23 ps shorter, it does not.

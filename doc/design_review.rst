@@ -71,9 +71,10 @@ named by their titles.
        3 x 3 tables, and no fast corner in CI.
      - rdx12t/characterise.py: one session for each arc and output edge,
        run by make -j, 7 sessions a corner for the first cells. .ci/run
-       prints each corner's stage time. Register tables: "Register
-       characterisation: setup, hold and clock-to-Q searched on extracted
-       netlists, proven on the kit's sg13g2_dfrbpq_1".
+       prints each corner's stage time. Register tables: one session a
+       table in rdx12t/register.py, 3 x 3 setup and hold tables, each search
+       started from the bounds found before it; .ci/run prints the register
+       stage's CPU time and transients per corner.
    * - 6
      - The macro's default logic walk times out
      - 300 vectors of 6 ns on a 900-transistor accumulator take about
@@ -120,7 +121,11 @@ named by their titles.
        and then fails the stage, and is never a measurement.
      - tests/test_characterise.py, a stand-in ngspice that stops or exits 1
        is run twice and fails the session; tests/test_measure.py, logs with
-       'Timestep too small' and truncated waveforms.
+       'Timestep too small' and truncated waveforms. The register stage:
+       tests/test_register.py, a stand-in shared ngspice that prints a stop
+       is run twice and raises, a stop in a setup search is an error and not
+       a failed capture. No register transient of the kit's sg13g2_dfrbpq_1
+       stopped in the runs of ``make kitref`` (20 ps maximum step).
 
 Second review
 -------------
@@ -182,11 +187,13 @@ larger figure than the review's. The rules of each fix are in :doc:`plan`.
        and corner, and about 93 CPU minutes for two DET registers at two
        corners, against 40 for the whole stage.
      - breaks the 60-minute CI bar
-     - Budget from a measured register table at 1 ps, and cut simulated time
-       until CI fits.
-     - "Register characterisation: setup, hold and clock-to-Q searched on
-       extracted netlists, proven on the kit's sg13g2_dfrbpq_1". Pending row
-       plan:budget:register_characterisation.
+     - Budget from a measured register table, and cut simulated time until
+       CI fits.
+     - The register stage runs at a 20 ps step with chgtol 1e-17 and
+       per-point windows; its CPU time per register and corner is measured
+       in CI (:doc:`characterisation`, Budget). The projection for every
+       planned register is still over the budget, so the pending row
+       plan:budget:register_characterisation stays with the figures.
 
 Review of the changes
 ---------------------
@@ -243,10 +250,9 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
      - Clock-to-Q tables of the registers at 1 ps add about 13 CPU minutes
        and rdx12t_dff_1 about 27, beyond the 93 of row 14.
      - breaks the 60-minute CI bar
-     - Every register deck is budgeted at 1 ps, and each transient simulates
-       under about 0.9 ns.
-     - "Register characterisation: setup, hold and clock-to-Q searched on
-       extracted netlists, proven on the kit's sg13g2_dfrbpq_1". Pending row
+     - Every register deck is budgeted, clock-to-Q tables included.
+     - The budget of :doc:`characterisation` counts every register session,
+       the clock-to-Q tables included. Pending row
        plan:budget:register_characterisation.
    * - 19
      - OpenROAD's tapcell does not place a tap in every row at the pitch
@@ -400,3 +406,151 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
        to the plan.
      - The run of study/fa_fold.py at commit d51e603; tests/test_fa_fold.py
        for its channel track count.
+   * - 34
+     - A register's leakage read from a transient is up to 27 times its DC
+       value
+     - The kit register's current read over the last 1 ns of a 5 ns settle
+       gave 1.9 to 13.8 nW at the typical corner; ``signoff run`` gave 0.51
+       nW for the same states, and two leakage items of the arcs check failed
+       at each corner. Nodes behind off switches settle over hundreds of
+       nanoseconds.
+     - breaks a requirement
+     - A transient sets the state, and an operating point started from its
+       last node voltages with ``.nodeset`` gives the power.
+     - ``signoff run signoff/kitref.toml``, the arcs check's leakage items
+       of sg13g2_dfrbpq_1 at both corners.
+   * - 35
+     - The data capacitance was read over a window cut by a clock edge
+     - The idle clock edge of a single-edge register started 25 ps after the
+       data ramp began at the least load, so the data's charge was read over
+       part of its 31 ps ramp.
+     - minor
+     - No clock edge starts during the data ramp or the 0.2 ns after it in a
+       clock-to-Q table, and the charge is read over that time.
+     - ``signoff run signoff/kitref.toml``, capacitance/D at both corners;
+       tests/test_register.py, the schedule tests.
+   * - 36
+     - A slow data ramp in a hold trial went back in time
+     - At a 2.5074 ns data slew and 0.0186 ns clock slew the data's move back
+       started before its move to the new level had ended, so the PWL times
+       fell, and ngspice took it without a message.
+     - breaks a requirement
+     - The new level starts early enough that it holds for the ample margin
+       before the data moves back, whatever its ramp.
+     - tests/test_register.py, test_slow_hold_data_reaches_its_new_level and
+       test_hold_data_times_increase.
+   * - 37
+     - A Q that moved before the clock's 50 % point counted as a capture
+     - A crossing searched from the start of the clock ramp gave a negative
+       clock-to-Q that passed the setup criterion.
+     - breaks a requirement
+     - Q's crossing is searched only after the clock's own 50 % crossing.
+     - tests/test_register.py,
+       test_q_that_crossed_before_the_clock_mid_is_no_capture.
+   * - 38
+     - A stop printed by a failed try judged the next
+     - The shared library's printed lines were kept across tries, so a good
+       second try would have been read with the first try's 'Timestep too
+       small'.
+     - minor
+     - Each try starts with the printed lines and errors cleared.
+     - tests/test_register.py, test_refused_run_leaves_nothing_for_the_next.
+
+Review of the register stage
+----------------------------
+
+A fresh review read the plan's Characterisation and Budgets sections and the
+register stage, which drives ngspice as a shared library rather than in batch
+mode, and ran probes of the kit register in a copy of the project. It
+re-checked three hold bounds and three slow-corner setup bounds with sweeps at
+1 ps steps, all within 1 ps, and found clock-to-Q smooth near each bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 10 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The register stage does not fit its budget
+     - The kit register's 14 sessions took about 9.4 CPU minutes for two
+       corners, about 0.6 CPU s a transient against the plan's 0.25; three
+       registers and the kit's at two corners project to about 56 CPU
+       minutes against 24.
+     - breaks the 60-minute CI bar
+     - The edges that only set the state take the fastest slew, and each
+       search starts from its neighbours' bounds (11.3 transients a search).
+       The projection is still over the budget, so the row stays with the
+       figures measured in CI.
+     - :doc:`characterisation`, Budget; .ci/run prints the register stage's
+       CPU time, simulated time and transients. Pending row
+       plan:budget:register_characterisation.
+   * - 40
+     - The settle window was fitted on one register
+     - A stand-in register with half the kit's output inverter stopped its
+       slow-corner session with "Q did not settle at its new level by the
+       window's end" at 0.18 pF, with no second try.
+     - breaks a requirement
+     - A table point that has not settled runs once more at twice the
+       window, and the session counts such points (``longer_windows``).
+     - tests/test_register.py, test_short_window_runs_once_more_at_twice_its_length
+       and test_window_short_at_twice_its_length_fails.
+   * - 41
+     - A run cannot be repeated after the shared library exits
+     - After ngspice calls its exit, every command fails, and a crash of the
+       library ends the process, so "run once more" could not happen.
+     - minor
+     - A library exit ends the session with status 3, and a session whose
+       process ended so, or by a signal, is started once more in a new
+       process.
+     - tests/test_register.py, test_library_exit_is_no_second_run and
+       test_session_process_starts_once_more_after_a_crash.
+   * - 42
+     - A failing trial could not be repeated from its folder
+     - The session's log held no stimulus, so transient N could not be run
+       again by hand.
+     - minor
+     - Each transient's alter lines go into ngspice.log before it runs.
+     - The logs of ``make kitref``.
+   * - 43
+     - A transient has no limit of its own
+     - A transient stuck in tiny steps near a metastable point would run
+       until CI's own time-out.
+     - minor
+     - None: limits are by count, and ngspice gives no count of time points
+       for a transient. No register transient has run long in the runs so
+       far; the longest session took 68 s.
+     - Not covered.
+   * - 44
+     - A register clocked on both edges gets no Liberty
+     - The writer stops with an error for any register with two active
+       edges, and no pending row said so.
+     - minor
+     - Pending row plan:liberty:register_statetable, for the issue that
+       builds rdx12t_detff6_1.
+     - tests/test_regliberty.py, test_register_clocked_on_both_edges_fails.
+   * - 45
+     - The kit register's Liberty did not follow the logic module, and two CI
+       stages shared a name
+     - regliberty imports rdx12t/logic.py, which its make rule did not list,
+       and the characterisation and the sign-off of the kit register were
+       both printed as stage kitref.
+     - minor
+     - The rule lists it, and the sign-off stage is kitref-signoff.
+     - Makefile and .ci/run.
+   * - 46
+     - The 1 ps reference of the accuracy study stops at the largest hold
+       points
+     - At 2.5074 ns data and clock slew ngspice stopped the hold search's 1 ps
+       reference with 'Timestep too small' at the tested clock edge, at both
+       corners and in both data senses, and a 0.5 ps reference the same way;
+       the 20 ps runs of the stage did not stop.
+     - minor
+     - The study runs a stopped reference again at 2 ps, a tenth of the
+       chosen step, and prints each reference's step.
+     - study/register_accuracy.py; tests/test_register_accuracy.py,
+       test_stopped_reference_runs_again_at_the_finer_step.

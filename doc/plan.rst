@@ -92,20 +92,12 @@ fails at each edge alone could pass.
 Characterisation budget
 -----------------------
 
-The register constraints are searched at a maximum step of 1 ps, where no
-probe run stopped. ``study/register_step_cost/run.py`` (in ``make study``) measured a 5 ns
-transient of the kit's sg13g2_dfrbpq_1, extracted, at the typical corner, at
-3.9 CPU s on average at 1 ps (nine runs, 3.3 to 4.8 s) and 0.7 CPU s at 10 ps.
-At 1 ps, 8 tables of 9 points with 5 halvings each are 360 transients, about
-23 CPU minutes per register and corner, and about 93 CPU minutes for two DET
-registers at two corners, more than the 40 CPU minutes of the whole
-characterisation stage. The clock-to-Q tables of the registers clock them too
-and need the same step, about 13 CPU minutes more for 50 transients at four
-register corners, and rdx12t_dff_1, if it gets a Liberty, about 27 more. The
-characteriser is budgeted from a measured register table at 1 ps, counting
-every register deck, and cuts its simulated time (for example, each search
-starting from a saved settled state with a short window) until CI fits. About
-2,050 register transients fit in 25 CPU minutes only if each simulates under
-about 0.9 ns. The kit's .spiceinit finds its model plugins through $PDK, which
-a shell set up for another kit points elsewhere, so the characteriser writes
-its own .spiceinit that loads them by their absolute paths under $PDK_ROOT.
+The register stage runs at a 20 ps maximum step with chgtol 1e-17 and a
+window for each point, not at the 1 ps step first budgeted
+(``study/register_step_cost/run.py``, in ``make study``, measured 3.9 CPU s
+for a 5 ns transient of the extracted sg13g2_dfrbpq_1 at 1 ps). Its CPU time
+for the kit's register, as measured in CI, and the projection for the planned
+registers are in :doc:`characterisation` (Budget). The projection is over the
+24 CPU minutes that the plan gives three registers and the kit's at two
+corners, so signoff/pending keeps the row
+plan:budget:register_characterisation.
