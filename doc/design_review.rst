@@ -511,8 +511,8 @@ re-checked three hold bounds and three slow-corner setup bounds with sweeps at
        test_session_process_starts_once_more_after_a_crash.
    * - 42
      - A failing trial could not be repeated from its folder
-     - The session's log held no stimulus, so transient N could not be run
-       again by hand.
+     - The session's log and deck.cir held no stimulus, so the sources of a
+       failing trial were lost with the session.
      - minor
      - Each transient's alter lines go into ngspice.log before it runs.
      - The logs of ``make kitref``.
