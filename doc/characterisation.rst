@@ -364,10 +364,10 @@ removal and pulse-width arcs are not characterised, so the liberty check notes
 the RESET_B to Q arc as left out, and signoff/pending lists it
 (plan:arcs:sg13g2_dfrbpq_1_reset).
 
-In the run of .ci/run on a clean clone at commit 2137354, ``signoff run
+In the run of .ci/run on a clean clone at commit c3c529d, ``signoff run
 signoff/kitref.toml`` ended in SIGNOFF PASS at both corners: liberty 14 of 14
-items, reference 2 of 2, logic 2 of 2 and arcs 38 of 38. The reference check
-put the delay and slew tables 0.96 % (typical) and 0.70 % (slow) from its own
+items, reference 2 of 2, logic 2 of 2 and arcs 38 of 38. Its report.json puts
+the delay and slew tables 0.96 % (typical) and 0.70 % (slow) from its own
 ngspice runs at the median of 100 entries. It noted that the constraints lie
 23 % from the kit's tables at the median and does not judge them, and that it
 compares setup, hold, capacitance, leakage and energy only roughly; the second
