@@ -177,12 +177,11 @@ probe: | $(VENV)
 	PYTHONPATH=. $(PYTHON) study/pdkmaster_probe.py
 	PYTHONPATH=. $(PYTHON) study/row_ends.py
 
-study: lib
+study: lib kitref
 	PYTHONPATH=. $(PYTHON) study/char_step.py
 	PYTHONPATH=. $(PYTHON) study/kit_compare.py
 	PYTHONPATH=. $(PYTHON) study/kitref_compare.py
 	PYTHONPATH=. $(PYTHON) study/fa_fold.py
-	signoff extract signoff/rdx12t.toml sg13g2_dfrbpq_1
 	PYTHONPATH=. $(PYTHON) study/register_accuracy.py
 	python3 study/register_step_cost/run.py
 	mkdir -p build/study

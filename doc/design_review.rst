@@ -554,3 +554,15 @@ re-checked three hold bounds and three slow-corner setup bounds with sweeps at
        chosen step, and prints each reference's step.
      - study/register_accuracy.py; tests/test_register_accuracy.py,
        test_stopped_reference_runs_again_at_the_finer_step.
+   * - 47
+     - A search's trials kept the short window after their reference needed
+       a longer one
+     - Where the ample-margin transient of a grid point settled only at twice
+       the settle time, every trial still ran with the usual one, so a slow Q
+       read as a failed capture and the bound came out large or the search
+       ended in an error.
+     - breaks a requirement
+     - The trials of a point take the window that its reference needed.
+     - tests/test_register.py,
+       test_search_trials_take_the_window_of_their_reference, which fails
+       without the fix.

@@ -300,10 +300,11 @@ def library_lines(name, corner):
 def write(corner_name, cells, folder, out):
     """The whole library or nothing: a failure leaves no file behind."""
     corner = corner_table.corner(corner_name)
-    text = library(corner, cells, folder)
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{LIBRARY}_{corner.name}.lib"
+    return write_text(library(corner, cells, folder), Path(out) / f"{LIBRARY}_{corner.name}.lib")
+
+
+def write_text(text, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".part")
     partial.write_text(text)
     partial.replace(path)

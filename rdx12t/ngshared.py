@@ -31,7 +31,7 @@ class Shared:
 
     started = False
 
-    def __init__(self, folder, osdi):
+    def __init__(self, osdi):
         if Shared.started:
             raise RunError("ngspice is already started in this process")
         try:
@@ -42,7 +42,6 @@ class Shared:
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self.folder = Path(folder)
         self.lines = []
         self.errors = []
         self.exited = None
@@ -131,7 +130,7 @@ class Session:
         self.max_step = max_step
         self.log = open(self.folder / "ngspice.log", "w")
         os.environ["OMP_NUM_THREADS"] = "1"
-        self.shared = shared if shared is not None else Shared(self.folder, osdi_files())
+        self.shared = shared if shared is not None else Shared(osdi_files())
         self.shared.command(f"source {self.folder / 'deck.cir'}")
         self._checked("loading the deck")
         self.transients = 0

@@ -463,7 +463,8 @@ def clock_to_q(bench, job):
         "kind": "clock_to_q", "edge": job.edge, "q_edge": job.sense,
         "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF), "data_slew_ns": DATA_SLEW_NS,
         "delay_ns": tables["delay"], "transition_ns": tables["transition"], "energy_pj": tables["energy"],
-        "window_ns": tables["window"], "longer_windows": longer, "clock_capacitance_pf": {"rise": charges["clock_rise"], "fall": charges["clock_fall"]},
+        "window_ns": tables["window"], "longer_windows": longer,
+        "clock_capacitance_pf": {"rise": charges["clock_rise"], "fall": charges["clock_fall"]},
         "data_capacitance_pf": {job.sense: charges["data"]},
     }
 
@@ -512,8 +513,10 @@ def constraint(bench, job):
                 raise MeasureError(f"{job.name} at ample margin, data slew {data_slew:g} ns, "
                                    f"clock slew {clock_slew:g} ns: {error}") from None
 
-            def passes_at(offset):
-                stim = schedule(reg, job.edge, clock_slew * 1e-9, data_slew * 1e-9, load, old, job.kind, offset)
+            # the trials get the window that the reference needed, so a slow Q is not read as a failure
+            def passes_at(offset, stretch=rerun + 1):
+                stim = schedule(reg, job.edge, clock_slew * 1e-9, data_slew * 1e-9, load, old, job.kind, offset,
+                                stretch=stretch)
                 _, capture = bench.capture(stim)
                 return passes(capture, reference.delay)
 

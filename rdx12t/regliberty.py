@@ -253,14 +253,7 @@ def library(corner, cells, folder, name):
 
 def write(corner_name, cells, folder, out, name):
     corner = corner_table.corner(corner_name)
-    text = library(corner, cells, folder, name)
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{name}_{corner.name}.lib"
-    partial = path.with_suffix(".part")
-    partial.write_text(text)
-    partial.replace(path)
-    return path
+    return liberty.write_text(library(corner, cells, folder, name), Path(out) / f"{name}_{corner.name}.lib")
 
 
 def main(argv=None):

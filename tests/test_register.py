@@ -709,3 +709,25 @@ def test_window_short_at_twice_its_length_fails():
         register.settled_point(Bench(FLOP, VDD, flop), lambda stretch: schedule(
             FLOP, "rise", CLOCK_SLEW, DATA_SLEW, LOAD, 0, "table", stretch=stretch))
 
+
+
+class LateFlop(Flop):
+    """Q needs more than the usual settle time after the tested edge to reach its rail."""
+
+    def run(self, alters, stop, final=False):
+        wave = super().run(alters, stop, final)
+        clock = [float(text) for text in PWL.match(alters[0]).group(2).split()][0::2]
+        if stop - clock[-2] < 1.5 * register.settle(LOAD):
+            wave.columns["v(q)"][-1] = VDD / 2
+        return wave
+
+
+def test_search_trials_take_the_window_of_their_reference():
+    flop = LateFlop()
+    job = register.Job(CORNER, FLOP.cell, "setup-rise-Drise", "setup", "rise", "rise")
+    result = register.constraint(Bench(FLOP, VDD, flop), job)
+    assert result["longer_windows"] == len(CONSTRAINT_SLEWS_NS) ** 2
+    expected = expected_bounds(setup_of)
+    for i in range(len(CONSTRAINT_SLEWS_NS)):
+        for j in range(len(CONSTRAINT_SLEWS_NS)):
+            assert expected[i][j] - 1e-15 <= result["bound_ns"][i][j] * 1e-9 <= expected[i][j] + RESOLUTION + 1e-15
