@@ -24,7 +24,7 @@ BLOCK_SOURCES := block/config.tcl block/rdx12t_block.v block/rdx12t_block.sdc
 export BLOCK_CONFIG := block/config.tcl
 
 .PHONY: all venv gds lef extract lib verilog views platform block block-picture kitref check test signoff picture probe \
-	study clean
+	study budget budget-cells budget-registers clean
 
 all: gds lef lib verilog platform block
 
@@ -178,7 +178,7 @@ probe: | $(VENV)
 	PYTHONPATH=. $(PYTHON) study/row_ends.py
 
 study: lib kitref
-	PYTHONPATH=. $(PYTHON) study/char_step.py
+	PYTHONPATH=. $(PYTHON) study/char_settings.py --jobs 5
 	PYTHONPATH=. $(PYTHON) study/kit_compare.py
 	PYTHONPATH=. $(PYTHON) study/kitref_compare.py
 	PYTHONPATH=. $(PYTHON) study/fa_fold.py
@@ -187,6 +187,15 @@ study: lib kitref
 	mkdir -p build/study
 	iverilog -g2012 -o build/study/acc_x_start study/acc_x_start.v
 	vvp build/study/acc_x_start
+
+# CPU time of the characterisation sessions, as they counted it
+budget: budget-cells budget-registers
+
+budget-cells: | $(VENV)
+	$(PYTHON) -m rdx12t.characterise budget $(CELLS)
+
+budget-registers: | $(VENV)
+	$(PYTHON) -m rdx12t.register budget $(KITREF)
 
 clean:
 	rm -rf build

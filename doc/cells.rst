@@ -685,8 +685,7 @@ tracks between two rows take 1.34 um of it (Cnt.c, M1.b, three wires of M1.a
 with two M1.b spaces, M1.b and Cnt.c), which leaves 0.15 um for each row,
 where a row with contacts needs 0.30 um (Cnt.a and twice Cnt.c). Two tracks
 would leave 0.32 um. The study did not try poly cuts between the rows,
-Metal2 in the cell (the template keeps Metal2 free for the macro's trunks) or
-another adder circuit.
+Metal2 in the cell or another adder circuit.
 
 Generator paths
 ---------------

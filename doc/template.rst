@@ -41,9 +41,10 @@ values from that deck's rule table.
        least one such track, and on two where the cell has two sites for
        each signal pin
    * - Metal2 and above in row cells
-     - none
-     - every Metal2 track over a row cell stays free for the router and the
-       tiler
+     - none, except the inner Metal2 of a folded cell (:doc:`plan`, Fold
+       options)
+     - every Metal2 track over an unfolded row cell stays free for the router
+       and the tiler
    * - NWell and pSD edge
      - y = 2.22 um in every cell
      - see below

@@ -28,10 +28,13 @@ def contact_centres(low, high):
 
 @dataclass(frozen=True)
 class Pin:
+    """A port of a cell. An input that the function of some output does not name states, as held_at,
+    the level (0 or 1) that enables the cell's other outputs; the arc sessions of that output hold it there."""
     name: str
     direction: str
     use: str = "SIGNAL"
     function: str = ""
+    held_at: object = None
 
 
 @dataclass(frozen=True)

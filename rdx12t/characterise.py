@@ -5,32 +5,58 @@ import os
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import corners as corner_table
 from . import logic
 from .cells import CELLS
 from .corners import LOADS_PF, SLEWS_NS
-from .measure import (DRIVE_CURRENT, SLEW_HIGH, SLEW_LOW, SUPPLY_CURRENT, Edge, MeasureError, RunError,
+from .measure import (DRIVE_CURRENT, SLEW_HIGH, SLEW_LOW, SUPPLY_CURRENT, Edge, MeasureError, NotSettled, RunError,
                       check_log, measure_edge, printed, read_wave)
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "char"
 
-# deck settings, the same in every session
-MAX_STEP = 5e-12
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 abstol=1e-12 vntol=1e-6"
 EDGE_START = 50e-12
-# the window after the input ramp grows with the load, so a heavy load settles inside it
-SETTLE_BASE = 1e-9
-SETTLE_PER_FARAD = 40e-9 / 1e-12
 ATTEMPTS = 2
+# a point whose output has not settled by its window's end runs once more with its stop time multiplied by this
+LONGER = 2
 
 
 class CharError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    """The transient settings of the arc sessions: a maximum time step for each load of the table, and the
+    window after the input ramp, which grows with the load. Internal energy is integrated over the whole
+    window, from the start of the input edge to the stop time."""
+    steps: tuple
+    settle_base: float
+    settle_per_farad: float
+
+    def __post_init__(self):
+        if len(self.steps) != len(LOADS_PF):
+            raise CharError(f"a deck needs {len(LOADS_PF)} maximum steps, one for each load, not {len(self.steps)}")
+        if not all(step > 0 for step in self.steps) or self.settle_base <= 0 or self.settle_per_farad < 0:
+            raise CharError("a deck's steps and window must be positive")
+
+    def step(self, j):
+        return self.steps[j]
+
+    def window(self, slew, load):
+        """The input ramp's length and the transient's stop time."""
+        ramp = round(slew / (SLEW_HIGH - SLEW_LOW), 15)
+        stop = round(EDGE_START + ramp + self.settle_base + self.settle_per_farad * load, 12)
+        return ramp, stop
+
+
+# The settings that study/char_settings.py chose (doc characterisation, Deck settings).
+DECK = Deck(steps=(5e-12, 10e-12, 20e-12, 20e-12, 20e-12), settle_base=0.4e-9, settle_per_farad=24e-9 / 1e-12)
 
 
 @dataclass(frozen=True)
@@ -40,10 +66,12 @@ class Session:
     name: str
     arc: object = None
     edge: str = ""
+    held: tuple = ()
+    out: Path = None
 
     @property
     def folder(self):
-        return OUT / self.corner / self.cell / self.name
+        return (self.out or OUT) / self.corner / self.cell / self.name
 
 
 def cell_pins(name):
@@ -61,21 +89,42 @@ def arc_name(arc, edge):
     return f"{arc.related}-{arc.output}-{edge}{side}"
 
 
+def held_inputs(name, output):
+    """The inputs that the output's function does not name, each with the level that the cell states for it."""
+    inputs, _ = cell_pins(name)
+    named = logic.pins_of(logic.parse(output.function))
+    held = []
+    for pin in CELLS[name].pins:
+        if pin.name not in inputs or pin.name in named:
+            continue
+        if pin.held_at is None:
+            raise CharError(f"{name}: input {pin.name} is not in the function of {output.name} "
+                            "and the cell states no level to hold it at")
+        if type(pin.held_at) is not int or pin.held_at not in (0, 1):
+            raise CharError(f"{name}: input {pin.name} is held at {pin.held_at!r}, which is neither 0 nor 1")
+        held.append((pin.name, pin.held_at))
+    return tuple(held)
+
+
 def cell_arcs(name):
+    """Each output's arcs, with side states over the inputs of its function only, and the held inputs."""
     inputs, outputs = cell_pins(name)
     found = []
     for output in outputs:
         if not output.function:
             raise CharError(f"{name}: output {output.name} has no function")
-        found += logic.arcs(inputs, output.name, output.function)
+        named = logic.pins_of(logic.parse(output.function))
+        held = held_inputs(name, output)
+        found += [(arc, held) for arc in logic.arcs([pin for pin in inputs if pin in named], output.name,
+                                                    output.function)]
     return found
 
 
 def sessions(corner, cell):
     found = [Session(corner, cell, "leakage")]
-    for arc in cell_arcs(cell):
+    for arc, held in cell_arcs(cell):
         for edge in ("rise", "fall"):
-            found.append(Session(corner, cell, arc_name(arc, edge), arc, edge))
+            found.append(Session(corner, cell, arc_name(arc, edge), arc, edge, held))
     return found
 
 
@@ -123,12 +172,6 @@ def header(cell, title, corner, netlist, ports):
     return lines
 
 
-def window(slew, load):
-    ramp = round(slew / (SLEW_HIGH - SLEW_LOW), 15)
-    stop = round(EDGE_START + ramp + SETTLE_BASE + SETTLE_PER_FARAD * load, 12)
-    return ramp, stop
-
-
 def points():
     for i, slew in enumerate(SLEWS_NS):
         for j, load in enumerate(LOADS_PF):
@@ -139,44 +182,53 @@ def pwl(levels):
     return "[ " + " ".join(f"{t:.12g} {v:.6g}" for t, v in levels) + " ]"
 
 
-def arc_deck(job, corner, netlist, ports):
+def arc_names(job):
+    """The vectors that an arc session writes for each point."""
+    return [f"v({job.arc.related.lower()})", f"v({job.arc.output.lower()})", DRIVE_CURRENT, SUPPLY_CURRENT]
+
+
+def edge_senses(job):
+    output_rising = job.edge == "rise"
+    return output_rising == (job.arc.sense == "positive_unate"), output_rising
+
+
+def arc_deck(job, corner, netlist, ports, transients, leakage=True):
+    """An arc session's deck: its sources, and a transient for each (file, slew, load, step, stop) given."""
     arc = job.arc
     vdd = corner.vdd
-    output_rising = job.edge == "rise"
-    input_rising = output_rising == (arc.sense == "positive_unate")
+    input_rising, _ = edge_senses(job)
     low, high = (0.0, vdd) if input_rising else (vdd, 0.0)
 
+    # every input has a source: the moving one, the side state, and the inputs that the function leaves out;
+    # outputs other than the arc's are unloaded
     lines = header(job.cell, f"{job.name} at {corner.name}", corner, netlist, ports)
     lines.append(f"vdrive {arc.related.lower()} 0 pwl(0 {low:g} 1 {low:g})")
-    for pin, value in arc.side:
+    for pin, value in arc.side + job.held:
         lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 {vdd * value:g}")
     lines.append(f"cload {arc.output.lower()} 0 1f")
-    for pin in ports:
-        if pin in (arc.related, arc.output, "VDD", "VSS") or pin in dict(arc.side):
-            continue
-        lines.append(f"rfloat_{pin.lower()} {pin.lower()} 0 1e12")
 
-    names = [f"v({arc.related.lower()})", f"v({arc.output.lower()})", DRIVE_CURRENT, SUPPLY_CURRENT]
+    names = arc_names(job)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
               f"save {' '.join(names)}"]
 
     # leakage of the states before and after the edge
-    for label, level in (("before", low), ("after", high)):
-        lines += [f"alter @vdrive[pwl] = {pwl([(0, level), (1, level)])}", "op",
-                  f"let leak_{label} = -i(vvdd)", f"print leak_{label}", "destroy all"]
+    if leakage:
+        for label, level in (("before", low), ("after", high)):
+            lines += [f"alter @vdrive[pwl] = {pwl([(0, level), (1, level)])}", "op",
+                      f"let leak_{label} = -i(vvdd)", f"print leak_{label}", "destroy all"]
 
-    for i, j, slew, load in points():
-        ramp, stop = window(slew, load)
+    for wave, slew, load, step, stop in transients:
+        ramp = round(slew / (SLEW_HIGH - SLEW_LOW), 15)
         levels = [(0, low), (EDGE_START, low), (EDGE_START + ramp, high), (stop, high)]
         lines += [
             f"alter @vdrive[pwl] = {pwl(levels)}",
             f"alter cload = {load:.6g}",
-            f"tran {MAX_STEP:g} {stop:.12g} 0 {MAX_STEP:g}",
-            f"wrdata point_{i}_{j}.txt {' '.join(names)}",
+            f"tran {step:g} {stop:.12g} 0 {step:g}",
+            f"wrdata {wave} {' '.join(names)}",
             "destroy all",
         ]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", names, input_rising, output_rising
+    return "\n".join(lines) + "\n"
 
 
 def input_states(cell):
@@ -206,25 +258,26 @@ def leakage_deck(job, corner, netlist, ports):
     return "\n".join(lines) + "\n"
 
 
-def ngspice(folder, deck):
+def ngspice(folder, deck, name="deck", log="ngspice", waves="point"):
     """One batch run in its own folder, run once more if it stops; CPU seconds and the log text."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.cir").write_text(deck)
+    (folder / f"{name}.cir").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
 
     cpu = 0.0
     failure = None
     for attempt in range(1, ATTEMPTS + 1):
-        for stale in folder.glob("point_*.txt"):
+        for stale in folder.glob(f"{waves}_*.txt"):
             stale.unlink()
         before = os.times()
-        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, env=env, capture_output=True,
+                                text=True)
         text = result.stdout + result.stderr
         code = result.returncode
         after = os.times()
         cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        (folder / f"ngspice.{attempt}.log").write_text(text)
+        (folder / f"{log}.{attempt}.log").write_text(text)
         try:
             if code != 0:
                 raise RunError(f"ngspice exited with {code}")
@@ -235,36 +288,69 @@ def ngspice(folder, deck):
     raise CharError(f"{folder}: {failure} in {ATTEMPTS} runs")
 
 
-def run_arc(job, corner, netlist, ports):
-    deck, names, input_rising, output_rising = arc_deck(job, corner, netlist, ports)
-    cpu, attempts, text = ngspice(job.folder, deck)
-    leak_before = printed(text, "leak_before")
-    leak_after = printed(text, "leak_after")
+def measure_point(job, corner, wave_path, slew, load, stop, leakage):
+    input_rising, output_rising = edge_senses(job)
+    names = arc_names(job)
+    wave = read_wave(wave_path, names, stop)
+    edge = Edge(corner.vdd, EDGE_START, stop, load, input_rising, output_rising, *leakage)
+    try:
+        return measure_edge(wave, edge, names[0], names[1])
+    except MeasureError as error:
+        kind = NotSettled if isinstance(error, NotSettled) else MeasureError
+        raise kind(f"{job.folder.name} slew {slew * 1e9:g} ns load {load * 1e12:g} pF: {error}") from None
+
+
+def run_arc(job, corner, netlist, ports, deck):
+    """The 25 points in one run; a point that has not settled by its window's end runs once more, in a
+    second run, with its stop time doubled, and is an error only if it has not settled then either."""
+    first = [(f"point_{i}_{j}.txt", slew, load, deck.step(j), deck.window(slew, load)[1])
+             for i, j, slew, load in points()]
+    cpu, attempts, text = ngspice(job.folder, arc_deck(job, corner, netlist, ports, first))
+    leakage = (printed(text, "leak_before"), printed(text, "leak_after"))
+
+    measured = {}
+    short = []
+    for (i, j, slew, load), (wave, _, _, step, stop) in zip(points(), first):
+        try:
+            measured[i, j] = measure_point(job, corner, job.folder / wave, slew, load, stop, leakage)
+        except NotSettled as error:
+            short.append((i, j, slew, load, step, stop, str(error)))
+
+    reruns = []
+    if short:
+        again = [(f"rerun_{i}_{j}.txt", slew, load, step, round(LONGER * stop, 12))
+                 for i, j, slew, load, step, stop, _ in short]
+        more, rerun_attempts, _ = ngspice(job.folder, arc_deck(job, corner, netlist, ports, again, leakage=False),
+                                          name="rerun", log="rerun", waves="rerun")
+        cpu += more
+        for (i, j, slew, load, _, stop, reason), (wave, _, _, _, longer) in zip(short, again):
+            try:
+                measured[i, j] = measure_point(job, corner, job.folder / wave, slew, load, longer, leakage)
+            except NotSettled as error:
+                raise CharError(f"{error}, also with the window doubled to {longer * 1e9:.4g} ns") from None
+            reruns.append({"slew_ns": round(slew * 1e9, 6), "load_pf": round(load * 1e12, 6),
+                           "stop_ns": round(stop * 1e9, 6), "longer_stop_ns": round(longer * 1e9, 6),
+                           "reason": reason, "runs": rerun_attempts})
 
     tables = {key: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
               for key in ("delay", "transition", "energy", "capacitance")}
-    for i, j, slew, load in points():
-        _, stop = window(slew, load)
-        wave = read_wave(job.folder / f"point_{i}_{j}.txt", names, stop)
-        edge = Edge(corner.vdd, EDGE_START, stop, load, input_rising, output_rising, leak_before, leak_after)
-        try:
-            point = measure_edge(wave, edge, names[0], names[1])
-        except MeasureError as error:
-            raise MeasureError(f"{job.folder.name} slew {slew * 1e9:g} ns load {load * 1e12:g} pF: {error}") from None
+    for (i, j), point in measured.items():
         tables["delay"][i][j] = point.delay * 1e9
         tables["transition"][i][j] = point.transition * 1e9
         tables["energy"][i][j] = point.energy * 1e12
         tables["capacitance"][i][j] = point.capacitance * 1e12
 
+    input_rising, _ = edge_senses(job)
     return {
         "kind": "arc", "related": job.arc.related, "output": job.arc.output, "edge": job.edge,
         "sense": job.arc.sense, "side": [[pin, value] for pin, value in job.arc.side],
+        "held": [[pin, value] for pin, value in job.held],
         "input_edge": "rise" if input_rising else "fall",
         "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
         "delay_ns": tables["delay"], "transition_ns": tables["transition"],
         "energy_pj": tables["energy"], "capacitance_pf": tables["capacitance"],
-        "leakage_before_w": leak_before, "leakage_after_w": leak_after,
-        "cpu_s": cpu, "runs": attempts,
+        "leakage_before_w": leakage[0], "leakage_after_w": leakage[1],
+        "cpu_s": cpu, "runs": attempts, "reruns": reruns,
     }
 
 
@@ -288,9 +374,12 @@ def run_leakage(job, corner, netlist, ports):
     return {"kind": "leakage", "states": found, "cpu_s": cpu, "runs": attempts}
 
 
-def run(corner_name, cell, name):
+def run(corner_name, cell, name, deck=DECK, out=None):
+    """One session; out moves the results from build/char, as a study does."""
     corner = corner_table.corner(corner_name)
     job = session(corner_name, cell, name)
+    if out is not None:
+        job = replace(job, out=Path(out))
     netlist = EXTRACTED / f"{cell}.spice"
     ports = subcircuit_ports(netlist, cell)
 
@@ -301,9 +390,11 @@ def run(corner_name, cell, name):
     if job.arc is None:
         result = run_leakage(job, corner, netlist, ports)
     else:
-        result = run_arc(job, corner, netlist, ports)
+        result = run_arc(job, corner, netlist, ports, deck)
+        result.update({"max_steps_s": list(deck.steps), "settle_base_s": deck.settle_base,
+                       "settle_per_farad_s": deck.settle_per_farad})
     result.update({"cell": cell, "corner": corner_name, "session": name, "netlist": shown(netlist),
-                   "max_step_s": MAX_STEP, "options": OPTIONS, "wall_s": time.monotonic() - started})
+                   "options": OPTIONS, "wall_s": time.monotonic() - started})
     partial = result_path.with_suffix(".part")
     partial.write_text(json.dumps(result, indent=1) + "\n")
     partial.replace(result_path)
@@ -332,6 +423,37 @@ def makefile(cells, corners):
     return "\n".join(lines)
 
 
+def budget(cells, corners, folder=None):
+    """Sessions, CPU time and reruns of each corner and cell; a missing or unreadable session is an error."""
+    lines = []
+    for corner in corners:
+        cpu = wall = 0.0
+        count = 0
+        reruns = []
+        by_cell = []
+        for cell in cells:
+            jobs = sessions(corner, cell)
+            cell_cpu = 0.0
+            for job in jobs:
+                path = (Path(folder) if folder else OUT) / corner / cell / job.name / "result.json"
+                try:
+                    result = json.loads(path.read_text())
+                    cell_cpu += float(result["cpu_s"])
+                    wall += float(result["wall_s"])
+                    for rerun in result["reruns"] if job.arc else []:
+                        reruns.append(f"  rerun: {cell} {job.name} at {float(rerun['slew_ns']):g} ns, "
+                                      f"{float(rerun['load_pf']):g} pF")
+                except (OSError, ValueError, KeyError, TypeError) as error:
+                    raise CharError(f"{path}: {error!r}") from None
+            cpu += cell_cpu
+            count += len(jobs)
+            by_cell.append(f"  {cell}: {len(jobs)} sessions, cpu {cell_cpu:.1f} s")
+        lines.append(f"{corner}: {count} sessions, cpu {cpu:.1f} s, wall {wall:.1f} s summed over the sessions, "
+                     f"reruns at twice the window: {len(reruns)}")
+        lines += by_cell + reruns
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the characterisation sessions of rdx12t cells in ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -342,12 +464,16 @@ def main(argv=None):
     listing = commands.add_parser("makefile", help="make rules for every session")
     listing.add_argument("--out", required=True)
     listing.add_argument("cells", nargs="+")
+    cost = commands.add_parser("budget", help="CPU time and reruns of every session of the cells")
+    cost.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "run":
             path = run(args.corner, args.cell, args.session)
             print(f"{args.corner} {args.cell} {args.session}: {shown(path)}")
+        elif args.command == "budget":
+            print(budget(args.cells, list(corner_table.read())))
         else:
             for cell in args.cells:
                 cell_pins(cell)

@@ -23,6 +23,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotSettled(MeasureError):
+    """The output has not reached its new rail by the window's end; a longer window may serve."""
+
+
 class RunError(Exception):
     pass
 
@@ -177,7 +181,7 @@ def measure_edge(wave, edge, input_name, output_name):
         raise MeasureError(f"{output_name} is at {before:.4g} V when the input edge starts, not settled at {out_start:g} V")
     after = value_at(time, vout, edge.stop)
     if abs(after - out_end) > SETTLE * vdd:
-        raise MeasureError(f"{output_name} is at {after:.4g} V at the window's end, not settled at {out_end:g} V")
+        raise NotSettled(f"{output_name} is at {after:.4g} V at the window's end, not settled at {out_end:g} V")
 
     input_mid = crossing(time, vin, DELAY_LEVEL * vdd, edge.input_rising, edge.start)
     output_mid = crossing(time, vout, DELAY_LEVEL * vdd, edge.output_rising, edge.start)

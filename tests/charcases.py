@@ -5,7 +5,7 @@ from rdx12t import characterise, liberty, logic
 from rdx12t.corners import LOADS_PF, SLEWS_NS
 
 CORNER = "typ_1p20V_25C"
-PIN_STEP = {"A": 0.0, "B": 1.0, "C": 2.0, "CI": 2.0}
+PIN_STEP = {"A": 0.0, "B": 1.0, "C": 2.0, "CI": 2.0, "CLR": 3.0}
 
 
 def delay(job, i, j):
@@ -26,7 +26,7 @@ def arc_result(job):
         "delay_ns": grid, "transition_ns": [[value / 2 for value in line] for line in grid],
         "energy_pj": [[0.002] * len(LOADS_PF) for _ in SLEWS_NS],
         "capacitance_pf": [[0.0021] * len(LOADS_PF) for _ in SLEWS_NS],
-        "leakage_before_w": 4e-11, "leakage_after_w": 8e-11, "cpu_s": 1.0, "runs": 1,
+        "leakage_before_w": 4e-11, "leakage_after_w": 8e-11, "cpu_s": 1.0, "runs": 1, "reruns": [],
     }
 
 
@@ -49,7 +49,7 @@ def write_results(folder, cell, corner=CORNER):
     for job in characterise.sessions(corner, cell):
         result = leakage_result(cell) if job.arc is None else arc_result(job)
         result.update({"cell": cell, "corner": corner, "session": job.name,
-                       "netlist": f"build/extracted/{cell}.spice", "max_step_s": 5e-12,
+                       "netlist": f"build/extracted/{cell}.spice",
                        "options": characterise.OPTIONS, "wall_s": 1.0})
         path = result_path(folder, cell, job.name, corner)
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,12 +1,17 @@
 import json
+import math
 import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from rdx12t import characterise
+from charcases import write_results
+from rdx12t import cells, characterise, liberty, logic
+from rdx12t import corners as corner_table
+from rdx12t.cells import CellSpec, Pin
 from rdx12t.characterise import CharError
+from rdx12t.corners import LOADS_PF, SLEWS_NS
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = "typ_1p20V_25C"
@@ -114,3 +119,174 @@ def test_makefile_lists_every_session():
             cell, name = target.split("/")[3:5]
             assert f"{target}: build/extracted/{cell}.spice $(CHARACTERISER)\n" in text
             assert f"\t$(PYTHON) -m rdx12t.characterise run {corner} {cell} {name}\n" in text
+
+
+# deck settings
+
+def test_deck_needs_a_step_for_each_load():
+    with pytest.raises(CharError, match="5 maximum steps"):
+        characterise.Deck((5e-12,) * 4, 0.4e-9, 24e-9 / 1e-12)
+
+
+@pytest.mark.parametrize("steps, base", [((5e-12, 10e-12, 0.0, 20e-12, 20e-12), 0.4e-9), ((5e-12,) * 5, 0.0)])
+def test_deck_with_a_zero_step_or_window_fails(steps, base):
+    with pytest.raises(CharError, match="positive"):
+        characterise.Deck(steps, base, 24e-9 / 1e-12)
+
+
+def test_window_by_hand():
+    # 0.6 ns of 20 to 80 % is a 1 ns ramp; 50 ps + 1 ns + 0.4 ns + 24 ns/pF x 0.1 pF
+    ramp, stop = characterise.DECK.window(0.6e-9, 0.1e-12)
+    assert ramp == pytest.approx(1e-9) and stop == pytest.approx(3.85e-9)
+
+
+# a point settling past its window
+
+SLOW_RC = 6.26e3
+
+
+@pytest.fixture
+def slow_inv(tmp_path, monkeypatch):
+    """An inverter whose output settles through a resistor: 4.6 RC to 1 %, against a window that grows by
+    24 ns/pF, so at 6.26 kohm only the heavy loads at fast slews settle past the window."""
+    name = "slow_inv"
+    pins = (Pin("A", "INPUT"), Pin("Y", "OUTPUT", function="!A")) + cells.SUPPLIES
+    monkeypatch.setitem(cells.CELLS, name, CellSpec(name, cells.draw_inv_1, pins, "CORE"))
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    monkeypatch.setattr(characterise, "EXTRACTED", extracted)
+    monkeypatch.setattr(characterise, "OUT", tmp_path / "char")
+
+    def netlist(resistance):
+        text = (CASES / "slow_inv.spice").read_text().replace("r=6.26k", f"r={resistance:g}")
+        (extracted / f"{name}.spice").write_text(text)
+    return netlist
+
+
+def test_point_settling_past_its_window_runs_once_more(slow_inv):
+    slow_inv(SLOW_RC)
+    result = json.loads(characterise.run(CORNER, "slow_inv", "A-Y-fall").read_text())
+    reruns = {(rerun["slew_ns"], rerun["load_pf"]): rerun for rerun in result["reruns"]}
+
+    # 4.6 RC at 0.3 pF is 8.65 ns against 7.6 ns plus half the ramp
+    assert (SLEWS_NS[0], LOADS_PF[-1]) in reruns
+    assert (SLEWS_NS[-1], LOADS_PF[-1]) not in reruns
+    assert all(load > 0.039 for _, load in reruns)
+    for rerun in reruns.values():
+        assert rerun["longer_stop_ns"] == pytest.approx(2 * rerun["stop_ns"])
+        assert "not settled" in rerun["reason"]
+
+    # the rerun point against RC ln 2 and RC ln 4
+    tau = SLOW_RC * LOADS_PF[-1] * 1e-12 * 1e9
+    assert result["delay_ns"][0][-1] == pytest.approx(tau * math.log(2), rel=0.01)
+    assert result["transition_ns"][0][-1] == pytest.approx(tau * math.log(4), rel=0.01)
+
+
+def test_point_settling_past_twice_its_window_fails(slow_inv):
+    # 4.6 RC at 0.3 pF is 20.7 ns against about 15.3 ns after the doubled stop
+    slow_inv(15e3)
+    with pytest.raises(CharError, match="also with the window doubled"):
+        characterise.run(CORNER, "slow_inv", "A-Y-fall")
+
+
+# inputs outside an output's function
+
+@pytest.fixture
+def adder_with_clear(monkeypatch):
+    name = "sample_faclr"
+    pins = (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("CI", "INPUT"), Pin("CLR", "INPUT", held_at=0),
+            Pin("CO", "OUTPUT", function="(A&B)|(A&CI)|(B&CI)"), Pin("P", "OUTPUT", function="A^B^CI"),
+            Pin("S", "OUTPUT", function="(A^B^CI)&!CLR")) + cells.SUPPLIES
+    monkeypatch.setitem(cells.CELLS, name, CellSpec(name, cells.draw_inv_1, pins, "CORE"))
+    return name, pins
+
+
+def test_input_outside_the_function_is_held_at_its_level(adder_with_clear, tmp_path):
+    name, pins = adder_with_clear
+    jobs = [job for job in characterise.sessions(CORNER, name) if job.arc]
+
+    # CO: 3 inputs x 2 side states; P: 3 x 4; S: 3 x 4 with CLR low, and CLR in 4 states
+    outputs = [job.arc.output for job in jobs]
+    assert (outputs.count("CO"), outputs.count("P"), outputs.count("S")) == (12, 24, 32)
+    for job in jobs:
+        named = logic.pins_of(logic.parse(next(pin.function for pin in pins if pin.name == job.arc.output)))
+        assert {pin for pin, _ in job.arc.side} | {job.arc.related} == named
+        assert job.held == (() if "CLR" in named else (("CLR", 0),))
+        assert ("CLR" in job.name) == ("CLR" in named)
+
+    # every input of the deck has a source, CLR at 0 V where the function leaves it out
+    corner = corner_table.corner(CORNER)
+    ports = ["A", "B", "CI", "CLR", "CO", "P", "S", "VDD", "VSS"]
+    for job in jobs:
+        deck = characterise.arc_deck(job, corner, "netlist.spice", ports, [])
+        sources = {line.split()[1]: line for line in deck.splitlines() if line.startswith(("vpin_", "vdrive "))}
+        assert set(sources) == {"a", "b", "ci", "clr"}
+        if job.held:
+            assert sources["clr"] == "vpin_clr clr 0 0"
+        assert "1e12" not in deck
+
+    # no when term names CLR for CO or P
+    folder = write_results(tmp_path / "char", name)
+    library = liberty.parse("library (test) {\n" + "\n".join(liberty.cell_lines(CORNER, name, folder)) + "\n}\n")
+    cell = library.one("cell", name)
+    for output in ("CO", "P"):
+        for timing in cell.one("pin", output).find("timing"):
+            assert "CLR" not in timing.attributes.get("when", "")
+    assert any("CLR" in timing.attributes.get("when", "") for timing in cell.one("pin", "S").find("timing"))
+
+
+def test_input_outside_the_function_without_a_level_fails(adder_with_clear, monkeypatch):
+    name, pins = adder_with_clear
+    pins = tuple(Pin("CLR", "INPUT") if pin.name == "CLR" else pin for pin in pins)
+    monkeypatch.setitem(cells.CELLS, name, CellSpec(name, cells.draw_inv_1, pins, "CORE"))
+    with pytest.raises(CharError, match="CLR is not in the function of CO"):
+        characterise.sessions(CORNER, name)
+
+
+@pytest.mark.parametrize("level", ["0", "low", 2, -1, 0.0, True, None])
+def test_garbled_level_fails(adder_with_clear, monkeypatch, level):
+    name, pins = adder_with_clear
+    pins = tuple(Pin("CLR", "INPUT", held_at=level) if pin.name == "CLR" else pin for pin in pins)
+    monkeypatch.setitem(cells.CELLS, name, CellSpec(name, cells.draw_inv_1, pins, "CORE"))
+    with pytest.raises(CharError, match="CLR"):
+        characterise.sessions(CORNER, name)
+
+
+def test_library_cells_keep_their_sessions():
+    # every input of today's cells is in every function
+    counts = {cell: len(characterise.sessions(CORNER, cell)) for cell in ("rdx12t_inv_1", "rdx12t_xor2_1", "rdx12t_fa_1")}
+    assert counts == {"rdx12t_inv_1": 3, "rdx12t_xor2_1": 9, "rdx12t_fa_1": 37}
+    assert all(not job.held for cell in counts for job in characterise.sessions(CORNER, cell))
+
+
+# budget
+
+def test_budget_sums_cpu_and_names_each_rerun(tmp_path):
+    folder = write_results(tmp_path / "char", "rdx12t_inv_1")
+    path = folder / CORNER / "rdx12t_inv_1" / "A-Y-rise" / "result.json"
+    result = json.loads(path.read_text())
+    result["cpu_s"] = 2.5
+    result["reruns"] = [{"slew_ns": 0.0186, "load_pf": 0.3}]
+    path.write_text(json.dumps(result))
+
+    text = characterise.budget(["rdx12t_inv_1"], [CORNER], folder)
+    assert text.splitlines() == [
+        f"{CORNER}: 3 sessions, cpu 3.8 s, wall 3.0 s summed over the sessions, reruns at twice the window: 1",
+        "  rdx12t_inv_1: 3 sessions, cpu 3.8 s",
+        "  rerun: rdx12t_inv_1 A-Y-rise at 0.0186 ns, 0.3 pF"]
+
+
+@pytest.mark.parametrize("edit", ["missing", "garbled", "no reruns"])
+def test_budget_of_a_missing_or_garbled_session_fails(tmp_path, edit):
+    folder = write_results(tmp_path / "char", "rdx12t_inv_1")
+    path = folder / CORNER / "rdx12t_inv_1" / "A-Y-fall" / "result.json"
+    if edit == "missing":
+        path.unlink()
+    elif edit == "garbled":
+        path.write_text("{\"cpu_s\": ")
+    else:
+        result = json.loads(path.read_text())
+        del result["reruns"]
+        path.write_text(json.dumps(result))
+    with pytest.raises(CharError, match="A-Y-fall"):
+        characterise.budget(["rdx12t_inv_1"], [CORNER], folder)

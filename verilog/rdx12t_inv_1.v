@@ -9,7 +9,7 @@ module rdx12t_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1935, 0.1737);
+    (A => Y) = (0.1934, 0.1736);
   endspecify
 endmodule
 `endcelldefine

@@ -12,8 +12,8 @@ module rdx12t_xor2_1 (A, B, Y);
   specify
     if (~B) (A => Y) = (0.2554, 0.1798);
     if (B) (A => Y) = (0.2293, 0.1801);
-    if (~A) (B => Y) = (0.2449, 0.1798);
-    if (A) (B => Y) = (0.2358, 0.1782);
+    if (~A) (B => Y) = (0.2449, 0.1799);
+    if (A) (B => Y) = (0.2357, 0.1783);
   endspecify
 endmodule
 `endcelldefine
