@@ -352,7 +352,9 @@ def run_all(planned, jobs):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    # the study's own report does not count as a change
+    status = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{REPORT.relative_to(ROOT)}"], cwd=ROOT,
+                            capture_output=True, text=True)
     if head.returncode != 0 or status.returncode != 0:
         raise StudyError(f"git cannot name the commit: {(head.stderr or status.stderr).strip()}")
     return head.stdout.strip() + ("+changes" if status.stdout.strip() else "")
