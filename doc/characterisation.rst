@@ -15,24 +15,28 @@ Sessions
 
 A cell has one leakage session and, for each arc, one session for each edge
 of the output. An arc is an input, an output and a state of the other inputs
-in which the input moves the output. The arc sessions sweep the 25 points of
-the table, so the delay, transition and energy tables of one output edge, and
-the input capacitance, come from the same 25 transients. Each session pays
-the model loading once.
+in which the input moves the output. The side states range over the inputs
+that the output's function names, and no others. An input that the function
+does not name (CLR for the carry of rdx12t_faclr_1) adds no session and no
+``when`` term, and is held by a voltage source at the level that the cell
+states for it (``held_at`` of the pin in ``rdx12t/cells.py``, the level that
+enables the cell's other outputs). A cell whose input lies outside a function
+and states no level, or states one other than 0 or 1, stops the
+characteriser. Every input of an arc session has a source, and the outputs
+other than the arc's are unloaded. Every input of today's cells is named in
+every function of its cell, so their sessions are those of a full walk of
+the side states.
+
+The arc sessions sweep the 25 points of the table, so the delay, transition
+and energy tables of one output edge, and the input capacitance, come from
+the same 25 transients. Each session pays the model loading once.
 
 The sessions are make targets (``build/char/sessions.mk``, written by
 ``python -m rdx12t.characterise makefile``), so ``make -j`` runs them one a
 core. Each session has its own folder, and its .spiceinit sets
 ``num_threads=1`` and loads the kit's OSDI models by their absolute paths.
 The library has 53 sessions at each corner, 106 in all, of which
-rdx12t_fa_1 has 37 and rdx12t_xor2_1 9 at each corner. In a run of .ci/run on
-a clean clone at commit 8a88034 on an 8-core machine, with one other
-single-threaded job running, the typical corner took
-188 s of wall time and 1321 s of CPU time and the slow corner 164 s and
-1234 s, with extraction of the seven cells before them 2.6 s and 15.4 s. A
-session of rdx12t_fa_1 takes about 30 s of CPU time, and its sessions are
-about 90 % of the whole, so on the two cores of the CI budget both corners
-take about 21 minutes.
+rdx12t_fa_1 has 37 and rdx12t_xor2_1 9 at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -45,30 +49,44 @@ take about 21 minutes.
    * - Input waveform
      - straight ramp from rail to rail lasting slew / 0.6, starting at 50 ps
    * - Window
-     - ramp + 1 ns + 40 ns/pF x load
+     - ramp + 0.4 ns + 24 ns/pF x load
    * - Maximum time step
-     - 5 ps, in every transient
+     - 5, 10, 20, 20 and 20 ps at the loads 0.001, 0.039, 0.108, 0.18 and
+       0.3 pF
    * - Options
      - method=gear reltol=1e-4 chgtol=1e-17 abstol=1e-12 vntol=1e-6
    * - Delay
      - 50 % of the input to 50 % of the output
    * - Transition
      - 20 % to 80 % of the output swing
+   * - Energy window
+     - from the start of the input ramp to the stop time, which is doubled
+       for a point that runs a second time
    * - Table index
      - input slew 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns; load 0.001,
        0.039, 0.108, 0.18 and 0.3 pF
 
-All settings are constants at the top of ``rdx12t/characterise.py``.
+The settings are the ``DECK`` constant at the top of
+``rdx12t/characterise.py``, chosen by the study in Deck settings below.
 
 A run that exits non-zero or prints a stop such as ``Timestep too small`` is
-run once more, and a second failure
-stops the session with an error. A stopped run is never read as a
-measurement. The measurement of a point is an error if its waveform ends
-before the stop time or cannot be read, if the output is more than 1 % of
-the supply away from its first rail when the input edge starts or from the
-other rail at the end of the window, or if it does not pass its 20, 50 and
-80 % levels after the edge starts. A session that fails leaves no result.json, and
-the Liberty of its corner is not written.
+run once more, and a second failure stops the session with an error. A
+stopped run is never read as a measurement. The measurement of a point is an
+error if its waveform ends before the stop time or cannot be read, if the
+output is more than 1 % of the supply away from its first rail when the input
+edge starts, or if it does not pass its 20, 50 and 80 % levels after the edge
+starts. A point whose output is more than 1 % of the supply away from its new
+rail at the window's end runs once more, in a second ngspice run of the
+session, with its stop time doubled, and only then is it an error. The
+session's result lists each such point with its first and longer stop time
+(``reruns``), and ``make budget-cells``, which .ci/run prints, counts them.
+The energy and the input capacitance of such a point are integrated to its
+doubled stop time, so they can differ a little from their neighbours'. In a
+review probe of rdx12t_xor2_1 A-Y-rise-B0 at the slow corner with the window
+cut to 0.4 ns + 12 ns/pF, 14 points ran a second time. Their delays and
+transitions were those of the chosen deck to every printed digit, and their
+energies 0.013 to 0.051 fJ higher. A session that fails leaves no result.json, and the Liberty
+of its corner is not written.
 
 Measurements
 ------------
@@ -172,6 +190,160 @@ has two paths whose conditions cover every state once. Icarus Verilog 13.0
 (``iverilog -gspecify``) compiled the models written from the synthetic
 Liberty above, and a testbench checked S and CO of rdx12t_fa_1 in all eight
 input states.
+
+Deck settings
+-------------
+
+The combinational decks take the cheapest of several settings that kept every
+point of a study within 0.5 % or 0.5 ps of a reference in delay and within
+1 % or 1 ps in transition. ``study/char_settings.py`` (in ``make study``)
+runs seven arc sessions at both corners: rdx12t_fa_1 A-S-rise-B0-CI0,
+A-S-fall-B0-CI0 and CI-CO-rise-A1-B0, rdx12t_xor2_1 A-Y-rise-B0 and
+A-Y-fall-B1, and both edges of rdx12t_inv_1. The reference runs at a 1 ps
+maximum step with a window of the ramp + 2 ns + 40 ns/pF. Its report is
+``study/char_settings.txt``. The run at commit 4ccf0ad, with 5 workers on an
+8-core machine, gave these worst differences over all 350 points of each
+setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step by load (ps)
+     - Window after the ramp
+     - CPU, share of the former
+     - Delay
+     - Transition
+     - Energy
+     - Capacitance
+     - Points past the bounds
+   * - 5 at every load (the former deck)
+     - 1 ns + 40 ns/pF
+     - 130.1 s, 1
+     - 0.18 %, 0.20 ps
+     - 1.39 %, 0.48 ps
+     - 0.078 fJ
+     - 0.017 fF
+     - 0
+   * - 10 at every load
+     - 0.4 ns + 24 ns/pF
+     - 48.3 s, 0.37
+     - 0.36 %, 0.30 ps
+     - 2.23 %, 0.78 ps
+     - 0.25 fJ
+     - 0.043 fF
+     - 0
+   * - 5, 10, 20, 20, 20 (chosen)
+     - 0.4 ns + 24 ns/pF
+     - 39.5 s, 0.30
+     - 0.18 %, 1.18 ps
+     - 1.39 %, 0.84 ps
+     - 0.25 fJ
+     - 0.042 fF
+     - 0
+   * - 5, 10, 10, 20, 20
+     - 0.4 ns + 24 ns/pF
+     - 44.9 s, 0.35
+     - 0.18 %, 1.18 ps
+     - 1.39 %, 0.61 ps
+     - 0.25 fJ
+     - 0.042 fF
+     - 0
+   * - 10, 20, 20, 20, 20
+     - 0.4 ns + 24 ns/pF
+     - 37.3 s, 0.29
+     - 0.36 %, 1.18 ps
+     - 2.23 %, 2.14 ps
+     - 0.25 fJ
+     - 0.043 fF
+     - 3, in transition
+
+Each figure is the worst over the points in its own unit, so a delay's
+worst in ps and its worst in % come from different points. Every delay worse
+than 0.5 ps was within 0.5 % of the reference. The three points past the
+bounds in the last setting lie at 0.039 pF, where it takes a 20 ps step, and
+their falling transitions were 1.5 to 2.1 ps (1.03 to 1.29 %) longer than the
+reference's. The
+reference took 695.1 CPU s. The CPU time of a setting varies between runs
+of the study: in the run before, at commit 47c4df7 with one untracked report
+beside it, the former deck took 138.7 s and the chosen one 0.38 of it.
+
+The latest output of the reference crossed its last slew threshold 3.14 ns
+after the ramp and stayed within 1 % of the supply from 6.26 ns (rdx12t_xor2_1
+A-Y-rise-B0 at the slow corner, 0.0186 ns and 0.3 pF). The shorter window is
+1.21 times that need at its tightest point, and the reference window 2.24
+times. The energy is integrated over the whole window, and the shorter one
+gives internal energies up to 0.25 fJ lower than the reference, because the
+stack nodes of the adder keep drawing current after its output has settled.
+The largest relative difference, 26 %, is on an entry of 0.37 fJ
+(rdx12t_fa_1 A-S-rise-B0-CI0, typical corner, 0.174 ns, 0.001 pF).
+Capacitances moved by up to 0.042 fF. No point of the study ran a second
+time.
+
+Combinational budget
+~~~~~~~~~~~~~~~~~~~~
+
+The combinational stage of .ci/run, both corners on an 8-core machine,
+before and after the change of deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of .ci/run on a clean clone
+     - typ_1p20V_25C, wall and CPU
+     - slow_1p08V_125C, wall and CPU
+     - Both corners, CPU
+   * - commit bf66f44, the former deck
+     - 104.8 s, 780.3 s
+     - 122.0 s, 888.1 s
+     - 1668.4 s
+   * - commit 47c4df7, the chosen deck
+     - 42.5 s, 313.0 s
+     - 36.3 s, 269.5 s
+     - 582.5 s, 0.35 of the former
+
+The CPU time is that of the make run, counted by ``scripts/timed``. In the
+run at 47c4df7 the sessions counted 293.1 s and 250.8 s for themselves, and
+no point ran a second time.
+
+The projection below covers every combinational cell of the plan at two
+corners, from each session's CPU time in the run at 47c4df7. A planned cell
+takes the mean session time of the drawn cell most like it, with a margin:
+rdx12t_inv_4, rdx12t_buf_4 and rdx12t_xnor2_1 that of rdx12t_xor2_1
+(2.48 s and 1.89 s at the two corners), and rdx12t_maj3_1 and rdx12t_faclr_1
+that of rdx12t_fa_1 (7.25 s and 6.25 s), rdx12t_faclr_1 scaled by its 30
+transistors over 28. The make run's overhead is added as the ratio of the
+stage's CPU to the sessions' in that run, 1.07.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Sessions a corner
+     - CPU, typical and slow
+   * - drawn: inv_1, tiehi, tielo, xor2_1, fa_1, tap, fill_1
+     - 53
+     - 293.1 s, 250.8 s, as measured
+   * - rdx12t_inv_4, rdx12t_buf_4
+     - 6
+     - 14.9 s, 11.3 s
+   * - rdx12t_xnor2_1
+     - 9
+     - 22.3 s, 17.0 s
+   * - rdx12t_maj3_1
+     - 13
+     - 94.3 s, 81.3 s
+   * - rdx12t_faclr_1
+     - 45
+     - 349.6 s, 301.5 s
+   * - all, with the make run's overhead
+     - 126
+     - 829 s, 709 s
+
+The whole stage projects to about 25.6 CPU minutes at two corners, under
+the 32 that the plan's budget gives it. On the two cores of the budget that
+is about 13 minutes of wall time. rdx12t_faclr_1's sum rises through two
+pMOS in series, so some of its slow-corner points at the largest loads are
+expected to run a second time, which the projection does not count.
 
 Registers
 ---------
@@ -496,28 +668,7 @@ plan:budget:register_characterisation stays with these figures.
 Accuracy
 --------
 
-``study/char_step.py`` (in ``make study``) runs the inverter's arc sessions
-at the 5 ps maximum step and at 1 ps, at both corners. Its run at the commit
-that added it gave these worst differences over the 25 points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Delay
-     - Transition
-     - Energy
-     - CPU time, 5 ps and 1 ps
-   * - typ_1p20V_25C
-     - 0.18 %, 0.15 ps
-     - 1.28 %, 0.28 ps
-     - 0.93 %, 0.021 fJ
-     - 6.5 s and 27.1 s
-   * - slow_1p08V_125C
-     - 0.14 %, 0.20 ps
-     - 1.15 %, 0.34 ps
-     - 0.55 %, 0.016 fJ
-     - 6.2 s and 27.2 s
+The accuracy of the combinational decks is in Deck settings.
 
 ``study/register_accuracy.py`` (in ``make study``) runs the register stage's
 transients for the kit's sg13g2_dfrbpq_1 at the smallest and the largest point

@@ -165,7 +165,9 @@ larger figure than the review's. The rules of each fix are in :doc:`plan`.
        site centres are vertical.
      - blocks the mission
      - Slice nets on horizontal Metal3, CLK, VDD and VSS on vertical Metal2
-       trunks through all rows, and row cells that draw no Metal2.
+       trunks through all rows. Each trunk runs on a site-centre track that
+       no cell of any slice uses for Metal2; only a folded cell may draw
+       inner Metal2.
      - tests/test_template.py, test_row_cells_leave_metal2_and_above_free, on
        every row cell. The tiler: not built yet, pending row
        plan:macro:rdx12t_acc8_wiring.
@@ -229,10 +231,10 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
        neither; a maj3_1 with a tie in every slice costs 12 transistors more
        per slice.
      - breaks a requirement
-     - A NOR2 output stage on the adder's inverted sum, as a variant of
-       rdx12t_fa_1 or as rdx12t_nor2_1, in build step 4. Only one more row
-       cell fits under the abutment check's 500 junctions.
-     - Not built yet. Pending row plan:cell:clear_gate.
+     - A NOR2 output stage on the adder's inner !S node, D = NOR(!S, CLR),
+       in rdx12t_faclr_1, a variant of rdx12t_fa_1 drawn in build step 4.
+       Only one more row cell fits under the abutment check's 500 junctions.
+     - Not built yet. Pending row plan:cell:rdx12t_faclr_1.
    * - 17
      - Three taps in a slice row push area per bit over its bound
      - A macro judged on its own needs its row ends covered; with a tap at
@@ -296,7 +298,7 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
      - A&B^C was read as (A&B)^C, where Liberty reads A&(B^C), which would
        give xor2_1 and fa_1 wrong arcs and Verilog.
      - breaks a requirement
-     - ^ now binds tighter than &, and & tighter than |.
+     - ``^`` now binds tighter than ``&``, and ``&`` tighter than ``|``.
      - tests/test_logic.py, test_xor_binds_tighter_than_and.
    * - 24
      - Some Liberty figures are not simulated again by signoff
@@ -402,8 +404,9 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
      - breaks a plan requirement
      - rdx12t_fa_1 is drawn on one device row a well half, 17 sites wide, and
        the fold stays in signoff/pending. A fold would need poly cuts between
-       the rows, Metal2 in the cell or another circuit, and each is a change
-       to the plan.
+       the rows, Metal2 in the cell or another circuit. The plan now allows
+       poly cuts, poly wires and inner Metal2 in folded cells (:doc:`plan`,
+       Fold options), and none of them is tried on rdx12t_fa_1 yet.
      - The run of study/fa_fold.py at commit d51e603; tests/test_fa_fold.py
        for its channel track count.
    * - 34
@@ -566,3 +569,84 @@ re-checked three hold bounds and three slow-corner setup bounds with sweeps at
      - tests/test_register.py,
        test_search_trials_take_the_window_of_their_reference, which fails
        without the fix.
+
+Review of the plan's third turn
+-------------------------------
+
+The third turn of the plan let folded cells use poly between their rows and
+inner Metal2, gave the combinational decks a measured step and a shorter
+window, limited the side states of an arc to the inputs of the output's
+function, and put measured figures in the budget. One fresh reviewer read the
+requirements and the changed plan, with the project's characteriser, Liberty
+and platform files (Design review of the rdx12t plan, Review of the third
+turn's changes). Its findings 19 to 22 are rows 48 to 51.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 10 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - Inner Metal2 near a row edge meets the supply grid's via pads
+     - The Via1 to Via3 stacks that join the Metal1 rails to the Metal4
+       straps leave Metal2 pads on the rail, up to its edge 0.22 um into each
+       row. An inner wire that ends 0.105 um inside the edge on a track under
+       a strap lies 0.005 um from such a pad, under the 0.21 um of M2.b, or
+       shorts to a supply.
+     - breaks a requirement
+     - Inner Metal2 ends at least 0.43 um inside the top and bottom edges,
+       the rail's 0.22 um and the 0.21 um of M2.b (:doc:`plan`, Fold
+       options).
+     - Not built yet: no cell draws Metal2 yet. Pending rows
+       plan:layout:rdx12t_fa_1_fold and plan:cell:rdx12t_detff6_1.
+   * - 49
+     - The shorter window was fitted on two cells only
+     - The sum of rdx12t_faclr_1 rises through two pMOS in series. At the
+       slow corner and 0.3 pF it takes about 9 ns to settle within 1 % of
+       its rail, against a window of 7.6 ns, so the check at the window's end
+       fails the session and CI.
+     - breaks a requirement
+     - A point that has not crossed its last threshold and settled by its
+       window's end runs once more at twice its stop time before it is an
+       error, and each rerun is recorded in the session's result.
+     - tests/test_characterise.py,
+       test_point_settling_past_its_window_runs_once_more and
+       test_point_settling_past_twice_its_window_fails.
+   * - 50
+     - The budget does not fit two cores
+     - The last run's 42 CPU minutes in 9.7 minutes of wall time on 8 cores
+       put about 5 minutes in serial stages, so the 118 CPU minutes of the
+       budget take about 61.5 minutes on two cores. The budget also left out
+       the macro's add sequence at two corners in ``signoff run`` and counted
+       1 ps reference runs in the register stage.
+     - breaks the budget
+     - The total is held to 105 CPU minutes (:doc:`plan`, Characterisation
+       budget). Reference runs are studies under ``make study`` and never a
+       stage of CI. The combinational stage runs at a maximum step that
+       follows the load, with a shorter window. In CI it
+       took 582.5 CPU s for both corners, 0.35 of the former deck's, and
+       every planned combinational cell projects to about 25.6 CPU minutes.
+     - study/char_settings.py (``make study``); :doc:`characterisation`,
+       Deck settings; .ci/run prints each stage's CPU and wall time.
+   * - 51
+     - An input outside the function floats in its arcs
+     - The decks tied ports outside an arc's side state to ground through
+       1 Tohm, so CLR floated in every carry session of rdx12t_faclr_1, at a
+       level set by the models' gate tunnelling.
+     - minor
+     - Every input has a source in every arc session. An input that the
+       output's function does not name adds no session and no when term, and
+       is held at the level that the cell states for it (CLR = 0 for
+       rdx12t_faclr_1).
+     - tests/test_characterise.py,
+       test_input_outside_the_function_is_held_at_its_level,
+       test_input_outside_the_function_without_a_level_fails and
+       test_garbled_level_fails.
+
+The review found no fault in the name rdx12t_faclr_1 or in its count of about
+45 sessions a corner.

@@ -239,7 +239,7 @@ about 105 CPU minutes.
      -
 
 The combinational stage's deck settings and its measured CPU time are in
-:doc:`characterisation` (Deck settings and Budget).
+:doc:`characterisation` (Deck settings).
 
 The register stage runs at a 20 ps maximum step with chgtol 1e-17 and a
 window for each point, not at the 1 ps step first budgeted

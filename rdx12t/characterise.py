@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import subprocess
 import sys
@@ -42,6 +43,9 @@ class Deck:
     def __post_init__(self):
         if len(self.steps) != len(LOADS_PF):
             raise CharError(f"a deck needs {len(LOADS_PF)} maximum steps, one for each load, not {len(self.steps)}")
+        values = list(self.steps) + [self.settle_base, self.settle_per_farad]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise CharError("a deck's steps and window must be finite numbers")
         if not all(step > 0 for step in self.steps) or self.settle_base <= 0 or self.settle_per_farad < 0:
             raise CharError("a deck's steps and window must be positive")
 
@@ -55,7 +59,8 @@ class Deck:
         return ramp, stop
 
 
-# The settings that study/char_settings.py chose (doc characterisation, Deck settings).
+# the cheapest deck of study/char_settings.py that kept every point within 0.5 % or 0.5 ps in delay and 1 % or
+# 1 ps in transition of a 1 ps reference; heavier loads move slower, so they take the longer steps
 DECK = Deck(steps=(5e-12, 10e-12, 20e-12, 20e-12, 20e-12), settle_base=0.4e-9, settle_per_farad=24e-9 / 1e-12)
 
 
@@ -95,28 +100,40 @@ def held_inputs(name, output):
     named = logic.pins_of(logic.parse(output.function))
     held = []
     for pin in CELLS[name].pins:
-        if pin.name not in inputs or pin.name in named:
-            continue
-        if pin.held_at is None:
-            raise CharError(f"{name}: input {pin.name} is not in the function of {output.name} "
-                            "and the cell states no level to hold it at")
-        if type(pin.held_at) is not int or pin.held_at not in (0, 1):
-            raise CharError(f"{name}: input {pin.name} is held at {pin.held_at!r}, which is neither 0 nor 1")
-        held.append((pin.name, pin.held_at))
+        if pin.name in inputs and pin.name not in named:
+            if pin.held_at is None:
+                raise CharError(f"{name}: input {pin.name} is not in the function of {output.name} "
+                                "and the cell states no level to hold it at")
+            held.append((pin.name, pin.held_at))
     return tuple(held)
 
 
 def cell_arcs(name):
     """Each output's arcs, with side states over the inputs of its function only, and the held inputs."""
     inputs, outputs = cell_pins(name)
+    for pin in CELLS[name].pins:
+        if pin.held_at is None:
+            continue
+        if pin.name not in inputs:
+            raise CharError(f"{name}: {pin.name} states a level to hold it at, but it is not an input")
+        if type(pin.held_at) is not int or pin.held_at not in (0, 1):
+            raise CharError(f"{name}: input {pin.name} is held at {pin.held_at!r}, which is neither 0 nor 1")
+
     found = []
+    named_anywhere = set()
     for output in outputs:
         if not output.function:
             raise CharError(f"{name}: output {output.name} has no function")
         named = logic.pins_of(logic.parse(output.function))
+        named_anywhere |= named
         held = held_inputs(name, output)
         found += [(arc, held) for arc in logic.arcs([pin for pin in inputs if pin in named], output.name,
                                                     output.function)]
+
+    # an input that moves no output would get no capacitance
+    unnamed = [pin for pin in inputs if pin not in named_anywhere]
+    if unnamed:
+        raise CharError(f"{name}: no output's function names input {', '.join(unnamed)}")
     return found
 
 
@@ -285,7 +302,7 @@ def ngspice(folder, deck, name="deck", log="ngspice", waves="point"):
             return cpu, attempt, text
         except RunError as error:
             failure = error
-    raise CharError(f"{folder}: {failure} in {ATTEMPTS} runs")
+    raise CharError(f"{folder / name}.cir: {failure} in {ATTEMPTS} runs")
 
 
 def measure_point(job, corner, wave_path, slew, load, stop, leakage):
@@ -303,6 +320,8 @@ def measure_point(job, corner, wave_path, slew, load, stop, leakage):
 def run_arc(job, corner, netlist, ports, deck):
     """The 25 points in one run; a point that has not settled by its window's end runs once more, in a
     second run, with its stop time doubled, and is an error only if it has not settled then either."""
+    for stale in list(job.folder.glob("rerun*")) if job.folder.is_dir() else []:
+        stale.unlink()
     first = [(f"point_{i}_{j}.txt", slew, load, deck.step(j), deck.window(slew, load)[1])
              for i, j, slew, load in points()]
     cpu, attempts, text = ngspice(job.folder, arc_deck(job, corner, netlist, ports, first))
@@ -449,7 +468,7 @@ def budget(cells, corners, folder=None):
             count += len(jobs)
             by_cell.append(f"  {cell}: {len(jobs)} sessions, cpu {cell_cpu:.1f} s")
         lines.append(f"{corner}: {count} sessions, cpu {cpu:.1f} s, wall {wall:.1f} s summed over the sessions, "
-                     f"reruns at twice the window: {len(reruns)}")
+                     f"points run again at twice the stop time: {len(reruns)}")
         lines += by_cell + reruns
     return "\n".join(lines)
 

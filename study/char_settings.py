@@ -98,6 +98,7 @@ class PointError:
 class Summary:
     setting: str
     cpu: float
+    points: int
     reruns: int
     worst: dict = field(default_factory=dict)
     past: dict = field(default_factory=dict)
@@ -213,14 +214,19 @@ def summarise(setting, sessions):
         raise StudyError(f"{setting} has no sessions to compare")
     errors = []
     cpu = 0.0
+    points = 0
     reruns = 0
     for cell, session, corner, test, reference in sessions:
         check_result(test)
+        count = test.get("time_points")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise StudyError(f"{setting} {cell} {session} {corner} has no count of time points")
         errors += compare(cell, session, corner, test, reference)
         cpu += test["cpu_s"]
+        points += count
         reruns += len(test["reruns"])
 
-    summary = Summary(setting, cpu, reruns)
+    summary = Summary(setting, cpu, points, reruns)
     for quantity in QUANTITIES:
         summary.worst[quantity] = tuple(largest((error.errors[quantity][part], error.where) for error in errors)
                                         for part in (0, 1))
@@ -230,14 +236,48 @@ def summarise(setting, sessions):
 
 
 def cheapest(summaries):
-    """The passing setting of least CPU other than the reference, or None."""
+    """The passing setting of fewest time points other than the reference, or None; the first of equals."""
     found = None
     for summary in summaries:
         if summary.setting == REFERENCE or not summary.passed:
             continue
-        if found is None or summary.cpu < found.cpu:
+        if found is None or summary.points < found.points:
             found = summary
     return found
+
+
+# time points
+
+def wave_files(task, reruns):
+    """(file, stop time) of every transient that the session's result accounts for."""
+    deck = DECKS[task.setting]
+    files = []
+    by_point = {}
+    for i, j, slew, load in characterise.points():
+        stop = deck.window(slew, load)[1]
+        files.append((f"point_{i}_{j}.txt", stop))
+        by_point[round(slew * 1e9, 6), round(load * 1e12, 6)] = (i, j, stop)
+    for rerun in reruns:
+        key = (rerun.get("slew_ns"), rerun.get("load_pf")) if isinstance(rerun, dict) else None
+        if key not in by_point:
+            raise StudyError(f"{task.label}: rerun {rerun!r} is not a point of the table")
+        i, j, stop = by_point[key]
+        files.append((f"rerun_{i}_{j}.txt", round(characterise.LONGER * stop, 12)))
+    return files
+
+
+def time_points(task, folder, reruns):
+    """The time points that ngspice accepted in the waveforms the session left in its folder."""
+    names = characterise.arc_names(characterise.session(task.corner, task.cell, task.session))
+    total = 0
+    for name, stop in wave_files(task, reruns):
+        try:
+            total += len(read_wave(Path(folder) / name, names, stop).time)
+        except MeasureError as error:
+            raise StudyError(f"{task.label}: {error}") from None
+        except (UnicodeDecodeError, OSError) as error:
+            raise StudyError(f"{task.label}: {name} cannot be read: {error}") from None
+    return total
 
 
 # settling of the reference
@@ -318,8 +358,9 @@ def run_session(task):
     out = OUT / task.setting
     shutil.rmtree(out / task.corner / task.cell / task.session, ignore_errors=True)
     path = characterise.run(task.corner, task.cell, task.session, deck=DECKS[task.setting], out=out)
+    points = time_points(task, path.parent, read_result(path)["reruns"])
     needs = reference_settling(task, path.parent) if task.setting == REFERENCE else None
-    return str(path), needs
+    return str(path), needs, points
 
 
 def accepted(task, result):
@@ -336,8 +377,9 @@ def run_all(planned, jobs):
         for done, future in enumerate(as_completed(futures), start=1):
             task = futures[future]
             try:
-                path, needs = future.result()
+                path, needs, points = future.result()
                 result = accepted(task, read_result(path))
+                result["time_points"] = points
             # any exception, a crashed worker included, is a failed session and is reported as one
             except Exception as error:
                 failures[task] = f"{type(error).__name__}: {error}"
@@ -346,7 +388,8 @@ def run_all(planned, jobs):
             results[task] = result
             if needs is not None:
                 settles.update(needs)
-            print(f"[{done}/{len(planned)}] {task.label} {result['cpu_s']:.1f} s", file=sys.stderr)
+            print(f"[{done}/{len(planned)}] {task.label} {result['cpu_s']:.1f} s, {points} time points",
+                  file=sys.stderr)
     return results, settles, failures
 
 
@@ -394,14 +437,18 @@ def settle_lines(settles):
     return lines
 
 
-HEADER = (f"{'setting':18} {'cpu s':>7} {'/former':>7} {'delay %':>8} {'delay ps':>9} {'trans %':>8} "
-          f"{'trans ps':>9} {'energy fJ':>10} {'energy %':>9} {'cap fF':>8} {'cap %':>7} "
-          f"{'past delay':>10} {'past trans':>10} {'reruns':>6}")
+HEADER = (f"{'setting':18} {'cpu s':>7} {'/former':>7} {'time points':>11} {'/former':>7} {'delay %':>8} "
+          f"{'delay ps':>9} {'trans %':>8} {'trans ps':>9} {'energy fJ':>10} {'energy %':>9} {'cap fF':>8} "
+          f"{'cap %':>7} {'past delay':>10} {'past trans':>10} {'reruns':>6}")
 
 
-def table_line(summary, former_cpu):
-    ratio = f"{summary.cpu / former_cpu:7.2f}" if former_cpu else f"{'-':>7}"
-    line = f"{summary.setting:18} {summary.cpu:7.1f} {ratio}"
+def share(value, former):
+    return f"{value / former:7.2f}" if former else f"{'-':>7}"
+
+
+def table_line(summary, former):
+    line = (f"{summary.setting:18} {summary.cpu:7.1f} {share(summary.cpu, former and former.cpu)}"
+            f" {summary.points:11d} {share(summary.points, former and former.points)}")
     if summary.setting == REFERENCE:
         return line + f" {'-':>8} {'-':>9} {'-':>8} {'-':>9} {'-':>10} {'-':>9} {'-':>8} {'-':>7} " \
                       f"{'-':>10} {'-':>10} {summary.reruns:6d}"
@@ -462,18 +509,30 @@ def study(jobs):
                     pairs.append((cell, session, corner, test, reference))
         if len(pairs) == len(CORNERS) * len(SESSIONS):
             summaries.append(summarise(name, pairs))
-    former = next((summary.cpu for summary in summaries if summary.setting == FORMER), None)
+    former = next((summary for summary in summaries if summary.setting == FORMER), None)
 
     body += ["", HEADER] + [table_line(summary, former) for summary in summaries]
     compared = {summary.setting for summary in summaries}
     body += [f"{name:18} not compared, a session of it or of the reference failed"
              for name in DECKS if name not in compared]
     best = cheapest(summaries)
+    stale = None
     if best is None:
         body.append("no setting has every point within the bounds")
+        stale = "no setting confirms the characteriser's DECK"
     else:
-        ratio = f", {best.cpu / former:.2f} of the former's" if former else ""
-        body.append(f"cheapest setting with no point past the bounds: {best.setting} ({best.cpu:.1f} s cpu{ratio})")
+        points = f"{best.points} time points"
+        cpu = f"{best.cpu:.1f} s cpu"
+        if former and former.cpu:
+            points += f", {best.points / former.points:.2f} of the former's"
+            cpu += f", {best.cpu / former.cpu:.2f} of the former's"
+        body.append(f"cheapest setting with no point past the bounds: {best.setting} ({points}, {cpu})")
+        if same_deck(DECKS[best.setting], characterise.DECK):
+            body.append(f"the characteriser's DECK is {best.setting}")
+        else:
+            stale = (f"the characteriser's DECK differs from {best.setting} "
+                     "and must be set to it in rdx12t/characterise.py")
+            body.append(stale)
     body.append(f"{len(results)} of {len(planned)} sessions ran")
 
     tail = past_lines(summaries)
@@ -496,6 +555,9 @@ def study(jobs):
     else:
         short.append(f"the points past the bounds are listed in {OUT.relative_to(ROOT)}/report.txt")
     REPORT.write_text("\n".join(short) + "\n")
+    if stale:
+        print(f"char_settings: {stale}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from rdx12t.characterise import EDGE_START
+from rdx12t.corners import LOADS_PF, SLEWS_NS
 from rdx12t.measure import Wave
 
 PATH = Path(__file__).resolve().parent.parent / "study" / "char_settings.py"
@@ -17,10 +18,10 @@ spec.loader.exec_module(study)
 KEYS = ("delay_ns", "transition_ns", "energy_pj", "capacitance_pf")
 
 
-def result(delay=0.1, transition=0.05, energy=0.002, capacitance=0.0015, cpu=1.0, reruns=()):
+def result(delay=0.1, transition=0.05, energy=0.002, capacitance=0.0015, cpu=1.0, reruns=(), points=100):
     values = {"delay_ns": delay, "transition_ns": transition, "energy_pj": energy, "capacitance_pf": capacitance}
     tables = {key: [[value] * 5 for _ in range(5)] for key, value in values.items()}
-    return dict(tables, cpu_s=cpu, reruns=list(reruns))
+    return dict(tables, cpu_s=cpu, reruns=list(reruns), time_points=points)
 
 
 def with_point(base, key, value, i=2, j=3):
@@ -107,7 +108,7 @@ def test_summary_takes_each_worst_over_sessions_in_either_order(order):
     rise_reference = result()
     rise = with_point(with_point(rise_reference, "delay_ns", 0.1004, 1, 1), "energy_pj", 0.0019, 4, 4)
     fall_reference = result(delay=0.05)
-    fall = with_point(result(delay=0.05, cpu=2.5, reruns=[{}]), "delay_ns", 0.0503, 0, 0)
+    fall = with_point(result(delay=0.05, cpu=2.5, reruns=[{}], points=340), "delay_ns", 0.0503, 0, 0)
     sessions = [("rdx12t_inv_1", "A-Y-rise", "typ_1p20V_25C", rise, rise_reference),
                 ("rdx12t_inv_1", "A-Y-fall", "slow_1p08V_125C", fall, fall_reference)]
     summary = study.summarise("flat_10", sessions[::order])
@@ -116,6 +117,7 @@ def test_summary_takes_each_worst_over_sessions_in_either_order(order):
     assert delay_percent == pytest.approx(0.6) and at_percent.session == "A-Y-fall"
     assert summary.worst["energy"][0][0] == pytest.approx(-0.1)
     assert summary.cpu == pytest.approx(3.5)
+    assert summary.points == 440
     assert summary.reruns == 1
     assert summary.passed
 
@@ -133,20 +135,26 @@ def test_summary_counts_points_past_each_bound():
     assert not summary.passed
 
 
-def summary(setting, cpu, passed):
+def summary(setting, points, passed, cpu=10.0):
     past = {"delay": [] if passed else ["a point"], "transition": []}
-    return study.Summary(setting, cpu, 0, past=past)
+    return study.Summary(setting, cpu, points, 0, past=past)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_cheapest_passing_setting_in_either_order(order):
-    summaries = [summary("reference", 1.0, True), summary("former", 30.0, True), summary("flat_10", 5.0, False),
-                 summary("graded_10_20", 12.0, True), summary("graded_5_10_20", 14.0, True)]
+    summaries = [summary("reference", 100, True), summary("former", 3000, True), summary("flat_10", 500, False),
+                 summary("graded_10_20", 1200, True), summary("graded_5_10_20", 1201, True)]
     assert study.cheapest(summaries[::order]).setting == "graded_10_20"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_cheapest_goes_by_time_points_not_cpu(order):
+    summaries = [summary("graded_5_10_20", 1200, True, cpu=40.0), summary("graded_10_20", 1300, True, cpu=37.0)]
+    assert study.cheapest(summaries[::order]).setting == "graded_5_10_20"
+
+
 def test_no_passing_setting():
-    assert study.cheapest([summary("reference", 1.0, True), summary("flat_10", 5.0, False)]) is None
+    assert study.cheapest([summary("reference", 100, True), summary("flat_10", 500, False)]) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -179,6 +187,10 @@ def test_window_ratio_without_a_measured_need_fails(needs):
     lambda value: value.update(delay_ns=[[0.1] * 5] * 4 + [[0.1] * 4 + [math.nan]]),
     lambda value: value.update(delay_ns=0.1),
     lambda value: value.update(cpu_s=math.inf),
+    lambda value: value.pop("time_points"),
+    lambda value: value.update(time_points=0),
+    lambda value: value.update(time_points=12.5),
+    lambda value: value.update(time_points=True),
 ])
 def test_garbled_table_fails_the_comparison(garble):
     test = result()
@@ -275,6 +287,73 @@ def test_missing_reference_waveform_fails(tmp_path):
         study.reference_settling(task, tmp_path)
 
 
+# time points of a hand-made session folder
+
+COUNTED = study.Task("flat_10", "typ_1p20V_25C", "rdx12t_inv_1", "A-Y-rise")
+RERUN = {"slew_ns": 0.174, "load_pf": 0.18, "stop_ns": 5.06, "longer_stop_ns": 10.12}
+
+
+def write_wave(path, stop, count):
+    names = study.characterise.arc_names(study.characterise.session("typ_1p20V_25C", "rdx12t_inv_1", "A-Y-rise"))
+    lines = ["time " + " ".join(names)] + [f"{stop * k / (count - 1):.12g} 0 0 0 0" for k in range(count)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def session_folder(tmp_path):
+    # 2 + i + j time points at point (i, j), 150 in all
+    deck = study.DECKS["flat_10"]
+    for i, slew in enumerate(SLEWS_NS):
+        for j, load in enumerate(LOADS_PF):
+            write_wave(tmp_path / f"point_{i}_{j}.txt", deck.window(slew * 1e-9, load * 1e-12)[1], 2 + i + j)
+    return tmp_path
+
+
+def test_time_points_of_every_waveform(session_folder):
+    assert study.time_points(COUNTED, session_folder, []) == 150
+
+
+def test_time_points_of_a_rerun(session_folder):
+    write_wave(session_folder / "rerun_1_3.txt", 10.12e-9, 7)
+    assert study.time_points(COUNTED, session_folder, [RERUN]) == 157
+
+
+def test_missing_waveform_fails_the_count(session_folder):
+    (session_folder / "point_4_4.txt").unlink()
+    with pytest.raises(study.StudyError, match="point_4_4.txt: waveform file is missing"):
+        study.time_points(COUNTED, session_folder, [])
+
+
+def test_rerun_short_of_its_longer_window_fails_the_count(session_folder):
+    write_wave(session_folder / "rerun_1_3.txt", 5.06e-9, 7)
+    with pytest.raises(study.StudyError, match="rerun_1_3.txt: ends at"):
+        study.time_points(COUNTED, session_folder, [RERUN])
+
+
+def test_missing_rerun_waveform_fails_the_count(session_folder):
+    with pytest.raises(study.StudyError, match="rerun_1_3.txt: waveform file is missing"):
+        study.time_points(COUNTED, session_folder, [RERUN])
+
+
+def test_rerun_off_the_table_fails_the_count(session_folder):
+    with pytest.raises(study.StudyError, match="not a point of the table"):
+        study.time_points(COUNTED, session_folder, [dict(RERUN, slew_ns=0.2)])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda path: path.write_text(path.read_text().replace("0 0 0 0\n", "0 0 x 0\n", 1)),
+    lambda path: path.write_text(path.read_text().replace("0 0 0 0\n", "0 0 0\n", 1)),
+    lambda path: path.write_text(path.read_text().replace("v(y)", "v(z)")),
+    lambda path: path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n"),
+    lambda path: path.write_text(""),
+    lambda path: path.write_bytes(b"time v(a) v(y) i(vdrive) i(vvdd)\n\xff\xfe 0 0 0 0\n"),
+])
+def test_garbled_waveform_fails_the_count(session_folder, garble):
+    garble(session_folder / "point_2_3.txt")
+    with pytest.raises(study.StudyError, match="point_2_3.txt"):
+        study.time_points(COUNTED, session_folder, [])
+
+
 # settings
 
 def test_settings_table():
@@ -310,15 +389,21 @@ def test_reference_that_ran_again_fails():
 
 # the whole study, without ngspice
 
-def fake_run_all(failing=None):
+# time points a session; flat_10 is the cheapest by cpu, graded_10_20 is past the delay bound
+POINTS = {"reference": 5000, "former": 1000, "flat_10": 400, "graded_5_10_20": 300, "graded_5_10_10_20": 350,
+          "graded_10_20": 200}
+
+
+def fake_run_all(failing=None, points=POINTS, past=("graded_10_20",)):
     def run_all(planned, jobs):
         results, settles, failures = {}, {}, {}
         for task in planned:
             if task == failing:
                 failures[task] = "CharError: ngspice stopped: timestep too small"
                 continue
-            delay = 0.1006 if task.setting == "graded_10_20" else 0.1
-            results[task] = result(delay=delay, cpu=10.0 if task.setting == "flat_10" else 20.0)
+            delay = 0.1006 if task.setting in past else 0.1
+            cpu = 10.0 if task.setting == "flat_10" else 20.0
+            results[task] = result(delay=delay, cpu=cpu, points=points[task.setting])
             if task.setting == "reference":
                 for i in range(5):
                     for j in range(5):
@@ -340,12 +425,36 @@ def test_whole_study_names_the_cheapest_passing_setting(monkeypatch, quiet_study
     monkeypatch.setattr(study, "run_all", fake_run_all())
     assert study.study(5) == 0
     printed = capsys.readouterr().out
-    assert "cheapest setting with no point past the bounds: flat_10 (140.0 s cpu, 0.50 of the former's)" in printed
+    assert ("cheapest setting with no point past the bounds: graded_5_10_20 (4200 time points, 0.30 of the former's, "
+            "280.0 s cpu, 1.00 of the former's)") in printed
+    assert "the characteriser's DECK is graded_5_10_20" in printed
     assert "graded_10_20: 350 points past the bounds" in printed
     report = (quiet_study / "char_settings.txt").read_text().splitlines()
     assert report[0].startswith("written by study/char_settings.py at commit 0000000+changes")
     assert len(report) < 60
     assert report[-1] == "the points past the bounds are listed in build/study/char_settings/report.txt"
+    rows = {line.split()[0]: line.split() for line in report if line.startswith(tuple(study.DECKS))}
+    assert rows["flat_10"][1:5] == ["140.0", "0.50", "5600", "0.40"]
+    assert study.HEADER in report
+    assert study.HEADER.split()[:7] == ["setting", "cpu", "s", "/former", "time", "points", "/former"]
+
+
+def test_stale_deck_fails_the_study(monkeypatch, quiet_study, capsys):
+    monkeypatch.setattr(study, "run_all", fake_run_all(points=dict(POINTS, flat_10=250)))
+    assert study.study(5) == 1
+    captured = capsys.readouterr()
+    stale = "the characteriser's DECK differs from flat_10 and must be set to it in rdx12t/characterise.py"
+    assert stale in captured.out and stale in captured.err
+    assert stale in (quiet_study / "char_settings.txt").read_text()
+
+
+def test_study_without_a_passing_setting_fails(monkeypatch, quiet_study, capsys):
+    monkeypatch.setattr(study, "run_all", fake_run_all(past=tuple(study.DECKS)[1:]))
+    assert study.study(5) == 1
+    captured = capsys.readouterr()
+    assert "no setting has every point within the bounds" in captured.out
+    assert "no setting confirms the characteriser's DECK" in captured.err
+    assert (quiet_study / "char_settings.txt").exists()
 
 
 def test_failed_session_fails_the_study(monkeypatch, quiet_study, capsys):

@@ -12,6 +12,7 @@ from rdx12t import corners as corner_table
 from rdx12t.cells import CellSpec, Pin
 from rdx12t.characterise import CharError
 from rdx12t.corners import LOADS_PF, SLEWS_NS
+from rdx12t.measure import MeasureError, NotSettled
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = "typ_1p20V_25C"
@@ -134,6 +135,13 @@ def test_deck_with_a_zero_step_or_window_fails(steps, base):
         characterise.Deck(steps, base, 24e-9 / 1e-12)
 
 
+@pytest.mark.parametrize("steps, base", [((5e-12, math.inf, 20e-12, 20e-12, 20e-12), 0.4e-9),
+                                         ((5e-12,) * 5, math.nan), ((5e-12,) * 5, "0.4n")])
+def test_deck_with_a_step_or_window_that_is_no_number_fails(steps, base):
+    with pytest.raises(CharError, match="finite numbers"):
+        characterise.Deck(steps, base, 24e-9 / 1e-12)
+
+
 def test_window_by_hand():
     # 0.6 ns of 20 to 80 % is a 1 ns ramp; 50 ps + 1 ns + 0.4 ns + 24 ns/pF x 0.1 pF
     ramp, stop = characterise.DECK.window(0.6e-9, 0.1e-12)
@@ -182,11 +190,64 @@ def test_point_settling_past_its_window_runs_once_more(slow_inv):
     assert result["transition_ns"][0][-1] == pytest.approx(tau * math.log(4), rel=0.01)
 
 
+def doubled_edge():
+    """The resistance at which the output at 0.0186 ns and 0.3 pF is within 1 % of its rail exactly at the
+    doubled stop: the switch is at the ramp's middle, and 1 % takes RC ln 100."""
+    ramp, stop = characterise.DECK.window(SLEWS_NS[0] * 1e-9, LOADS_PF[-1] * 1e-12)
+    after_switch = 2 * stop - (characterise.EDGE_START + ramp / 2)
+    return after_switch / (math.log(100) * LOADS_PF[-1] * 1e-12)
+
+
+def test_point_settling_just_inside_twice_its_window_passes(slow_inv):
+    slow_inv(0.97 * doubled_edge())
+    result = json.loads(characterise.run(CORNER, "slow_inv", "A-Y-fall").read_text())
+    assert (SLEWS_NS[0], LOADS_PF[-1]) in {(rerun["slew_ns"], rerun["load_pf"]) for rerun in result["reruns"]}
+
+
 def test_point_settling_past_twice_its_window_fails(slow_inv):
-    # 4.6 RC at 0.3 pF is 20.7 ns against about 15.3 ns after the doubled stop
-    slow_inv(15e3)
-    with pytest.raises(CharError, match="also with the window doubled"):
+    slow_inv(1.03 * doubled_edge())
+    with pytest.raises(CharError, match="slew 0.0186 ns load 0.3 pF.*also with the window doubled"):
         characterise.run(CORNER, "slow_inv", "A-Y-fall")
+    assert not (characterise.OUT / CORNER / "slow_inv" / "A-Y-fall" / "result.json").exists()
+
+
+def test_rerun_that_stops_is_tried_twice_then_fails(slow_inv, monkeypatch):
+    slow_inv(SLOW_RC)
+    real = characterise.ngspice
+
+    def stopping(folder, deck, name="deck", **names):
+        if name == "rerun":
+            deck = deck.replace(".control", ".include nokit_missing.spice\n.control", 1)
+        return real(folder, deck, name, **names)
+
+    monkeypatch.setattr(characterise, "ngspice", stopping)
+    with pytest.raises(CharError, match="rerun.cir: ngspice exited with 1 in 2 runs"):
+        characterise.run(CORNER, "slow_inv", "A-Y-fall")
+    folder = characterise.OUT / CORNER / "slow_inv" / "A-Y-fall"
+    assert sorted(path.name for path in folder.glob("rerun.*.log")) == ["rerun.1.log", "rerun.2.log"]
+    assert not (folder / "result.json").exists()
+
+
+def test_output_off_its_rail_before_the_edge_fails_without_a_rerun(tmp_path, monkeypatch):
+    name = "stuck_inv"
+    pins = (Pin("A", "INPUT"), Pin("Y", "OUTPUT", function="!A")) + cells.SUPPLIES
+    monkeypatch.setitem(cells.CELLS, name, CellSpec(name, cells.draw_inv_1, pins, "CORE"))
+    shutil.copy(CASES / "stuck_inv.spice", tmp_path)
+    monkeypatch.setattr(characterise, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(characterise, "OUT", tmp_path / "char")
+    with pytest.raises(MeasureError, match="when the input edge starts") as error:
+        characterise.run(CORNER, name, "A-Y-rise")
+    assert not isinstance(error.value, NotSettled)
+    assert not list((tmp_path / "char" / CORNER / name / "A-Y-rise").glob("rerun*"))
+
+
+def test_stale_rerun_files_go_before_a_session(slow_inv):
+    slow_inv(1e3)
+    folder = characterise.OUT / CORNER / "slow_inv" / "A-Y-fall"
+    folder.mkdir(parents=True)
+    (folder / "rerun.1.log").write_text("from an earlier run\n")
+    result = json.loads(characterise.run(CORNER, "slow_inv", "A-Y-fall").read_text())
+    assert result["reruns"] == [] and not list(folder.glob("rerun*"))
 
 
 # inputs outside an output's function
@@ -243,6 +304,31 @@ def test_input_outside_the_function_without_a_level_fails(adder_with_clear, monk
         characterise.sessions(CORNER, name)
 
 
+def test_level_on_an_input_that_every_function_names_is_checked(monkeypatch):
+    name = "sample_inv"
+    pins = (Pin("A", "INPUT", held_at=7), Pin("Y", "OUTPUT", function="!A")) + cells.SUPPLIES
+    monkeypatch.setitem(cells.CELLS, name, CellSpec(name, cells.draw_inv_1, pins, "CORE"))
+    with pytest.raises(CharError, match="A is held at 7"):
+        characterise.sessions(CORNER, name)
+
+
+def test_level_on_an_output_fails(monkeypatch):
+    name = "sample_inv"
+    pins = (Pin("A", "INPUT"), Pin("Y", "OUTPUT", function="!A", held_at=0)) + cells.SUPPLIES
+    monkeypatch.setitem(cells.CELLS, name, CellSpec(name, cells.draw_inv_1, pins, "CORE"))
+    with pytest.raises(CharError, match="Y states a level to hold it at, but it is not an input"):
+        characterise.sessions(CORNER, name)
+
+
+def test_input_that_no_function_names_fails(monkeypatch):
+    # no session would drive EN, so it would have no capacitance
+    name = "sample_inv"
+    pins = (Pin("A", "INPUT"), Pin("EN", "INPUT", held_at=1), Pin("Y", "OUTPUT", function="!A")) + cells.SUPPLIES
+    monkeypatch.setitem(cells.CELLS, name, CellSpec(name, cells.draw_inv_1, pins, "CORE"))
+    with pytest.raises(CharError, match="no output's function names input EN"):
+        characterise.sessions(CORNER, name)
+
+
 @pytest.mark.parametrize("level", ["0", "low", 2, -1, 0.0, True, None])
 def test_garbled_level_fails(adder_with_clear, monkeypatch, level):
     name, pins = adder_with_clear
@@ -271,7 +357,7 @@ def test_budget_sums_cpu_and_names_each_rerun(tmp_path):
 
     text = characterise.budget(["rdx12t_inv_1"], [CORNER], folder)
     assert text.splitlines() == [
-        f"{CORNER}: 3 sessions, cpu 3.8 s, wall 3.0 s summed over the sessions, reruns at twice the window: 1",
+        f"{CORNER}: 3 sessions, cpu 3.8 s, wall 3.0 s summed over the sessions, points run again at twice the stop time: 1",
         "  rdx12t_inv_1: 3 sessions, cpu 3.8 s",
         "  rerun: rdx12t_inv_1 A-Y-rise at 0.0186 ns, 0.3 pF"]
 
