@@ -200,16 +200,19 @@ point of a study within 0.5 % or 0.5 ps of a reference in delay and within
 runs seven arc sessions at both corners: rdx12t_fa_1 A-S-rise-B0-CI0,
 A-S-fall-B0-CI0 and CI-CO-rise-A1-B0, rdx12t_xor2_1 A-Y-rise-B0 and
 A-Y-fall-B1, and both edges of rdx12t_inv_1. The reference runs at a 1 ps
-maximum step with a window of the ramp + 2 ns + 40 ns/pF. Its report is
-``study/char_settings.txt``. The run at commit 4ccf0ad, with 5 workers on an
-8-core machine, gave these worst differences over all 350 points of each
-setting.
+maximum step with a window of the ramp + 2 ns + 40 ns/pF. The cost of a
+setting is the count of time points that its sessions wrote, because CPU time
+varies between runs. The study fails if the setting it chooses is not the
+characteriser's ``DECK``. Its report is ``study/char_settings.txt``. The run
+at commit 43f57d8, with 5 workers on an 8-core machine, gave these worst
+differences over all 350 points of each setting.
 
 .. list-table::
    :header-rows: 1
 
    * - Maximum step by load (ps)
      - Window after the ramp
+     - Time points, share of the former
      - CPU, share of the former
      - Delay
      - Transition
@@ -218,7 +221,8 @@ setting.
      - Points past the bounds
    * - 5 at every load (the former deck)
      - 1 ns + 40 ns/pF
-     - 130.1 s, 1
+     - 544,383, 1
+     - 133.3 s, 1
      - 0.18 %, 0.20 ps
      - 1.39 %, 0.48 ps
      - 0.078 fJ
@@ -226,7 +230,8 @@ setting.
      - 0
    * - 10 at every load
      - 0.4 ns + 24 ns/pF
-     - 48.3 s, 0.37
+     - 191,032, 0.35
+     - 60.6 s, 0.45
      - 0.36 %, 0.30 ps
      - 2.23 %, 0.78 ps
      - 0.25 fJ
@@ -234,7 +239,8 @@ setting.
      - 0
    * - 5, 10, 20, 20, 20 (chosen)
      - 0.4 ns + 24 ns/pF
-     - 39.5 s, 0.30
+     - 136,597, 0.25
+     - 43.6 s, 0.33
      - 0.18 %, 1.18 ps
      - 1.39 %, 0.84 ps
      - 0.25 fJ
@@ -242,7 +248,8 @@ setting.
      - 0
    * - 5, 10, 10, 20, 20
      - 0.4 ns + 24 ns/pF
-     - 44.9 s, 0.35
+     - 151,585, 0.28
+     - 50.7 s, 0.38
      - 0.18 %, 1.18 ps
      - 1.39 %, 0.61 ps
      - 0.25 fJ
@@ -250,7 +257,8 @@ setting.
      - 0
    * - 10, 20, 20, 20, 20
      - 0.4 ns + 24 ns/pF
-     - 37.3 s, 0.29
+     - 114,827, 0.21
+     - 42.4 s, 0.32
      - 0.36 %, 1.18 ps
      - 2.23 %, 2.14 ps
      - 0.25 fJ
@@ -262,10 +270,12 @@ worst in ps and its worst in % come from different points. Every delay worse
 than 0.5 ps was within 0.5 % of the reference. The three points past the
 bounds in the last setting lie at 0.039 pF, where it takes a 20 ps step, and
 their falling transitions were 1.5 to 2.1 ps (1.03 to 1.29 %) longer than the
-reference's. The
-reference took 695.1 CPU s. The CPU time of a setting varies between runs
-of the study: in the run before, at commit 47c4df7 with one untracked report
-beside it, the former deck took 138.7 s and the chosen one 0.38 of it.
+reference's. The reference wrote 3,019,756 time points in 616.8 CPU s. A
+session's CPU time is not in proportion to its time points, because model
+loading and the operating points cost the same at every setting, and it
+varies between runs. In runs of the study that chose by CPU time, at commit
+4ccf0ad and at 47c4df7 (with an earlier report untracked beside it), the
+former deck took 130.1 s and 138.7 s and the chosen one 0.30 and 0.38 of it.
 
 The latest output of the reference crossed its last slew threshold 3.14 ns
 after the ramp and stayed within 1 % of the supply from 6.26 ns (rdx12t_xor2_1

@@ -650,3 +650,97 @@ turn's changes). Its findings 19 to 22 are rows 48 to 51.
 
 The review found no fault in the name rdx12t_faclr_1 or in its count of about
 45 sessions a corner.
+
+Review of the combinational deck
+--------------------------------
+
+A fresh review read the changes to the combinational characteriser, its
+tests and the settings study after commit bf66f44, with the plan's
+Characterisation and Budgets sections, and ran probes in a copy of the
+project: single sessions with a shortened window, a stand-in ngspice that
+stops, and stand-in cells with held and unnamed inputs. It did not run the
+whole study, the library characterisation or CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 10 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - The committed chapter described the former deck
+     - At commit 4ccf0ad the characterisation chapter still gave a 5 ps step
+       and a window of 1 ns + 40 ns/pF, and the plan pointed at a Deck
+       settings section that was not committed.
+     - breaks a requirement
+     - The chapter, the review rows and the study's report are committed
+       with the change.
+     - doc/characterisation.rst, Sessions and Deck settings.
+   * - 53
+     - The chapter gave a wrong step for the points past the bounds
+     - It said that the failing points of the 10, 20, 20, 20, 20 ps setting
+       took a 10 ps step at 0.039 pF, where that setting takes 20 ps, and
+       gave the transition error as a length.
+     - minor
+     - Corrected.
+     - doc/characterisation.rst, Deck settings.
+   * - 54
+     - A point that runs a second time integrates over a longer window
+     - Its energy runs to the doubled stop time. In a probe on rdx12t_xor2_1
+       with the window cut to 0.4 ns + 12 ns/pF, 14 points ran a second time,
+       and their energies were 0.013 to 0.051 fJ higher than a single run's,
+       a small step within the energy table.
+     - minor
+     - None in the measurement: the step is a fifth of the 0.25 fJ that the
+       shorter window itself moves, and ending such a point's integral before
+       its output has settled would lose more. The chapter states the energy
+       window of such a point, and the result records each longer stop time.
+     - doc/characterisation.rst, Sessions; tests/test_characterise.py,
+       test_point_settling_past_its_window_runs_once_more.
+   * - 55
+     - An input that no function names passed the characteriser
+     - A cell with A, EN (held at 1) and Y = !A got sessions with EN held,
+       and the Liberty writer then stopped because no session drove EN. A
+       level of 7 on an input that every function names was never checked.
+     - minor
+     - The characteriser checks the level of every pin, refuses a level on
+       an output, and stops on an input that no output's function names.
+     - tests/test_characterise.py,
+       test_input_that_no_function_names_fails,
+       test_level_on_an_input_that_every_function_names_is_checked and
+       test_level_on_an_output_fails.
+   * - 56
+     - The study chose by a noisy CPU reading
+     - Over three runs the chosen setting cost 0.30 to 0.38 of the former
+       deck's CPU, a spread wider than the gap to the next passing setting
+       (0.35), and the study never checked that its choice was the
+       characteriser's deck.
+     - minor
+     - The study counts the time points that each session wrote and chooses
+       by them, and fails when its choice is not ``DECK``.
+     - tests/test_char_settings.py; the study's run at commit 43f57d8.
+   * - 57
+     - The tests did not reach the edges of the retry
+     - No test made the second run stop, put a point just inside or just
+       past the doubled stop time, or showed that an output off its rail
+       before the edge fails without a second run; a deck accepted an
+       infinite step.
+     - minor
+     - Tests added, and a deck's steps and window must be finite. Stale
+       files of an earlier second run are removed before a session, and the
+       error of a stopped run names its deck.
+     - tests/test_characterise.py,
+       test_point_settling_just_inside_twice_its_window_passes,
+       test_point_settling_past_twice_its_window_fails,
+       test_rerun_that_stops_is_tried_twice_then_fails,
+       test_output_off_its_rail_before_the_edge_fails_without_a_rerun,
+       test_stale_rerun_files_go_before_a_session and
+       test_deck_with_a_step_or_window_that_is_no_number_fails.
+
+The review found the rerun path, the held inputs and the session counts as
+the plan describes them, and every figure of the study's report in the
+chapter's tables.
