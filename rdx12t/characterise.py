@@ -346,7 +346,7 @@ def run_arc(job, corner, netlist, ports, deck):
             try:
                 measured[i, j] = measure_point(job, corner, job.folder / wave, slew, load, longer, leakage)
             except NotSettled as error:
-                raise CharError(f"{error}, also with the window doubled to {longer * 1e9:.4g} ns") from None
+                raise CharError(f"{error}, also with its stop time doubled to {longer * 1e9:.4g} ns") from None
             reruns.append({"slew_ns": round(slew * 1e9, 6), "load_pf": round(load * 1e12, 6),
                            "stop_ns": round(stop * 1e9, 6), "longer_stop_ns": round(longer * 1e9, 6),
                            "reason": reason, "runs": rerun_attempts})
@@ -425,20 +425,26 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def session_rules(corner, cells, sessions_of, module, stage):
+    """Make rules for one corner's sessions of a stage, and the list of their results."""
+    lines = []
+    results = []
+    for cell in cells:
+        for job in sessions_of(corner, cell):
+            target = f"build/char/{corner}/{cell}/{job.name}/result.json"
+            results.append(target)
+            lines.append(f"{target}: build/extracted/{cell}.spice $({stage})")
+            lines.append(f"\t$(PYTHON) -m rdx12t.{module} run {corner} {cell} {job.name}")
+    return lines, results
+
+
 def makefile(cells, corners):
     """Make rules for every session, so make -j runs them one a core."""
     lines = ["# written by rdx12t.characterise; every session of every corner", "",
              f"CORNERS := {' '.join(corners)}", ""]
     for corner in corners:
-        results = []
-        for cell in cells:
-            for job in sessions(corner, cell):
-                target = f"build/char/{corner}/{cell}/{job.name}/result.json"
-                results.append(target)
-                lines.append(f"{target}: build/extracted/{cell}.spice $(CHARACTERISER)")
-                lines.append(f"\t$(PYTHON) -m rdx12t.characterise run {corner} {cell} {job.name}")
-        lines.append(f"RESULTS_{corner} := {' '.join(results)}")
-        lines.append("")
+        rules, results = session_rules(corner, cells, sessions, "characterise", "CHARACTERISER")
+        lines += rules + [f"RESULTS_{corner} := {' '.join(results)}", ""]
     return "\n".join(lines)
 
 

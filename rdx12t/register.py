@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners as corner_table
-from .characterise import CharError, shown, subcircuit_ports
+from .characterise import CharError, session_rules, shown, subcircuit_ports
 from .corners import LOADS_PF, SLEWS_NS
 from .measure import DELAY_LEVEL, SETTLE, SLEW_HIGH, SLEW_LOW, MeasureError, RunError, crossing, integral, value_at
 from .ngshared import LibraryExit, Session
@@ -695,17 +695,11 @@ def run(corner_name, cell, name, simulator=None):
 
 def makefile(cells, corners, variable):
     lines = ["# written by rdx12t.register; every register session of every corner", ""]
+    for cell in cells:
+        register(cell)
     for corner in corners:
-        results = []
-        for cell in cells:
-            reg = register(cell)
-            for job in sessions(corner, cell):
-                target = f"build/char/{corner}/{cell}/{job.name}/result.json"
-                results.append(target)
-                lines.append(f"{target}: build/extracted/{cell}.spice $(REGISTER_STAGE)")
-                lines.append(f"\t$(PYTHON) -m rdx12t.register run {corner} {cell} {job.name}")
-        lines.append(f"{variable}_{corner} := {' '.join(results)}")
-        lines.append("")
+        rules, results = session_rules(corner, cells, sessions, "register", "REGISTER_STAGE")
+        lines += rules + [f"{variable}_{corner} := {' '.join(results)}", ""]
     return "\n".join(lines)
 
 

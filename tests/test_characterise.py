@@ -206,7 +206,7 @@ def test_point_settling_just_inside_twice_its_window_passes(slow_inv):
 
 def test_point_settling_past_twice_its_window_fails(slow_inv):
     slow_inv(1.03 * doubled_edge())
-    with pytest.raises(CharError, match="slew 0.0186 ns load 0.3 pF.*also with the window doubled"):
+    with pytest.raises(CharError, match="slew 0.0186 ns load 0.3 pF.*also with its stop time doubled"):
         characterise.run(CORNER, "slow_inv", "A-Y-fall")
     assert not (characterise.OUT / CORNER / "slow_inv" / "A-Y-fall" / "result.json").exists()
 
