@@ -78,3 +78,13 @@ def undrawn(monkeypatch, *names):
         return SimpleNamespace(width=4.8) if name in names else real(name)
 
     monkeypatch.setattr(liberty, "build", build)
+
+
+def line_through(points, t):
+    """A piecewise-linear waveform through (time, value) points, held flat outside them."""
+    if t <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]

@@ -2,6 +2,7 @@ from dataclasses import replace
 
 import pytest
 
+from charcases import line_through
 from rdx12t import measure
 from rdx12t.measure import Edge, MeasureError, RunError, Wave
 
@@ -151,15 +152,6 @@ def test_integral_of_part_segments():
 
 
 # one edge, by hand
-
-def line_through(points, t):
-    if t <= points[0][0]:
-        return points[0][1]
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t <= t1:
-            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-    return points[-1][1]
-
 
 def edge_wave(output_rising, start_offset=0.0, end_offset=0.0):
     """Straight ramps in ns: input 1.0 to 1.4, output 1.3 to 2.8 rising or 1.4 to 2.4 falling."""

@@ -4,6 +4,7 @@ from collections import Counter
 
 import pytest
 
+from charcases import line_through
 from rdx12t import ngshared, register
 from rdx12t.measure import MeasureError, RunError, Wave, crossing, value_at
 from rdx12t.register import (AMPLE, CONSTRAINT_SLEWS_NS, GROWTH, HALF_WIDTH, RESOLUTION, WIDENINGS, Bench, Capture,
@@ -15,15 +16,6 @@ CORNER = "typ_1p20V_25C"
 FLOP = register.REGISTERS["sg13g2_dfrbpq_1"]
 TWO_EDGE = Register("demo_dfrq_2", "CLK", "D", "Q", ("rise", "fall"))
 LOAD = register.CONSTRAINT_LOAD_PF * 1e-12
-
-
-def line_through(points, t):
-    if t <= points[0][0]:
-        return points[0][1]
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t <= t1:
-            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def wave_of(signals, stop):
