@@ -3,9 +3,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 TIMED := scripts/timed
-CELLS := rdx12t_inv_1 rdx12t_tiehi rdx12t_tielo rdx12t_xor2_1 rdx12t_fa_1 rdx12t_tap rdx12t_fill_1
+CELLS := rdx12t_inv_1 rdx12t_tiehi rdx12t_tielo rdx12t_xor2_1 rdx12t_fa_1 rdx12t_detff6_1 rdx12t_tap rdx12t_fill_1
+# registers go through the register stage, every other cell through the combinational one
+REGISTERS := rdx12t_detff6_1
+COMBINATIONAL := $(filter-out $(REGISTERS),$(CELLS))
 GDS := $(CELLS:%=build/gds/%.gds)
-GENERATORS := rdx12t/cells.py rdx12t/xor2.py rdx12t/adder.py rdx12t/canvas.py rdx12t/template.py rdx12t/rules.py \
+GENERATORS := rdx12t/cells.py rdx12t/xor2.py rdx12t/adder.py rdx12t/detff_unfolded.py rdx12t/canvas.py rdx12t/template.py rdx12t/rules.py \
 	rdx12t/layers.py
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHARACTERISER := rdx12t/characterise.py rdx12t/measure.py rdx12t/corners.py rdx12t/logic.py \
@@ -60,7 +63,15 @@ include build/char/sessions.mk
 endif
 
 build/char/sessions.mk: $(CHARACTERISER) | $(VENV)
-	$(PYTHON) -m rdx12t.characterise makefile --out $@ $(CELLS)
+	$(PYTHON) -m rdx12t.characterise makefile --out $@ $(COMBINATIONAL)
+
+# the library's registers, characterised by the register stage
+ifeq (,$(filter clean venv,$(MAKECMDGOALS)))
+include build/char/registers.mk
+endif
+
+build/char/registers.mk: $(REGISTER_STAGE) | $(VENV)
+	$(PYTHON) -m rdx12t.register makefile --variable REGISTER_RESULTS --out $@ $(REGISTERS)
 
 # the kit's register, characterised by the register stage and judged by signoff/kitref.toml
 ifeq (,$(filter clean venv,$(MAKECMDGOALS)))
@@ -82,7 +93,8 @@ LIBS := $(CORNERS:%=build/lib/rdx12t_%.lib)
 lib: $(LIBS)
 
 .SECONDEXPANSION:
-build/lib/rdx12t_%.lib: $$(RESULTS_$$*) $(CHARACTERISER) rdx12t/liberty.py rdx12t/template.py
+build/lib/rdx12t_%.lib: $$(RESULTS_$$*) $$(REGISTER_RESULTS_$$*) $(CHARACTERISER) rdx12t/liberty.py rdx12t/regliberty.py \
+		rdx12t/template.py
 	$(PYTHON) -m rdx12t.liberty --corner $* $(CELLS)
 
 build/kitref/kitref_%.lib: $$(KITREF_RESULTS_$$*) rdx12t/regliberty.py rdx12t/liberty.py rdx12t/logic.py
@@ -90,7 +102,8 @@ build/kitref/kitref_%.lib: $$(KITREF_RESULTS_$$*) rdx12t/regliberty.py rdx12t/li
 
 verilog: build/verilog/written
 
-build/verilog/written: $(TYPICAL) rdx12t/verilog.py rdx12t/liberty.py rdx12t/logic.py rdx12t/cells.py
+build/verilog/written: $(TYPICAL) rdx12t/verilog.py rdx12t/liberty.py rdx12t/logic.py rdx12t/cells.py \
+		rdx12t/register.py
 	$(PYTHON) -m rdx12t.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 	touch $@
 
@@ -177,12 +190,15 @@ probe: | $(VENV)
 	PYTHONPATH=. $(PYTHON) study/pdkmaster_probe.py
 	PYTHONPATH=. $(PYTHON) study/row_ends.py
 
-study: lib kitref
+study: lib kitref extract
 	PYTHONPATH=. $(PYTHON) study/char_settings.py --jobs 5
 	PYTHONPATH=. $(PYTHON) study/kit_compare.py
 	PYTHONPATH=. $(PYTHON) study/kitref_compare.py
 	PYTHONPATH=. $(PYTHON) study/fa_fold.py
 	PYTHONPATH=. $(PYTHON) study/register_accuracy.py
+	PYTHONPATH=. $(PYTHON) study/detff_sizing.py
+	PYTHONPATH=. $(PYTHON) study/detff_layout_sizing.py
+	PYTHONPATH=. $(PYTHON) study/register_compare.py
 	python3 study/register_step_cost/run.py
 	mkdir -p build/study
 	iverilog -g2012 -o build/study/acc_x_start study/acc_x_start.v
@@ -192,10 +208,10 @@ study: lib kitref
 budget: budget-cells budget-registers
 
 budget-cells: | $(VENV)
-	$(PYTHON) -m rdx12t.characterise budget $(CELLS)
+	$(PYTHON) -m rdx12t.characterise budget $(COMBINATIONAL)
 
 budget-registers: | $(VENV)
-	$(PYTHON) -m rdx12t.register budget $(KITREF)
+	$(PYTHON) -m rdx12t.register budget $(KITREF) $(REGISTERS)
 
 clean:
 	rm -rf build

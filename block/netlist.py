@@ -25,8 +25,9 @@ def netlist():
     total = [f"sum{index}" for index in range(ADDER)]
     carry = ["cin"] + [f"c{index}" for index in range(1, ADDER)] + ["cout"]
     parity = [f"parity{index}" for index in range(ADDER - 2)] + ["parity"]
-    inputs = ["a"] + x + y + ["cin"]
-    outputs = ["chain"] + fan + high + low + total + ["cout", "parity"]
+    held = [f"q{index}" for index in range(ADDER)]
+    inputs = ["a"] + x + y + ["cin", "clk"]
+    outputs = ["chain"] + fan + high + low + total + ["cout", "parity"] + held
 
     lines = [HEADER,
              *textwrap.wrap(f"module rdx12t_block ({', '.join(inputs + outputs)});", 96,
@@ -60,6 +61,10 @@ def netlist():
     for index, name in enumerate(parity):
         lines.append(f"  rdx12t_xor2_1 u_parity_{index} (.A({previous}), .B({total[index + 1]}), .Y({name}));")
         previous = name
+
+    lines += ["", "  // the sum taken at both edges of the clock port"]
+    for index, name in enumerate(held):
+        lines.append(f"  rdx12t_detff6_1 u_reg_{index} (.CLK(clk), .D({total[index]}), .Q({name}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 

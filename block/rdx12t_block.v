@@ -1,11 +1,12 @@
 // written by block/netlist.py; change the generator, not this file
 
-module rdx12t_block (a, x0, x1, x2, x3, y0, y1, y2, y3, cin, chain, fan0, fan1, fan2, fan3,
+module rdx12t_block (a, x0, x1, x2, x3, y0, y1, y2, y3, cin, clk, chain, fan0, fan1, fan2, fan3,
     fan4, fan5, fan6, fan7, fan8, fan9, fan10, fan11, fan12, fan13, fan14, fan15, hi0, hi1, lo0,
-    lo1, sum0, sum1, sum2, sum3, cout, parity);
-  input a, x0, x1, x2, x3, y0, y1, y2, y3, cin;
+    lo1, sum0, sum1, sum2, sum3, cout, parity, q0, q1, q2, q3);
+  input a, x0, x1, x2, x3, y0, y1, y2, y3, cin, clk;
   output chain, fan0, fan1, fan2, fan3, fan4, fan5, fan6, fan7, fan8, fan9, fan10, fan11, fan12,
-    fan13, fan14, fan15, hi0, hi1, lo0, lo1, sum0, sum1, sum2, sum3, cout, parity;
+    fan13, fan14, fan15, hi0, hi1, lo0, lo1, sum0, sum1, sum2, sum3, cout, parity, q0, q1, q2,
+    q3;
   wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, n11, n12, n13, n14, n15, n16, n17, n18, n19,
     n20, n21, n22, n23, n24, n25, n26, n27, n28, n29, n30, n31, n32, n33, n34, n35, n36, n37,
     n38, n39, n40, n41, n42, n43, n44, n45, n46, n47, n48, n49, n50, n51, n52, n53, n54, n55,
@@ -112,4 +113,10 @@ module rdx12t_block (a, x0, x1, x2, x3, y0, y1, y2, y3, cin, chain, fan0, fan1, 
   rdx12t_xor2_1 u_parity_0 (.A(sum0), .B(sum1), .Y(parity0));
   rdx12t_xor2_1 u_parity_1 (.A(parity0), .B(sum2), .Y(parity1));
   rdx12t_xor2_1 u_parity_2 (.A(parity1), .B(sum3), .Y(parity));
+
+  // the sum taken at both edges of the clock port
+  rdx12t_detff6_1 u_reg_0 (.CLK(clk), .D(sum0), .Q(q0));
+  rdx12t_detff6_1 u_reg_1 (.CLK(clk), .D(sum1), .Q(q1));
+  rdx12t_detff6_1 u_reg_2 (.CLK(clk), .D(sum2), .Q(q2));
+  rdx12t_detff6_1 u_reg_3 (.CLK(clk), .D(sum3), .Q(q3));
 endmodule

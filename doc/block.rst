@@ -135,12 +135,14 @@ rdx12t_tiehi and rdx12t_tielo each driving the inputs of two inverters
 (outputs ``hi0``, ``hi1``, ``lo0``, ``lo1``). A 4-bit ripple-carry adder of
 rdx12t_fa_1 adds inputs ``x0`` to ``x3``, ``y0`` to ``y3`` and ``cin`` into
 ``sum0`` to ``sum3`` and ``cout``, and a chain of three rdx12t_xor2_1 gives
-the parity of the sum on ``parity``. The flow adds the taps and the filler, so
-the block holds every row cell of the library. Every later cell is added to
-this netlist.
+the parity of the sum on ``parity``. Four rdx12t_detff6_1 take ``sum0`` to
+``sum3`` at both edges of input ``clk`` and drive ``q0`` to ``q3``, so the
+register's clock comes straight from a block port, with no buffer and no
+clock tree. The flow adds the taps and the filler, so the block holds every
+row cell of the library. Every later cell is added to this netlist.
 
-block/rdx12t_block.sdc times the ports on a 10 ns virtual clock, because the
-block has no register yet. block/config.tcl holds the floorplan and the
+block/rdx12t_block.sdc defines a 10 ns clock on port ``clk`` and times the
+other inputs and every output against it. block/config.tcl holds the floorplan and the
 placement and routing settings. The floorplan step sizes the core from the
 netlist's cell area at a utilisation of 0.45 before taps and an aspect ratio
 of 1.5, rounded up to whole sites and rows, so the core grows as cells are

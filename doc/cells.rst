@@ -3,9 +3,11 @@ Cells
 
 The first cells of the library are the gate column cells rdx12t_inv_1,
 rdx12t_tiehi and rdx12t_tielo, the exclusive OR rdx12t_xor2_1, the full adder
-rdx12t_fa_1, the tie cell rdx12t_tap and the filler rdx12t_fill_1. Each has a
-generator in ``rdx12t/cells.py`` (``rdx12t/xor2.py`` for rdx12t_xor2_1 and
-``rdx12t/adder.py`` for rdx12t_fa_1), a schematic
+rdx12t_fa_1, the dual-edge register rdx12t_detff6_1 (see :doc:`detff`), the
+tie cell rdx12t_tap and the filler rdx12t_fill_1. Each has a generator in
+``rdx12t/cells.py`` (``rdx12t/xor2.py`` for rdx12t_xor2_1,
+``rdx12t/adder.py`` for rdx12t_fa_1 and ``rdx12t/detff_unfolded.py`` for
+rdx12t_detff6_1), a schematic
 ``cells/CELL.spice`` written as a transistor netlist and never derived from
 the layout, a LEF macro in ``lef/rdx12t.lef`` written
 from its GDS by ``rdx12t/lef.py``, and a Verilog model in ``verilog/CELL.v``.
@@ -53,6 +55,12 @@ Characterisation).
      - 17 sites, 8.16 um
      - 41.126
      - none; six kit cells of 48.951 um2 (see below)
+   * - rdx12t_detff6_1
+     - Q = D at each clock edge, rising and falling
+     - 30: nMOS 0.15 to 0.80 um, pMOS 0.15 to 1.20 um
+     - 23 sites, 11.04 um
+     - 55.642
+     - none; sg13g2_dfrbpq_1, a single-edge register, 48.989 (:doc:`detff`)
    * - rdx12t_tap
      - NWell tie to VDD, substrate tie to VSS
      - none
@@ -719,6 +727,12 @@ DRC deck. The two earlier paths were tried first and fell short, as below.
      - c4m-flexcell has no full adder generator; PDKMaster's circuit layouter
        was not tried on it, because it would draw only the transistors and
        contacts of a layout whose wiring is the hard part
+   * - rdx12t_detff6_1
+     - klayout.db
+     - c4m-flexcell has a single-edge register (``_DFF`` in its factory) but
+       no dual-edge one, and its cells keep one device row a well half on the
+       canvas whose 0.44 um rails break the rules above; PDKMaster's circuit
+       layouter was not tried on it
    * - rdx12t_tap
      - klayout.db
      - c4m-flexcell's well ties lie under the rails and break LU.a and pSD.c

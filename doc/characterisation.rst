@@ -191,6 +191,16 @@ has two paths whose conditions cover every state once. Icarus Verilog 13.0
 Liberty above, and a testbench checked S and CO of rdx12t_fa_1 in all eight
 input states.
 
+A register's model stores D in a reg at both clock edges (``always
+@(posedge CLK or negedge CLK)``) and drives Q from it. Its specify block has
+one edge-sensitive path for each clock edge, ``(posedge CLK => (Q : D))``
+and ``(negedge CLK => (Q : D))``, from that edge's timing group at the same
+point as the other models, and a ``$setuphold`` for each clock edge and data
+edge. Setup and hold are the constraint entries at a data and clock slew of
+0.51636 ns, the middle of the 3 x 3 index, as the model's header says. The
+writer reads only the statetable form above, and refuses a register whose
+timing types or constraint groups do not match its two edges.
+
 Deck settings
 -------------
 
@@ -496,9 +506,29 @@ an ``ff`` group (``clocked_on``, ``next_state`` and the held pins' ``clear``),
 a non_unate rising_edge or falling_edge timing group on Q for each active
 edge, setup_rising and hold_rising (or _falling) groups on D with 3 x 3
 tables, and one internal_power group from the clock to Q. A pin held
-inactive, such as RESET_B, gets its capacitance and no arc. A register
-clocked on both edges needs a statetable, which this writer does not write
-yet, and it stops with an error for such a register.
+inactive, such as RESET_B, gets its capacitance and no arc.
+
+A register clocked on both edges (rdx12t_detff6_1) gets a statetable in
+place of the ``ff`` group, and Q takes its function from the internal node:
+
+.. code-block:: text
+
+   statetable ("CLK D", "IQ") {
+     table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H,
+              L - : - : N, H - : - : N";
+   }
+
+The edge rows come first because ``signoff`` takes the first row that fits,
+and the hold rows name both inputs, because a row written ``~R ~F -`` draws
+OpenSTA warning 1301. ``ff`` with ``clocked_on_also`` is not used, since
+``signoff`` reads it as an unknown function and would then simulate no
+constraint. Q has one timing group of each type, rising_edge and
+falling_edge, and D has setup_rising, hold_rising, setup_falling and
+hold_falling. The internal_power group from the clock takes the mean of the
+two edges' energies, since one group serves both. Such a register has 13
+sessions a corner, and its loading edge is the other clock edge, so it has
+no idle edge. The rdx12t Liberty takes its register cells from these
+sessions through the same writer, so one library holds every cell.
 
 Three parts of a register's Liberty are not characterised yet, and each is a
 row of signoff/pending: the arcs of a pin held inactive (clear, recovery,
@@ -672,8 +702,12 @@ rdx12t_detff3_1 about 456 s each, so the four take about 45.9 CPU minutes
 over both corners, against the 24 that the plan's budget gives them. That is
 about 23 minutes of wall time on two cores. The projection assumes that a DET
 register's transient costs as much as the kit register's, which its similar
-size makes likely but no run has shown. The pending row
-plan:budget:register_characterisation stays with these figures.
+size makes likely but no run has shown. rdx12t_detff6_1 has since run: in
+the ``make`` run of the commit that added it, on the development machine with
+other jobs beside it, its 13 sessions took 914 and 938 transients and 423.1
+and 398.2 CPU s at the typical and slow corners, against the 456 s
+projected, with 9 to 15 transients a search (mean 11.2 and 11.5) and no
+rerun. The pending row plan:budget:register_characterisation stays.
 
 Accuracy
 --------

@@ -362,11 +362,13 @@ both clean, and routed a 28-instance chain in OpenROAD with no violation.
      - ``estimate_parasitics`` warns (EST-0018) that wire capacitance is
        zero, and ``set_input_delay`` on all inputs would cover a clock port.
      - minor
-     - None yet, because no step uses parasitics and the block has no
-       register. The issue that adds rdx12t_buf_4 takes up repair_design and
-       clock-tree synthesis with the kit's wire RC, and the issue of
-       rdx12t_detff6_1 clocks it from a port with its own clock in the SDC.
-     - Not covered yet.
+     - The SDC defines clock ``clk`` on its own port, which drives the four
+       rdx12t_detff6_1 of the block, and times the other inputs with
+       ``all_inputs -no_clocks``. No step uses parasitics yet; the issue that
+       adds rdx12t_buf_4 takes up repair_design and clock-tree synthesis with
+       the kit's wire RC.
+     - The clock port: ``make block`` and the routed check of ``signoff
+       run``. The wire RC: not covered yet.
    * - 31
      - The DEF, LEF and stream readers let garbled input through
      - The tests of the block report found 11 cases: a '*' in a wire's first
@@ -533,9 +535,12 @@ re-checked three hold bounds and three slow-corner setup bounds with sweeps at
      - The writer stops with an error for any register with two active
        edges, and no pending row said so.
      - minor
-     - Pending row plan:liberty:register_statetable, for the issue that
-       builds rdx12t_detff6_1.
-     - tests/test_regliberty.py, test_register_clocked_on_both_edges_fails.
+     - The writer gives a register clocked on both edges a statetable with
+       its edge rows first (:doc:`characterisation`, Registers), and the
+       pending row is gone.
+     - tests/test_regliberty.py, test_dual_edge_register_has_a_statetable,
+       test_statetable_text and test_statetable_of_other_edges_fails; the
+       liberty check of ``signoff run``.
    * - 45
      - The kit register's Liberty did not follow the logic module, and two CI
        stages shared a name
@@ -744,3 +749,72 @@ whole study, the library characterisation or CI.
 The review found the rerun path, the held inputs and the session counts as
 the plan describes them, and every figure of the study's report in the
 chapter's tables.
+
+Dual-edge register
+------------------
+
+Building rdx12t_detff6_1 raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 10 30 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - Widths chosen without wiring fail on the layout
+     - The schematic's widths gave a worst clock-to-Q of 493 ps at the slow
+       corner. Extracted from the unfolded layout, the same widths took
+       716 ps, with gaps of -78 and +86 ps against the 40 ps bound, because
+       ck, ckb, dn and x run across the cell.
+     - breaks a requirement
+     - A second sizing stage draws, extracts and measures each candidate,
+       and widens the second clock inverter, the multiplexer and the output
+       buffer (:doc:`detff`, Sizing on the extracted layout).
+     - study/detff_layout_sizing.py, its run at 6d23342 on an uncommitted
+       tree; tests/test_detff_layout_sizing.py.
+   * - 59
+     - The register is not folded
+     - The plan folds a 30-transistor register into two device rows a well
+       half. A search of arrangements ran but no folded layout was drawn,
+       and the unfolded cell is 23 sites wide with 2.3 times the effective
+       clock capacitance of its schematic.
+     - breaks a requirement
+     - None yet. The cell ships unfolded, drawn by
+       ``rdx12t/detff_unfolded.py``, and pending row
+       plan:layout:rdx12t_detff6_1_fold holds the fold.
+     - signoff/pending.
+   * - 60
+     - A planted fault's build reran the characterisation
+     - The timing_type fault built with ``make lib``, and in signoff's copy
+       of the project make took the stored sessions for stale and ran the
+       combinational sessions again one at a time, past ten minutes.
+     - minor
+     - The fault's build runs the Liberty writer alone
+       (tests/faults/write_lib.sh) and copies its output over lib/.
+     - The faults check of ``signoff run``, 3 of 3 in about 20 s.
+   * - 61
+     - signoff does not catch swapped clock edges in a register's
+       ``$setuphold``
+     - Its specify check compares each setup and hold with the range of the
+       rising and falling tables together, so a model that gave the rising
+       edge's setup to the falling edge would pass.
+     - minor
+     - The model writer's test compares every specify line of a register
+       with entries of a Liberty written by hand, edge by edge.
+     - tests/test_verilog.py, test_register_specify_of_each_clock_edge.
+   * - 62
+     - The register's pins are off the pin tracks
+     - The unfolded layout routes its band on nine tracks of its own at a
+       0.37 um pitch, and the CLK and D bars lie at y = 2.02 and 2.76 um,
+       so no Via1 lands on a pin track of the template. Moving the tracks
+       onto the pin grid pushes the highest past Cnt.e of the pMOS.
+     - minor
+     - None yet. The router reached the pins in the routed block; pending
+       row plan:template:rdx12t_detff6_1_pins holds the rule.
+     - tests/test_template.py, test_every_pin_has_metal2_access, a listed
+       miss for rdx12t_detff6_1.

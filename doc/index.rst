@@ -11,6 +11,7 @@ macro. Every cell is drawn by the project's Python generators and checked by
 
    template
    cells
+   detff
    characterisation
    block
    design_review

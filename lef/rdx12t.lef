@@ -345,6 +345,147 @@ MACRO rdx12t_fa_1
   END
 END rdx12t_fa_1
 
+MACRO rdx12t_detff6_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN rdx12t_detff6_1 0 0 ;
+  SIZE 11.04 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE rdx12t_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.515 1.915 1.345 2.125 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.015 2.655 2.785 2.865 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.9409 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.655 0.42 10.915 0.92 ;
+        RECT 10.695 0.92 10.905 1.915 ;
+        RECT 10.175 1.915 10.945 2.125 ;
+        RECT 10.695 2.125 10.905 3.705 ;
+        RECT 10.655 3.705 10.915 4.545 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.8 3.72 1.06 4.82 ;
+        RECT 10 3.72 10.26 4.82 ;
+        RECT 1.82 4.17 2.08 4.82 ;
+        RECT 4.38 4.17 4.64 4.82 ;
+        RECT 6.93 4.17 7.19 4.82 ;
+        RECT 0 4.82 11.04 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 11.04 0.22 ;
+        RECT 0.8 0.22 1.06 0.92 ;
+        RECT 1.82 0.22 2.08 0.56 ;
+        RECT 4.38 0.22 4.64 0.56 ;
+        RECT 6.93 0.22 7.19 0.56 ;
+        RECT 10 0.22 10.26 0.89 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.84 0.4 3.1 0.56 ;
+      RECT 3.41 0.4 3.67 0.56 ;
+      RECT 7.9 0.4 8.16 0.56 ;
+      RECT 8.47 0.4 8.73 0.56 ;
+      RECT 0.125 0.43 0.385 0.59 ;
+      RECT 2.33 0.43 2.59 0.59 ;
+      RECT 4.89 0.43 5.15 0.59 ;
+      RECT 5.4 0.43 5.66 0.59 ;
+      RECT 5.91 0.43 6.17 0.59 ;
+      RECT 6.42 0.43 6.68 0.59 ;
+      RECT 1.31 0.45 1.57 0.95 ;
+      RECT 9.46 0.52 9.72 0.68 ;
+      RECT 2.89 0.56 3.05 0.99 ;
+      RECT 3.46 0.56 3.62 1.36 ;
+      RECT 7.95 0.56 8.11 1.36 ;
+      RECT 8.52 0.56 8.68 0.83 ;
+      RECT 0.175 0.59 0.335 4.325 ;
+      RECT 2.38 0.59 2.54 0.83 ;
+      RECT 4.94 0.59 5.1 0.99 ;
+      RECT 5.45 0.59 5.61 0.83 ;
+      RECT 5.96 0.59 6.12 0.99 ;
+      RECT 6.47 0.59 6.63 0.99 ;
+      RECT 9.51 0.68 9.67 1.36 ;
+      RECT 2.38 0.83 2.89 0.99 ;
+      RECT 4.095 0.83 4.94 0.99 ;
+      RECT 5.45 0.83 5.96 0.99 ;
+      RECT 6.63 0.83 7.475 0.99 ;
+      RECT 8.52 0.83 8.985 0.99 ;
+      RECT 1.36 0.95 1.52 1.73 ;
+      RECT 3.62 1.2 4.895 1.36 ;
+      RECT 6.675 1.2 7.95 1.36 ;
+      RECT 9.67 1.2 10.515 1.36 ;
+      RECT 1.52 1.57 8.445 1.73 ;
+      RECT 2.585 1.94 8.985 2.1 ;
+      RECT 0.335 2.31 8.445 2.47 ;
+      RECT 5.655 2.68 9.975 2.84 ;
+      RECT 1.36 3.05 1.52 3.705 ;
+      RECT 1.52 3.05 7.875 3.21 ;
+      RECT 9.51 3.05 10.515 3.21 ;
+      RECT 9.51 3.21 9.67 4.135 ;
+      RECT 3.46 3.42 3.62 4.48 ;
+      RECT 3.62 3.42 4.895 3.58 ;
+      RECT 6.675 3.42 7.95 3.58 ;
+      RECT 7.95 3.42 8.11 4.48 ;
+      RECT 1.31 3.705 1.57 4.545 ;
+      RECT 2.38 3.79 3.05 3.95 ;
+      RECT 4.095 3.79 4.94 3.95 ;
+      RECT 4.94 3.79 5.1 4.325 ;
+      RECT 5.45 3.79 6.12 3.95 ;
+      RECT 6.47 3.79 6.63 4.325 ;
+      RECT 6.63 3.79 7.475 3.95 ;
+      RECT 8.52 3.79 8.985 3.95 ;
+      RECT 2.38 3.95 2.54 4.325 ;
+      RECT 2.89 3.95 3.05 4.48 ;
+      RECT 5.45 3.95 5.61 4.325 ;
+      RECT 5.96 3.95 6.12 4.325 ;
+      RECT 8.52 3.95 8.68 4.48 ;
+      RECT 9.46 4.135 9.72 4.635 ;
+      RECT 0.125 4.325 0.385 4.485 ;
+      RECT 2.33 4.325 2.59 4.485 ;
+      RECT 4.89 4.325 5.15 4.485 ;
+      RECT 5.4 4.325 5.66 4.485 ;
+      RECT 5.91 4.325 6.17 4.485 ;
+      RECT 6.42 4.325 6.68 4.485 ;
+      RECT 2.84 4.48 3.1 4.64 ;
+      RECT 3.41 4.48 3.67 4.64 ;
+      RECT 7.9 4.48 8.16 4.64 ;
+      RECT 8.47 4.48 8.73 4.64 ;
+  END
+END rdx12t_detff6_1
+
 MACRO rdx12t_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -240,6 +240,11 @@ def draw_fa_1(name):
     return draw(name)
 
 
+def draw_detff6_1(name):
+    from .detff_unfolded import draw
+    return draw(name)
+
+
 def draw_fill_1(name):
     canvas = Canvas(name, tp.SITE_WIDTH)
     canvas.frame()
@@ -260,6 +265,8 @@ CELLS = {
                  (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("CI", "INPUT"),
                   Pin("CO", "OUTPUT", function="(A&B)|(A&CI)|(B&CI)"), Pin("S", "OUTPUT", function="A^B^CI"))
                  + SUPPLIES, "CORE"),
+        CellSpec("rdx12t_detff6_1", draw_detff6_1,
+                 (Pin("CLK", "INPUT"), Pin("D", "INPUT"), Pin("Q", "OUTPUT")) + SUPPLIES, "CORE"),
         CellSpec("rdx12t_tap", draw_tap, SUPPLIES, "CORE WELLTAP"),
         CellSpec("rdx12t_fill_1", draw_fill_1, SUPPLIES, "CORE SPACER"),
     )

@@ -201,11 +201,14 @@ def leakage_lines(cell, results):
     return [f"    cell_leakage_power : {number(sum(powers) / len(powers))};"] + lines
 
 
+def cell_area(cell):
+    return build(cell).width * tp.CELL_HEIGHT
+
+
 def cell_lines(corner, cell, folder):
     results = read_results(corner, cell, folder)
     spec = CELLS[cell]
-    area = build(cell).width * tp.CELL_HEIGHT
-    lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
+    lines = [f"  cell ({cell}) {{", f"    area : {number(cell_area(cell))};"]
     if cell in PHYSICAL:
         lines += ["    dont_touch : true;", "    dont_use : true;"]
     if cell in FILLERS:
@@ -239,11 +242,24 @@ def cell_lines(corner, cell, folder):
 
 
 def library(corner, cells, folder):
-    lines = library_lines(f"{LIBRARY}_{corner.name}", corner)
+    """Every cell of the library; a register takes the register stage's sessions and its writer."""
+    from . import register, regliberty
+
     for cell in cells:
         if cell not in CELLS:
             raise LibertyError(f"unknown cell {cell}; known cells: {', '.join(CELLS)}")
-        lines += cell_lines(corner.name, cell, folder)
+    registers = [cell for cell in cells if cell in register.REGISTERS]
+    for cell in registers:
+        if register.REGISTERS[cell].library != LIBRARY:
+            raise LibertyError(f"{cell} is a register of the {register.REGISTERS[cell].library} library")
+    lines = library_lines(f"{LIBRARY}_{corner.name}", corner)
+    if registers:
+        lines += regliberty.constraint_template()
+    for cell in cells:
+        if cell in registers:
+            lines += regliberty.register_lines(corner.name, cell, folder)
+        else:
+            lines += cell_lines(corner.name, cell, folder)
     lines.append("}")
     return HEADER + "\n".join(lines) + "\n"
 
@@ -429,7 +445,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         path = write(args.corner, args.cells, args.runs, args.out)
-    except (LibertyError, characterise.CharError, corner_table.CornerError) as error:
+    except (LibertyError, characterise.CharError, corner_table.CornerError, logic.FunctionError) as error:
         print(f"rdx12t.liberty: {error}", file=sys.stderr)
         return 1
     print(f"{args.corner}: {path}")

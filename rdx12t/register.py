@@ -77,6 +77,7 @@ class Register:
 REGISTERS = {
     "sg13g2_dfrbpq_1": Register("sg13g2_dfrbpq_1", "CLK", "D", "Q", ("rise",), (("RESET_B", 1),),
                                 clear="!RESET_B", library="kitref"),
+    "rdx12t_detff6_1": Register("rdx12t_detff6_1", "CLK", "D", "Q", ("rise", "fall")),
 }
 
 

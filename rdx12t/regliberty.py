@@ -15,6 +15,7 @@ KIT_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 TIMING_TYPES = {"rise": "rising_edge", "fall": "falling_edge"}
 CONSTRAINT_TYPES = {("setup", "rise"): "setup_rising", ("setup", "fall"): "setup_falling",
                     ("hold", "rise"): "hold_rising", ("hold", "fall"): "hold_falling"}
+EDGE_SYMBOLS = {"rise": "R", "fall": "F"}
 
 
 def read_results(corner, cell, folder):
@@ -78,9 +79,7 @@ def kit_area(cell, lef=None):
 def cell_area(reg):
     if reg.library == "kitref":
         return kit_area(reg.cell)
-    from . import template as tp
-    from .cells import build
-    return build(reg.cell).width * tp.CELL_HEIGHT
+    return liberty.cell_area(reg.cell)
 
 
 def state_power(entry):
@@ -142,10 +141,28 @@ def capacitance_lines(pin, rise, fall, clock=False):
     return lines
 
 
+def statetable_lines(reg):
+    """D at either clock edge, then the clock's levels hold IQ.
+
+    The edge rows come first because a reader may take the first row that fits a change. Hold rows written
+    with ~R and ~F draw a warning from OpenSTA, so the levels stand in for them.
+    """
+    if sorted(reg.edges) != ["fall", "rise"] or reg.held or reg.clear:
+        raise LibertyError(f"{reg.cell}: a statetable is written only for a register clocked on both edges "
+                           f"with no held pin")
+    rows = [f"{EDGE_SYMBOLS[edge]} {level} : - : {level}" for edge in reg.edges for level in ("L", "H")]
+    rows += [f"{level} - : - : N" for level in ("L", "H")]
+    lines = [f'    statetable ("{reg.clock} {reg.data}", "IQ") {{']
+    for position, text in enumerate(rows):
+        opening = '      table : "' if position == 0 else " " * 15
+        closing = '";' if position == len(rows) - 1 else ", \\"
+        lines.append(f"{opening}{text}{closing}")
+    return lines + ["    }"]
+
+
 def storage_lines(reg):
     if len(reg.edges) != 1:
-        raise LibertyError(f"{reg.cell}: a register clocked on both edges needs a statetable, "
-                           f"which this writer does not write")
+        return statetable_lines(reg)
     clocked = reg.clock if reg.edges[0] == "rise" else f"!{reg.clock}"
     lines = ["    ff (IQ, IQN) {", f'      clocked_on : "{clocked}";', f'      next_state : "{reg.data}";']
     if reg.clear:
@@ -239,12 +256,15 @@ def register_lines(corner, cell, folder):
     return lines
 
 
-def library(corner, cells, folder, name):
-    lines = library_lines(f"{name}_{corner.name}", corner)
+def constraint_template():
     slews = row(register.CONSTRAINT_SLEWS_NS)
-    lines += ["  lu_table_template (constraint_3x3) {", "    variable_1 : constrained_pin_transition;",
-              "    variable_2 : related_pin_transition;", f'    index_1 ("{slews}");', f'    index_2 ("{slews}");',
-              "  }"]
+    return ["  lu_table_template (constraint_3x3) {", "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;", f'    index_1 ("{slews}");', f'    index_2 ("{slews}");',
+            "  }"]
+
+
+def library(corner, cells, folder, name):
+    lines = library_lines(f"{name}_{corner.name}", corner) + constraint_template()
     for cell in cells:
         lines += register_lines(corner.name, cell, folder)
     lines.append("}")

@@ -23,6 +23,7 @@ def test_every_cell_draws(tmp_path):
 def test_widths_in_sites():
     widths = {name: tp.sites(cells.build(name).width) for name in cells.CELLS}
     assert widths == {"rdx12t_inv_1": 2, "rdx12t_tiehi": 2, "rdx12t_tielo": 2, "rdx12t_xor2_1": 7, "rdx12t_fa_1": 17,
+                      "rdx12t_detff6_1": 23,
                       "rdx12t_tap": 3, "rdx12t_fill_1": 1}
 
 

@@ -1,3 +1,4 @@
+import itertools
 import json
 import re
 from collections import Counter
@@ -7,14 +8,14 @@ import pytest
 from charcases import line_through
 from rdx12t import ngshared, register
 from rdx12t.measure import MeasureError, RunError, Wave, crossing, value_at
-from rdx12t.register import (AMPLE, CONSTRAINT_SLEWS_NS, GROWTH, HALF_WIDTH, RESOLUTION, WIDENINGS, Bench, Capture,
-                             Register, SearchError, Stimulus, measure_capture, passes, ramp, schedule, search, settle,
-                             table_point)
+from rdx12t.register import (AMPLE, CONSTRAINT_SLEWS_NS, FIRST_GUESS, GROWTH, HALF_WIDTH, RESOLUTION, WIDENINGS,
+                             Bench, Capture, SearchError, Stimulus, measure_capture, passes, ramp, schedule, search,
+                             settle, table_point)
 
 VDD = 1.2
 CORNER = "typ_1p20V_25C"
 FLOP = register.REGISTERS["sg13g2_dfrbpq_1"]
-TWO_EDGE = Register("demo_dfrq_2", "CLK", "D", "Q", ("rise", "fall"))
+DETFF = register.REGISTERS["rdx12t_detff6_1"]
 LOAD = register.CONSTRAINT_LOAD_PF * 1e-12
 
 
@@ -226,10 +227,11 @@ def test_deck_that_does_not_load_fails(tmp_path, monkeypatch):
         ngshared.Session(tmp_path, "* deck\n.end\n", NAMES, register.MAX_STEP, shared=Broken([]))
 
 
-def test_stopped_run_is_never_a_failed_capture(tmp_path, monkeypatch):
+@pytest.mark.parametrize("reg, edge", [(FLOP, "rise"), (DETFF, "rise"), (DETFF, "fall")])
+def test_stopped_run_is_never_a_failed_capture(tmp_path, monkeypatch, reg, edge):
     session, _ = ngspice_session(tmp_path, monkeypatch, ["timestep", "timestep"])
-    bench = Bench(FLOP, VDD, session)
-    stim = schedule(FLOP, "rise", 0.0186e-9, 0.0186e-9, LOAD, 0, "setup", 80e-12)
+    bench = Bench(reg, VDD, session)
+    stim = schedule(reg, edge, 0.0186e-9, 0.0186e-9, LOAD, 0, "setup", 80e-12)
     with pytest.raises(RunError, match="Timestep too small"):
         bench.capture(stim)
     session.close()
@@ -364,13 +366,13 @@ def last_ramp_end(stim):
 
 CLOCK_SLEW = 0.174e-9
 DATA_SLEW = 0.6408e-9
-REGISTERS = [(FLOP, "rise"), (TWO_EDGE, "rise"), (TWO_EDGE, "fall")]
+REGISTERS = [(FLOP, "rise"), (DETFF, "rise"), (DETFF, "fall")]
 
 
 @pytest.mark.parametrize("reg, edge, levels", [
     (FLOP, "rise", [0, 1, 0, 1]),
-    (TWO_EDGE, "rise", [1, 0, 1]),
-    (TWO_EDGE, "fall", [0, 1, 0]),
+    (DETFF, "rise", [1, 0, 1]),
+    (DETFF, "fall", [0, 1, 0]),
 ])
 @pytest.mark.parametrize("mode, offset", [("table", None), ("setup", 80e-12), ("setup", -3e-9), ("hold", 40e-12)])
 def test_clock_levels(reg, edge, levels, mode, offset):
@@ -485,12 +487,19 @@ def hold_of(data_ramp, clock_ramp):
 
 class Flop:
     """Simulator stand-in: at an active clock edge Q takes the data when the data holds one level from
-    setup_of() before the clock's 50 % point to hold_of() after it, and otherwise keeps its level."""
+    setup_of() before the clock's 50 % point to hold_of() after it, and otherwise keeps its level.
+    A time in later is added to both at a clock edge of its direction, and Q powers up at start, or else at
+    D's first level."""
 
-    def __init__(self, edges=("rise",), delay=150e-12, q_ramp=60e-12):
+    def __init__(self, edges=("rise",), delay=150e-12, q_ramp=60e-12, setup=setup_of, hold=hold_of, later=None,
+                 start=None):
         self.edges = edges
+        self.start = start
         self.delay = delay
         self.q_ramp = q_ramp
+        self.setup = setup
+        self.hold = hold
+        self.later = later or {}
         self.points = Counter()
         self.transients = 0
         self.reruns = 0
@@ -515,26 +524,35 @@ class Flop:
         clock_ramp = clock[-2][0] - clock[-3][0]
         data_ramp = data[2][0] - data[1][0]
         self.points[round(data_ramp, 15), round(clock_ramp, 15)] += 1
-        setup, hold = setup_of(data_ramp, clock_ramp), hold_of(data_ramp, clock_ramp)
 
         def level(at):
             return int(line_through(data, at) > VDD / 2)
 
-        q = level(0.0)
+        q = level(0.0) if self.start is None else self.start
         q_points = [(0.0, q * VDD)]
         for (t0, v0), (t1, v1) in zip(clock, clock[1:]):
-            if v0 == v1 or ("rise" if v1 > v0 else "fall") not in self.edges:
+            edge = "rise" if v1 > v0 else "fall"
+            if v0 == v1 or edge not in self.edges:
                 continue
             clock_mid = t0 + (VDD / 2 - v0) / (v1 - v0) * (t1 - t0)
-            taken = level(clock_mid - setup)
-            if taken == level(clock_mid + hold) != q:
+            taken = self.taken(level, clock_mid, edge, data_ramp, clock_ramp, data)
+            if taken is not None and taken != q:
                 q_mid = clock_mid + self.delay
                 q_points += [(q_mid - self.q_ramp / 2, q * VDD), (q_mid + self.q_ramp / 2, taken * VDD)]
                 q = taken
         q_points.append((stop, q * VDD))
         signals = {"v(clk)": clock, "v(d)": data, "v(q)": q_points}
-        signals.update({name: [(0.0, 0.0)] for name in ("i(vvdd)", "i(vclk)", "i(vdata)", "i(vheld_reset_b)")})
+        signals.update(self.currents(clock))
         return wave_of(signals, stop)
+
+    def taken(self, level, clock_mid, edge, data_ramp, clock_ramp, data):
+        """The level that the edge stores, or None where the data moved inside its window."""
+        extra = self.later.get(edge, 0.0)
+        first = level(clock_mid - self.setup(data_ramp, clock_ramp) - extra)
+        return first if first == level(clock_mid + self.hold(data_ramp, clock_ramp) + extra) else None
+
+    def currents(self, clock):
+        return {name: [(0.0, 0.0)] for name in ("i(vvdd)", "i(vclk)", "i(vdata)", "i(vheld_reset_b)")}
 
 
 def expected_bounds(rule):
@@ -570,7 +588,7 @@ def test_setup_session_finds_the_known_setup(tmp_path, monkeypatch):
     check_constraint(result, setup_of, flop)
 
 
-@pytest.mark.parametrize("reg, edge, sense", [(FLOP, "rise", "fall"), (TWO_EDGE, "fall", "rise")])
+@pytest.mark.parametrize("reg, edge, sense", [(FLOP, "rise", "fall"), (DETFF, "fall", "rise")])
 def test_setup_bound_on_every_grid_point(reg, edge, sense):
     flop = Flop(reg.edges)
     job = register.Job(CORNER, reg.cell, f"setup-{edge}-D{sense}", "setup", edge, sense)
@@ -599,8 +617,8 @@ def test_hold_bound_on_every_grid_point():
 
 
 class Failing(Flop):
-    def __init__(self, good):
-        super().__init__()
+    def __init__(self, good, edges=("rise",)):
+        super().__init__(edges)
         self.good = good
 
     def run(self, alters, stop, final=False):
@@ -609,11 +627,13 @@ class Failing(Flop):
         return super().run(alters, stop, final)
 
 
+@pytest.mark.parametrize("reg, name", [(FLOP, "setup-rise-Drise"), (DETFF, "setup-rise-Dfall"),
+                                       (DETFF, "setup-fall-Drise"), (DETFF, "hold-fall-Dfall")])
 @pytest.mark.parametrize("good", [0, 1, 2, 6])
-def test_stopped_run_stops_the_constraint(good):
-    job = register.session(CORNER, FLOP.cell, "setup-rise-Drise")
+def test_stopped_run_stops_the_constraint(reg, name, good):
+    job = register.session(CORNER, reg.cell, name)
     with pytest.raises(RunError, match="Timestep too small"):
-        register.constraint(Bench(FLOP, VDD, Failing(good)), job)
+        register.constraint(Bench(reg, VDD, Failing(good, reg.edges)), job)
 
 
 # first guesses
@@ -723,3 +743,206 @@ def test_search_trials_take_the_window_of_their_reference():
     for i in range(len(CONSTRAINT_SLEWS_NS)):
         for j in range(len(CONSTRAINT_SLEWS_NS)):
             assert expected[i][j] - 1e-15 <= result["bound_ns"][i][j] * 1e-9 <= expected[i][j] + RESOLUTION + 1e-15
+
+
+# the dual-edge register
+
+def test_sessions_of_the_dual_edge_register():
+    names = [job.name for job in register.sessions(CORNER, DETFF.cell)]
+    assert names == ["leakage",
+                     "CLK-Q-rise-rise", "CLK-Q-rise-fall", "setup-rise-Drise", "setup-rise-Dfall",
+                     "hold-rise-Drise", "hold-rise-Dfall",
+                     "CLK-Q-fall-rise", "CLK-Q-fall-fall", "setup-fall-Drise", "setup-fall-Dfall",
+                     "hold-fall-Drise", "hold-fall-Dfall"]
+    assert (DETFF.edges, DETFF.held, DETFF.library) == (("rise", "fall"), (), "rdx12t")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_loading_edge_of_the_dual_edge_register_is_the_other_edge(edge):
+    level, edges = register.clock_sequence(DETFF, edge)
+    assert edges == (["fall", "rise"] if edge == "rise" else ["rise", "fall"])
+    assert level == (1 if edge == "rise" else 0)
+
+    # Q powers up at the new level, and only the loading edge brings it to the old one before the tested edge
+    for old in (0, 1):
+        stim = schedule(DETFF, edge, CLOCK_SLEW, DATA_SLEW, LOAD, old, "table")
+        _, capture = Bench(DETFF, VDD, Flop(DETFF.edges, start=1 - old)).capture(stim)
+        assert capture.captured and capture.delay == pytest.approx(150e-12)
+        with pytest.raises(MeasureError, match="when the tested clock edge starts"):
+            Bench(DETFF, VDD, Flop((edge,), start=1 - old)).capture(stim)
+
+
+class ChargedFlop(Flop):
+    """Each clock ramp draws a charge from the clock source and from the supply that tells its direction."""
+
+    CLOCK = {"rise": 2e-15, "fall": 3e-15}
+    SUPPLY = {"rise": 20e-15, "fall": 30e-15}
+
+    def currents(self, clock):
+        found = {"i(vclk)": [(0.0, 0.0)], "i(vvdd)": [(0.0, 0.0)]}
+        for (t0, v0), (t1, v1) in zip(clock, clock[1:]):
+            if v0 == v1:
+                continue
+            edge = "rise" if v1 > v0 else "fall"
+            for name, charges in (("i(vclk)", self.CLOCK), ("i(vvdd)", self.SUPPLY)):
+                peak = -2 * charges[edge] / (t1 - t0)
+                found[name] += [(t0, 0.0), ((t0 + t1) / 2, peak), (t1, 0.0)]
+        found.update({name: [(0.0, 0.0)] for name in ("i(vdata)", "i(vheld_reset_b)")})
+        return found
+
+
+@pytest.mark.parametrize("reg, name", [(DETFF, "CLK-Q-rise-rise"), (DETFF, "CLK-Q-rise-fall"),
+                                       (DETFF, "CLK-Q-fall-rise"), (DETFF, "CLK-Q-fall-fall"),
+                                       (FLOP, "CLK-Q-rise-rise")])
+def test_clock_to_q_reads_the_tested_edge_only(reg, name):
+    job = register.session(CORNER, reg.cell, name)
+    result = register.clock_to_q(Bench(reg, VDD, ChargedFlop(reg.edges)), job)
+    points = len(register.SLEWS_NS) * len(register.LOADS_PF)
+    assert flat(result["delay_ns"]) == pytest.approx([0.15] * points)
+
+    # a dual-edge register's loading edge is the other edge, and only the tested edge is counted
+    other = "fall" if job.edge == "rise" else "rise"
+    charges = result["clock_capacitance_pf"]
+    assert charges[job.edge] == pytest.approx([ChargedFlop.CLOCK[job.edge] / VDD * 1e12] * points)
+    if reg is DETFF:
+        assert charges[other] == []
+    else:
+        assert charges[other] == pytest.approx([ChargedFlop.CLOCK[other] / VDD * 1e12] * points)
+
+    # the supply's charge from the tested edge on, less the load's where Q rises
+    swing = VDD if job.sense == "rise" else 0.0
+    expected = [VDD * (ChargedFlop.SUPPLY[job.edge] - load * 1e-12 * swing) * 1e12
+                for _ in register.SLEWS_NS for load in register.LOADS_PF]
+    assert flat(result["energy_pj"]) == pytest.approx(expected)
+
+
+def flat(rows):
+    return [value for line in rows for value in line]
+
+
+def later_rule(rule, extra):
+    return lambda data_ramp, clock_ramp: rule(data_ramp, clock_ramp) + extra
+
+
+# the falling edge needs 30 ps more, so a search at the wrong edge gives the wrong bound
+LATER = {"fall": 30e-12}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+@pytest.mark.parametrize("kind, rule", [("setup", setup_of), ("hold", hold_of)])
+def test_dual_edge_bounds_on_every_grid_point(edge, sense, kind, rule):
+    flop = Flop(DETFF.edges, later=LATER)
+    job = register.session(CORNER, DETFF.cell, f"{kind}-{edge}-D{sense}")
+    result = register.constraint(Bench(DETFF, VDD, flop), job)
+    assert (result["kind"], result["edge"], result["data_edge"]) == (kind, edge, sense)
+    check_constraint(result, later_rule(rule, LATER.get(edge, 0.0)), flop)
+
+
+def test_dual_edge_setup_session_writes_its_result(tmp_path, monkeypatch):
+    monkeypatch.setattr(register, "OUT", tmp_path)
+    flop = Flop(DETFF.edges, later=LATER)
+    path = register.run(CORNER, DETFF.cell, "setup-fall-Dfall", simulator=flop)
+    assert path == tmp_path / CORNER / DETFF.cell / "setup-fall-Dfall" / "result.json"
+    result = json.loads(path.read_text())
+    assert (result["kind"], result["edge"], result["data_edge"], result["cell"]) == \
+        ("setup", "fall", "fall", DETFF.cell)
+    check_constraint(result, later_rule(setup_of, LATER["fall"]), flop)
+
+
+def constant(value):
+    return lambda data_ramp, clock_ramp: value
+
+
+def one_point(monkeypatch):
+    monkeypatch.setattr(register, "CONSTRAINT_SLEWS_NS", CONSTRAINT_SLEWS_NS[:1])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("kind, bound, past", [
+    ("setup", FIRST_GUESS["setup"] + HALF_WIDTH - 0.4e-12, False),
+    ("setup", FIRST_GUESS["setup"] + HALF_WIDTH + 0.4e-12, True),
+    ("setup", FIRST_GUESS["setup"] - HALF_WIDTH + 0.4e-12, False),
+    ("setup", FIRST_GUESS["setup"] - HALF_WIDTH - 0.4e-12, True),
+    ("hold", FIRST_GUESS["hold"] + HALF_WIDTH - 0.4e-12, False),
+    ("hold", FIRST_GUESS["hold"] + HALF_WIDTH + 0.4e-12, True),
+    ("hold", FIRST_GUESS["hold"] - HALF_WIDTH + 0.4e-12, False),
+    ("hold", FIRST_GUESS["hold"] - HALF_WIDTH - 0.4e-12, True),
+])
+def test_dual_edge_bound_just_past_the_first_bracket(monkeypatch, edge, kind, bound, past):
+    one_point(monkeypatch)
+    rules = {"setup": setup_of, "hold": hold_of, kind: constant(bound)}
+    flop = Flop(DETFF.edges, setup=rules["setup"], hold=rules["hold"])
+    job = register.session(CORNER, DETFF.cell, f"{kind}-{edge}-Drise")
+    result = register.constraint(Bench(DETFF, VDD, flop), job)
+    found = result["bound_ns"][0][0] * 1e-9
+    assert bound - 1e-15 <= found <= bound + RESOLUTION + 1e-15
+
+    # two ends and the halvings of a 50 ps bracket, with one doubling more when the bound is past it
+    halvings = 6 if not past else 7
+    assert result["search_transients"][0][0] == 1 + 2 + (1 if past else 0) + halvings
+
+
+class Inverted(Flop):
+    """Takes the new data when it arrives at most 100 ps before the clock, or with ample margin, and not between."""
+
+    def taken(self, level, clock_mid, edge, data_ramp, clock_ramp, data):
+        if edge != self.tested:
+            return level(clock_mid)
+        lead = clock_mid - (data[1][0] + data[2][0]) / 2
+        return level(clock_mid + 1e-9) if 0 < lead <= 100e-12 or lead >= 900e-12 else None
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_dual_edge_capture_that_worsens_with_margin_fails(monkeypatch, edge):
+    one_point(monkeypatch)
+    flop = Inverted(DETFF.edges)
+    flop.tested = edge
+    job = register.session(CORNER, DETFF.cell, f"setup-{edge}-Drise")
+    with pytest.raises(SearchError, match="does not improve with margin"):
+        register.constraint(Bench(DETFF, VDD, flop), job)
+    assert flop.transients == 3
+
+
+@pytest.mark.parametrize("name", ["setup-fall-Drise", "hold-rise-Dfall", "CLK-Q-fall-rise"])
+def test_dual_edge_register_that_never_captures_fails(tmp_path, monkeypatch, name):
+    # a stand-in clocked on the loading edge only never answers the tested one
+    monkeypatch.setattr(register, "OUT", tmp_path)
+    job = register.session(CORNER, DETFF.cell, name)
+    other = "fall" if job.edge == "rise" else "rise"
+    with pytest.raises(MeasureError, match="did not take the new data"):
+        register.run(CORNER, DETFF.cell, name, simulator=Flop((other,)))
+    assert not (tmp_path / CORNER / DETFF.cell / name / "result.json").exists()
+
+
+@pytest.mark.parametrize("name", ["hold-rise-Drise", "hold-fall-Dfall"])
+def test_dual_edge_hold_that_no_trial_meets_fails(tmp_path, monkeypatch, name):
+    # the data must stay 40 ns after the edge, past the widest bracket (25.5 ns)
+    monkeypatch.setattr(register, "OUT", tmp_path)
+    one_point(monkeypatch)
+    flop = Flop(DETFF.edges, hold=constant(40e-9))
+    with pytest.raises(SearchError, match=f"every trial fails .* after {WIDENINGS} widenings"):
+        register.run(CORNER, DETFF.cell, name, simulator=flop)
+    assert flop.transients == 1 + 2 + WIDENINGS
+    assert not (tmp_path / CORNER / DETFF.cell / name / "result.json").exists()
+
+
+@pytest.mark.parametrize("good", [0, 3])
+def test_dual_edge_session_stopped_in_ngspice_leaves_no_result(tmp_path, monkeypatch, good):
+    monkeypatch.setattr(register, "OUT", tmp_path)
+    failing = Failing(good, DETFF.edges)
+    with pytest.raises(RunError, match="Timestep too small"):
+        register.run(CORNER, DETFF.cell, "hold-fall-Drise", simulator=failing)
+    assert failing.transients == good
+    assert not (tmp_path / CORNER / DETFF.cell / "hold-fall-Drise" / "result.json").exists()
+
+
+@pytest.mark.parametrize("clock, data, q", list(itertools.product((0, 1), repeat=3)))
+def test_leakage_states_of_the_dual_edge_register(clock, data, q):
+    # the clock's move to its state is an active edge of this register, so it comes while D still equals Q
+    stim = register.leakage_stimulus(DETFF, clock, data, q)
+    wave = Bench(DETFF, VDD, Flop(DETFF.edges)).run(stim)
+    end = stim.stop
+    assert value_at(wave.time, wave["v(q)"], end) == pytest.approx(q * VDD)
+    assert value_at(wave.time, wave["v(clk)"], end) == pytest.approx(clock * VDD)
+    assert value_at(wave.time, wave["v(d)"], end) == pytest.approx(data * VDD)

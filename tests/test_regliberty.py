@@ -12,21 +12,26 @@ from rdx12t.corners import LOADS_PF, SLEWS_NS
 from rdx12t.liberty import LibertyError
 from rdx12t.register import CONSTRAINT_SLEWS_NS
 
+from charcases import undrawn
+from charcases import write_results as write_cell_results
+
 CORNER = "typ_1p20V_25C"
 LEF = Path(__file__).resolve().parent / "cases" / "demo_kit.lef"
 DEMO = replace(register.REGISTERS["sg13g2_dfrbpq_1"], cell="demo_dfrq_1")
 TWO_EDGE = replace(DEMO, cell="demo_dfrq_2", edges=("rise", "fall"))
+DETFF = register.REGISTERS["rdx12t_detff6_1"]
 DEMO_AREA = 9.6 * 3.78
 
 
 def delay(job, i, j):
-    return 0.15 + (0.02 if job.sense == "fall" else 0.0) + 0.1 * i + 0.5 * j
+    return 0.15 + (0.02 if job.sense == "fall" else 0.0) + (0.04 if job.edge == "fall" else 0.0) + 0.1 * i + 0.5 * j
 
 
 def bound(job, i, j):
+    step = 0.002 if job.edge == "fall" else 0.0
     if job.kind == "setup":
-        return 0.06 + (0.01 if job.sense == "fall" else 0.0) + 0.03 * i + 0.005 * j
-    return -0.02 - (0.004 if job.sense == "fall" else 0.0) - 0.01 * i + 0.02 * j
+        return 0.06 + (0.01 if job.sense == "fall" else 0.0) + step + 0.03 * i + 0.005 * j
+    return -0.02 - (0.004 if job.sense == "fall" else 0.0) - step - 0.01 * i + 0.02 * j
 
 
 def flat(rows):
@@ -238,13 +243,174 @@ def test_leakage_power_that_is_not_a_number_fails(demo, value):
         library_of(demo)
 
 
-def test_register_clocked_on_both_edges_fails(tmp_path, monkeypatch):
+def test_register_clocked_on_both_edges_with_a_held_pin_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(register.REGISTERS, TWO_EDGE.cell, TWO_EDGE)
     monkeypatch.setattr(regliberty, "cell_area", lambda reg: DEMO_AREA)
     folder = write_results(tmp_path, TWO_EDGE)
     assert len(register.sessions(CORNER, TWO_EDGE.cell)) == 13
-    with pytest.raises(LibertyError, match="needs a statetable"):
+    with pytest.raises(LibertyError, match="statetable is written only .* with no held pin"):
         library_of(folder, TWO_EDGE)
+
+
+# the dual-edge register of the rdx12t library
+
+ROWS = ["R L : - : L", "R H : - : H", "F L : - : L", "F H : - : H", "L - : - : N", "H - : - : N"]
+
+
+@pytest.fixture
+def detff(tmp_path, monkeypatch):
+    undrawn(monkeypatch, DETFF.cell)
+    return write_results(tmp_path / "char", DETFF)
+
+
+def detff_cell(folder):
+    return liberty.parse(library_of(folder, DETFF)).one("cell", DETFF.cell)
+
+
+def test_dual_edge_register_has_a_statetable(detff):
+    cell = detff_cell(detff)
+    assert not cell.find("ff")
+    table = cell.one("statetable")
+    assert table.names == ["CLK D", "IQ"]
+    rows = [" ".join(row.split()) for row in table.attributes["table"].split(",")]
+    assert rows == ROWS
+    assert cell.one("pin", "Q").attributes["function"] == "IQ"
+    assert "clocked_on_also" not in library_of(detff, DETFF)
+
+
+def test_statetable_text():
+    text = "\n".join(regliberty.statetable_lines(DETFF))
+    assert text == ('    statetable ("CLK D", "IQ") {\n'
+                    '      table : "R L : - : L, \\\n'
+                    '               R H : - : H, \\\n'
+                    '               F L : - : L, \\\n'
+                    '               F H : - : H, \\\n'
+                    '               L - : - : N, \\\n'
+                    '               H - : - : N";\n'
+                    '    }')
+
+
+@pytest.mark.parametrize("edges", [("rise",), ("fall", "fall"), ("rise", "rise")])
+def test_statetable_of_other_edges_fails(edges):
+    with pytest.raises(LibertyError, match="statetable is written only"):
+        regliberty.statetable_lines(replace(DETFF, edges=edges))
+
+
+def test_each_clock_edge_has_its_own_arc(detff):
+    arcs = detff_cell(detff).one("pin", "Q").find("timing")
+    assert [arc.attributes["timing_type"] for arc in arcs] == ["rising_edge", "falling_edge"]
+    for arc, edge in zip(arcs, ("rise", "fall")):
+        assert (arc.attributes["related_pin"], arc.attributes["timing_sense"]) == ("CLK", "non_unate")
+        for sense in ("rise", "fall"):
+            job = register.session(CORNER, DETFF.cell, f"CLK-Q-{edge}-{sense}")
+            assert flat(liberty.values(arc.one(f"cell_{sense}"))) == pytest.approx(
+                flat(table(lambda i, j: delay(job, i, j), len(SLEWS_NS), len(LOADS_PF))))
+
+
+def test_each_clock_edge_has_its_own_setup_and_hold(detff):
+    data = detff_cell(detff).one("pin", "D")
+    groups = {group.attributes["timing_type"]: group for group in data.find("timing")}
+    assert len(groups) == len(data.find("timing")) == 4
+    for (kind, edge), timing_type in regliberty.CONSTRAINT_TYPES.items():
+        assert groups[timing_type].attributes["related_pin"] == "CLK"
+        for sense in ("rise", "fall"):
+            job = register.session(CORNER, DETFF.cell, f"{kind}-{edge}-D{sense}")
+            values = liberty.values(groups[timing_type].one(f"{sense}_constraint"))
+            assert flat(values) == pytest.approx(flat(table(lambda i, j: bound(job, i, j), 3, 3)))
+
+
+def test_clock_capacitance_by_edge(detff):
+    clock = detff_cell(detff).one("pin", "CLK")
+    assert clock.attributes["clock"] == "true"
+    assert float(clock.attributes["rise_capacitance"]) == pytest.approx(0.0021)
+    assert float(clock.attributes["fall_capacitance"]) == pytest.approx(0.0019)
+
+
+def test_energy_of_both_edges_is_their_mean(detff):
+    # the falling edge's energy is 0.002 pJ higher, and leakage is taken off over each window
+    edit(detff, DETFF, "CLK-Q-fall-rise",
+         lambda result: result.update(energy_pj=[[value + 0.002 for value in line] for line in result["energy_pj"]]))
+    power = detff_cell(detff).one("pin", "Q").one("internal_power")
+    rises = liberty.values(power.one("rise_power"))
+    leakage = {edge: 3e-11 + 1e-12 * (7 if edge == "rise" else 3) for edge in ("rise", "fall")}
+    for i in range(len(SLEWS_NS)):
+        for j in range(len(LOADS_PF)):
+            window = (1.5 + 0.2 * j) * 1e-9
+            energies = [0.004 + 0.001 * i + extra - leakage[edge] * window * 1e12
+                        for edge, extra in (("rise", 0.0), ("fall", 0.002))]
+            assert rises[i][j] == pytest.approx(sum(energies) / 2)
+
+
+@pytest.mark.parametrize("name", ["CLK-Q-fall-rise", "CLK-Q-fall-fall", "setup-fall-Drise", "hold-fall-Dfall",
+                                  "setup-rise-Dfall", "leakage"])
+def test_dual_edge_register_with_a_missing_session_fails(detff, name):
+    result_path(detff, DETFF, name).unlink()
+    with pytest.raises(LibertyError, match=f"no measurements of session {name}"):
+        library_of(detff, DETFF)
+
+
+@pytest.mark.parametrize("name, key", [
+    ("CLK-Q-fall-fall", "delay_ns"),
+    ("CLK-Q-fall-rise", "transition_ns"),
+    ("setup-fall-Drise", "bound_ns"),
+    ("hold-fall-Dfall", "bound_ns"),
+])
+def test_dual_edge_register_with_a_garbled_table_fails(detff, name, key):
+    edit(detff, DETFF, name, lambda result: result[key][1].__setitem__(2, "0.2"))
+    with pytest.raises(LibertyError, match=f"{name}: {key} holds a value that is not a number"):
+        library_of(detff, DETFF)
+
+
+def test_dual_edge_register_with_a_garbled_file_fails(detff):
+    result_path(detff, DETFF, "hold-fall-Drise").write_text('{"kind": "hold", "bound_ns": [[')
+    with pytest.raises(LibertyError, match="hold-fall-Drise"):
+        library_of(detff, DETFF)
+
+
+def test_session_of_the_other_edge_fails(detff):
+    shutil.copy(result_path(detff, DETFF, "setup-rise-Drise"), result_path(detff, DETFF, "setup-fall-Drise"))
+    with pytest.raises(LibertyError, match="another session's measurements"):
+        library_of(detff, DETFF)
+
+
+# the rdx12t library, with its register
+
+def test_rdx12t_library_holds_the_register(detff, tmp_path):
+    write_cell_results(detff, "rdx12t_inv_1")
+    path = liberty.write(CORNER, ["rdx12t_inv_1", DETFF.cell], detff, tmp_path / "lib")
+    text = path.read_text()
+    assert path.name == f"rdx12t_{CORNER}.lib" and text.count("lu_table_template (constraint_3x3)") == 1
+    parsed = liberty.parse(text)
+    assert parsed.names == [f"rdx12t_{CORNER}"]
+    assert [cell.names[0] for cell in parsed.find("cell")] == ["rdx12t_inv_1", DETFF.cell]
+    assert parsed.one("cell", DETFF.cell).one("statetable").names == ["CLK D", "IQ"]
+    assert not parsed.one("cell", "rdx12t_inv_1").find("statetable")
+
+
+def test_rdx12t_library_without_a_register_has_no_constraint_template(detff, tmp_path):
+    write_cell_results(detff, "rdx12t_inv_1")
+    text = liberty.write(CORNER, ["rdx12t_inv_1"], detff, tmp_path / "lib").read_text()
+    assert "constraint_3x3" not in text
+
+
+def test_rdx12t_library_with_a_missing_register_session_writes_nothing(detff, tmp_path):
+    write_cell_results(detff, "rdx12t_inv_1")
+    result_path(detff, DETFF, "hold-rise-Drise").unlink()
+    out = tmp_path / "lib"
+    with pytest.raises(LibertyError, match="hold-rise-Drise"):
+        liberty.write(CORNER, ["rdx12t_inv_1", DETFF.cell], detff, out)
+    assert list(out.glob("*")) == []
+
+
+def test_kit_register_is_not_a_cell_of_the_rdx12t_library(detff, tmp_path):
+    with pytest.raises(LibertyError, match="unknown cell sg13g2_dfrbpq_1"):
+        liberty.write(CORNER, ["sg13g2_dfrbpq_1"], detff, tmp_path / "lib")
+
+
+def test_register_of_another_library_fails(detff, tmp_path, monkeypatch):
+    monkeypatch.setitem(register.REGISTERS, DETFF.cell, replace(DETFF, library="kitref"))
+    with pytest.raises(LibertyError, match="register of the kitref library"):
+        liberty.write(CORNER, [DETFF.cell], detff, tmp_path / "lib")
 
 
 # kit area

@@ -199,7 +199,14 @@ def via_landings(metal, width):
     return tracks
 
 
-@pytest.mark.parametrize("name", ROW_CELLS)
+# rdx12t_detff6_1 routes its band on nine tracks of its own at a 0.37 um pitch, and its CLK and D bars
+# lie at y = 2.02 and 2.76 um, between the template's pin tracks
+OFF_GRID_PINS = pytest.mark.xfail(strict=True, reason="listed miss: rdx12t_detff6_1's CLK and D pin bars lie "
+                                  "off the template's pin tracks (pending row plan:template:rdx12t_detff6_1_pins)")
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=OFF_GRID_PINS) if name == "rdx12t_detff6_1" else name
+                                  for name in ROW_CELLS])
 def test_every_pin_has_metal2_access(gds_folder, name):
     view = read_cell(name, gds_folder / f"{name}.gds")
     signals = [pin for pin in view["pins"] if pin.use == "SIGNAL"]

@@ -1,3 +1,5 @@
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -6,6 +8,8 @@ from rdx12t import liberty, logic, verilog
 from rdx12t.verilog import VerilogError
 
 from charcases import CORNER, edit_arc, undrawn, write_results
+from test_regliberty import DETFF
+from test_regliberty import write_results as write_register_results
 
 CASE = Path(__file__).resolve().parent / "cases" / "rdx12t_inv_1_delays.lib"
 
@@ -113,3 +117,115 @@ def test_split_conditions_cover_each_side_state_once(tmp_path, monkeypatch):
                 allowed.append(path)
         assert len(allowed) == 1, (b, ci)
         assert ("0.3100" if sense == "positive" else "0.9000") in allowed[0]
+
+
+# the dual-edge register, written from a Liberty of made-up measurements
+
+def register_model(tmp_path, monkeypatch, change=None):
+    undrawn(monkeypatch, DETFF.cell)
+    runs = write_register_results(tmp_path / "char", DETFF)
+    text = liberty.write(CORNER, [DETFF.cell], runs, tmp_path / "lib").read_text()
+    if change:
+        changed = change(text)
+        assert changed != text
+        text = changed
+    return verilog.model(DETFF.cell, library(text))
+
+
+def test_register_stores_d_at_both_clock_edges(tmp_path, monkeypatch):
+    text = register_model(tmp_path, monkeypatch)
+    assert "  reg IQ;\n\n  always @(posedge CLK or negedge CLK)\n    IQ <= D;\n  assign Q = IQ;\n" in text
+    assert "a data slew and a clock slew of 0.51636 ns" in text
+
+
+def test_register_specify_of_each_clock_edge(tmp_path, monkeypatch):
+    # made-up entries at slew index 1 and load index 1: 0.15 + 0.1 + 0.5, plus 0.02 for Q falling and 0.04 for
+    # the falling clock; constraints at index 1 of both slews: setup 0.06 + 0.03 + 0.005 and hold
+    # -0.02 - 0.01 + 0.02, D falling adds 0.01 to setup and takes 0.004 from hold, the falling clock 0.002 and 0.002
+    text = register_model(tmp_path, monkeypatch)
+    specify = text[text.index("  specify\n"):text.index("  endspecify\n")].splitlines()[1:]
+    assert specify == [
+        "    (posedge CLK => (Q : D)) = (0.7500, 0.7700);",
+        "    (negedge CLK => (Q : D)) = (0.7900, 0.8100);",
+        "    $setuphold(posedge CLK, posedge D, 0.0950, -0.0100);",
+        "    $setuphold(posedge CLK, negedge D, 0.1050, -0.0140);",
+        "    $setuphold(negedge CLK, posedge D, 0.0970, -0.0120);",
+        "    $setuphold(negedge CLK, negedge D, 0.1070, -0.0160);",
+    ]
+
+
+def test_register_model_takes_d_at_each_edge_in_icarus(tmp_path, monkeypatch):
+    model = tmp_path / f"{DETFF.cell}.v"
+    model.write_text(register_model(tmp_path, monkeypatch))
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH)
+    run = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(bench), str(model)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert re.findall(r"^Q (\w)$", run.stdout, re.M) == ["x", "1", "1", "0", "0", "1", "1", "1", "0"]
+
+
+def after(mark, text, old, new):
+    """The text with the first old after mark replaced."""
+    start = text.index(mark)
+    return text[:start] + text[start:].replace(old, new, 1)
+
+
+# each step sets CLK and D and then shows Q; D moves only while CLK stands still
+BENCH = """`timescale 1ns/1ps
+module bench;
+  reg clk = 0, d = 1;
+  wire q;
+  rdx12t_detff6_1 dut(.CLK(clk), .D(d), .Q(q));
+  task show; begin #5 $display("Q %b", q); end endtask
+  initial begin
+    show;
+    clk = 1; show;
+    d = 0; show;
+    clk = 0; show;
+    d = 1; show;
+    clk = 1; show;
+    clk = 0; show;
+    d = 0; show;
+    clk = 1; show;
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("R H : - : H", "R H : - : L"), "cannot model the statetable row 'R H : - : L'"),
+    (lambda text: text.replace("F L : - : L", "F L : - : N"), "cannot model the statetable row"),
+    (lambda text: text.replace("R L : - : L", "F L : - : L"), "does not store both levels"),
+    (lambda text: text.replace("H - : - : N", "L - : - : N"), "does not store both levels"),
+    (lambda text: text.replace('statetable ("CLK D", "IQ")', 'statetable ("CLK D Q", "IQ")'),
+     "not a clock, a data pin and one node"),
+    (lambda text: text.replace('function : "IQ"', 'function : "D"'), "not the statetable's node IQ"),
+    (lambda text: text.replace("timing_type : rising_edge", "timing_type : falling_edge"),
+     "has two falling_edge groups"),
+    (lambda text: text.replace("timing_type : setup_falling", "timing_type : setup_rising"),
+     "D has two setup_rising groups"),
+    (lambda text: text.replace("timing_type : hold_falling", "timing_type : recovery_falling"),
+     "D has no hold_falling group of CLK"),
+    (lambda text: after("timing_type : setup_falling", text, 'index_2 ("0.0186, 0.51636, 2.5074")',
+                        'index_2 ("0.0186, 0.6408, 2.5074")'),
+     "rise_constraint of setup_falling is not on the constraint index"),
+    (lambda text: text.replace('statetable ("CLK D", "IQ")', "ff (IQ, IQN)"), "no model is written for a ff group"),
+])
+def test_register_liberty_that_cannot_be_modelled_fails(tmp_path, monkeypatch, change, message):
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        register_model(tmp_path, monkeypatch, change)
+
+
+def test_register_arcs_of_one_edge_fail(tmp_path, monkeypatch):
+    def one_edge(text):
+        start = text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_sense : non_unate;\n"
+                           "        timing_type : falling_edge;")
+        end = text.index("      internal_power", start)
+        return text[:start] + text[end:]
+
+    with pytest.raises(VerilogError, match="clocked on rise, the statetable on rise and fall"):
+        register_model(tmp_path, monkeypatch, one_edge)
