@@ -152,10 +152,10 @@ for the pins and keeps the Metal2 tracks on site centres.
 Floorplan and results
 ---------------------
 
-The figures are those of ``make block`` at commit d51e603 on the development
-machine, printed by ``python -m rdx12t.blockreport`` into
-build/block/report.json. The flow uses one thread and no random seed, and two
-runs gave the same figures.
+The figures are those of ``make block`` in the run of .ci/run on a clean
+clone at commit 25867ef, printed by ``python -m rdx12t.blockreport`` into
+build/block/report.json. The flow uses one thread and no random seed, and the
+development machine's run of the same commit gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -164,26 +164,26 @@ runs gave the same figures.
    * - Figure
      - Value
    * - Die
-     - 56.16 x 40.32 um, origin at (0, 0)
+     - 63.84 x 45.36 um, origin at (0, 0)
    * - Core
-     - 46.56 x 30.24 um, 97 sites by 6 rows, at (4.80, 5.04) um, which is
+     - 54.24 x 35.28 um, 113 sites by 7 rows, at (4.80, 5.04) um, which is
        10 sites and 1 row from the die origin
    * - Instances
      - 84 rdx12t_inv_1, 1 rdx12t_tiehi, 1 rdx12t_tielo, 4 rdx12t_fa_1,
-       3 rdx12t_xor2_1, 20 rdx12t_tap (12 at row ends), 261 rdx12t_fill_1;
-       374 in all
+       3 rdx12t_xor2_1, 4 rdx12t_detff6_1, 25 rdx12t_tap (14 at row ends),
+       363 rdx12t_fill_1; 485 in all
    * - Utilisation
-     - 55.15 % (631.41 um² of logic and 145.15 um² of taps in 1407.97 um²)
+     - 54.11 % (853.98 um² of logic and 181.44 um² of taps in 1913.59 um²)
    * - Signal nets and pins
-     - 107 nets, 39 signal pins, VDD and VSS
+     - 112 nets, 44 signal pins, VDD and VSS
    * - Wire length
-     - 537.72 um (336.18 um on Metal2, 201.54 um on Metal3)
+     - 692.36 um (435.44 um on Metal2, 256.92 um on Metal3)
    * - Vias
-     - 239 (199 Via1, 40 Via2)
+     - 295 (212 Via1, 83 Via2)
    * - Router violations
      - 0 after the detailed router's last iteration
    * - ``make block`` time
-     - 20.4 s wall and 20.2 s CPU
+     - 9.3 s wall and 9.2 s CPU
 
 The block report reads the wire length and vias from the DEF and the
 violations from the router's report. tests/test_platform.py compares the wire
@@ -191,7 +191,7 @@ length and vias with the detailed router's own log and the utilisation with
 OpenROAD's ``report_design_area``.
 
 ``signoff run`` passed its routed check on this block: every row cell is used
-as now drawn, LVS matched 314 devices, and the kit's KLayout DRC deck found no
+as now drawn, LVS matched 434 devices, and the kit's KLayout DRC deck found no
 violation. The block's timing, antennas and density are not checked there,
-and the project does not check them either while the block has no register
-or buffer.
+and the project does not check them either: the block has no buffer and no
+clock tree yet, and its registers' clock comes straight from the port.

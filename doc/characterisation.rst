@@ -702,12 +702,15 @@ rdx12t_detff3_1 about 456 s each, so the four take about 45.9 CPU minutes
 over both corners, against the 24 that the plan's budget gives them. That is
 about 23 minutes of wall time on two cores. The projection assumes that a DET
 register's transient costs as much as the kit register's, which its similar
-size makes likely but no run has shown. rdx12t_detff6_1 has since run: in
-the ``make`` run of the commit that added it, on the development machine with
-other jobs beside it, its 13 sessions took 914 and 938 transients and 423.1
-and 398.2 CPU s at the typical and slow corners, against the 456 s
-projected, with 9 to 15 transients a search (mean 11.2 and 11.5) and no
-rerun. The pending row plan:budget:register_characterisation stays.
+size makes likely but no run has shown. rdx12t_detff6_1 has since run. In
+the run of .ci/run on a clean clone at commit 25867ef its 13 sessions took
+914 and 938 transients and 471.0 and 333.1 CPU s at the typical and slow
+corners, against the 456 s projected, with 9 to 15 transients a search (mean
+11.2 and 11.5) and no rerun. The kit register took 213.8 and 193.8 CPU s in
+the same run. With rdx12t_dff_1 costing as much as the kit register and
+rdx12t_detff3_1 as much as rdx12t_detff6_1, the four registers project to
+about 40 CPU minutes over both corners, and the pending row
+plan:budget:register_characterisation stays.
 
 Accuracy
 --------

@@ -780,9 +780,10 @@ Building rdx12t_detff6_1 raised the cases below.
    * - 59
      - The register is not folded
      - The plan folds a 30-transistor register into two device rows a well
-       half. A search of arrangements ran but no folded layout was drawn,
-       and the unfolded cell is 23 sites wide with 2.3 times the effective
-       clock capacitance of its schematic.
+       half. No folded layout was drawn, and the unfolded cell is 23 sites
+       wide. With the first stage's widths its extraction draws 2.2 times the
+       effective clock capacitance of its schematic at the typical corner
+       (20.61 against 9.31 fF).
      - breaks a requirement
      - None yet. The cell ships unfolded, drawn by
        ``rdx12t/detff_unfolded.py``, and pending row
@@ -798,14 +799,16 @@ Building rdx12t_detff6_1 raised the cases below.
        (tests/faults/write_lib.sh) and copies its output over lib/.
      - The faults check of ``signoff run``, 3 of 3 in about 20 s.
    * - 61
-     - signoff does not catch swapped clock edges in a register's
-       ``$setuphold``
-     - Its specify check compares each setup and hold with the range of the
-       rising and falling tables together, so a model that gave the rising
-       edge's setup to the falling edge would pass.
+     - signoff does not catch swapped clock edges in a register's specify
+       block
+     - Its liberty check passed, 84 of 84 items, a copy of
+       verilog/rdx12t_detff6_1.v whose posedge and negedge delay paths and
+       whose posedge and negedge ``$setuphold`` values on D rising were
+       swapped, since each value still lies within its tables' range.
      - minor
-     - The model writer's test compares every specify line of a register
-       with entries of a Liberty written by hand, edge by edge.
+     - Pending row plan:tool:register_specify_edges. The model writer's test
+       compares every specify line of a register with entries of a Liberty
+       written by hand, edge by edge, and stands in.
      - tests/test_verilog.py, test_register_specify_of_each_clock_edge.
    * - 62
      - The register's pins are off the pin tracks
@@ -818,3 +821,28 @@ Building rdx12t_detff6_1 raised the cases below.
        row plan:template:rdx12t_detff6_1_pins holds the rule.
      - tests/test_template.py, test_every_pin_has_metal2_access, a listed
        miss for rdx12t_detff6_1.
+   * - 63
+     - The unfolded register endangers the clock power target
+     - The extracted cell draws an effective clock capacitance of 23.73 fF
+       at the typical corner (``study/detff_layout_sizing.txt``). The
+       clock_power_det row bounds the DET macro at half rate to 0.75 of the
+       single-edge macro at full rate. Counting the registers' clock load
+       alone, it holds only if rdx12t_dff_1 draws at least
+       23.73 / (2 x 0.75) = 15.8 fF.
+     - breaks a requirement
+     - None yet. The fold, which shortens ck and ckb, is the remedy; the
+       figure is checked first when rdx12t_dff_1 is sized, and the
+       clock_power_det pending row says so.
+     - signoff/pending; the pclk bench, when built.
+   * - 64
+     - Hold grows with the clock slew
+     - Between ckb falling below Vtn and ck passing VDD - abs(Vtp), the pMOS
+       halves of a latch gate and of the multiplexer are on together.
+       hold_rising on D falling is +170 ps at a 0.51636 ns clock slew
+       (typical corner; the kit register's Liberty gives +70 ps) and +628 ps
+       at 2.5074 ns at the slow corner.
+     - minor
+     - None needed: the Liberty carries it, the arcs check of ``signoff
+       run`` works the cell at each bound and disturbs it 30 % short, and
+       the least clock-to-Q at each clock slew exceeds the hold.
+     - The arcs check; :doc:`detff`, Operation.

@@ -43,6 +43,18 @@ The multiplexer connects br to x while CLK is high and bf to x while CLK is
 low, so Q always follows the latch that holds. The output buffer drives
 xn = !x and Q = !xn, which gives Q = D.
 
+Hold follows the clock slew. A latch closes only when ck has passed
+VDD less the pMOS threshold and ckb has fallen below the nMOS threshold,
+and between the two the pMOS halves
+of a latch gate and of the multiplexer are on together, longer as the clock
+edge slows. The Liberty gives hold_rising on D falling as +170 ps at a clock
+slew of 0.51636 ns and a data slew of 0.0186 ns at the typical corner (the
+kit's own Liberty gives +70 ps for sg13g2_dfrbpq_1 there). At a 2.5074 ns
+clock slew hold_rising on D falling and hold_falling on D rising reach +458
+and +469 ps at the typical corner and +628 and +648 ps at the slow corner.
+The least clock-to-Q at that clock slew, 713 and 1056 ps, still exceeds them,
+so one register can feed another on the same clock.
+
 The keepers are clocked. The series pair of each keeper half has one device
 on ck or ckb, which is off while its latch is open, so the keeper fights the
 transmission gate only while ckb has switched and ck has not yet followed. In
@@ -377,11 +389,14 @@ fF, energy in fJ).
      - 2.02
 
 At the slow corner the chosen widths cut setup plus clock-to-Q from 689 to
-635 ps and the worst clock-to-Q from 553 to 493 ps. The gaps shrink from -21
-and +81 ps to -31 and +26 ps, and the effective clock capacitance falls by
+635 ps and the worst clock-to-Q from 553 to 493 ps. The worst gap falls from +81
+to -31 ps (-21 and +81 ps against -31 and +26 ps), and the effective clock capacitance falls by
 32 % at the typical corner. The first guess fails the gap and clock bounds.
 The reasons for each group of widths follow, with the figures of the slow
-corner unless a corner is named.
+corner unless a corner is named. The second stage later widened the second
+clock inverter, the multiplexer and the output buffer on the extracted
+layout, so the paragraphs on those three give the first stage's reasons
+only.
 
 Keepers (XMN6, XMN7, XMP6, XMP7 and their latch f twins), 0.15 um
   The keeper only holds a node that nothing else drives, so it is drawn at
@@ -474,16 +489,22 @@ writes ``build/study/detff_sizing/netlist_report.txt``. It exits non-zero if
 a run fails, the total widths differ by more than 0.5 % or the netlist misses
 a bound.
 
-Its first run, at commit 6d23342 on an uncommitted tree, took the Magic
+The check compares with the first stage's widths, so on the committed cell,
+which holds the second stage's widths (5.56 um of nMOS and 7.96 um of pMOS
+against 4.54 and 6.44 um), it exits non-zero by design. The second stage
+checks the widths of each of its own extractions instead. The first run of
+the check, at commit 6d23342 on an uncommitted tree, took the Magic
 extraction of the unfolded layout with the first stage's widths (sha256
-e22f2826eaae, 4.540 um of nMOS and 6.440 um of pMOS in all). It misses the
-gap and clock bounds. Its worst clock-to-Q is 716 ps at the slow corner
-against 493 ps on the schematic, its gaps are -78 and +86 ps, and its
-effective clock capacitance is 20.61 fF at the typical corner against
-9.31 fF. The capacitors of the extraction add up to 5.80 fF on ck and
-5.44 fF on ckb, nets that drive 1.21 um and 2.12 um of gate, and to 4.27 fF
-on dn and 2.85 fF on x. The widths were chosen without wiring, so a second
-stage sizes them again on the extracted layout.
+e22f2826eaae). It missed the gap and clock bounds, with the figures that the
+first row of ``study/detff_layout_sizing.txt`` gives for the same widths:
+a worst clock-to-Q of 716 ps at the slow corner against 493 ps on the
+schematic, gaps of -78 and +86 ps, and an effective clock capacitance of
+20.61 fF at the typical corner against 9.31 fF, 2.2 times as much. The
+capacitors of that extraction (build/study/detff_layout/driven_lean, written
+by the second stage) add up to 5.80 fF on ck and 5.44 fF on ckb, nets that
+drive 1.21 um and 2.12 um of gate, and to 4.27 fF on dn and 2.85 fF on x. The
+widths were chosen without wiring, so a second stage sizes them again on the
+extracted layout.
 
 Sizing on the extracted layout
 ------------------------------
@@ -519,10 +540,11 @@ Multiplexer (XMN12, XMP12, XMN13, XMP13), 0.42 and 0.64 um
   644 ps, but the rising edge's gap reaches -42 ps.
 
 Output buffer (XMN14, XMP14), 0.60 and 0.68 um
-  The wider nMOS speeds Q rising, and the pMOS centres the two edges' gaps.
-  With XMP14 at 0.68 um the gaps are -29 and +34 ps at the slow corner. At
-  0.45 um they are -42 and +25 ps, and at 0.90 um (second_mux_buffer_p090)
-  they are -7 and +54 ps.
+  The pMOS centres the two edges' gaps. With the buffer at 0.60 / 0.68 um the
+  gaps are -29 and +34 ps at the slow corner, at 0.42 / 0.45 um
+  (second_080_mux_042) -42 and +25 ps, and at 0.60 / 0.90 um
+  (second_mux_buffer_p090) -7 and +54 ps. No candidate changed XMN14 alone,
+  so its own share of the change is not known.
 
 The first clock inverter stays at 0.42 and 0.64 um. At 0.80 / 1.20 um
 (clock_first_080) it leaves both gaps as they are and adds 2.3 fF. At 0.60 /
@@ -552,9 +574,12 @@ and 2.64 um, Q at the right edge). The CLK and D bars lie on the band's own
 tracks, at y = 2.02 and 2.76 um, between the template's pin tracks at
 0.42 um steps. The router reached them in the routed block, but the template
 rule is not met, and tests/test_template.py lists the cell as a miss (pending
-row plan:template:rdx12t_detff6_1_pins). Nine band tracks on the pin grid
-would put the highest at 3.99 um or above, where its poly contacts come
-within Cnt.e of the pMOS diffusion.
+row plan:template:rdx12t_detff6_1_pins). With the CLK and D tracks moved to
+the pin tracks at 2.10 and 2.94 um and the tracks above them packed at the
+least pitch, the ninth track lies at 3.985 um, where its poly contacts come
+within Cnt.e of the pMOS diffusion (the generator refused it at 4.05 um).
+Other track assignments and a short Metal1 stub from each bar up to a pin
+track were not tried.
 
 .. list-table::
    :header-rows: 1
@@ -574,8 +599,9 @@ in each well half. This cell is not folded. The unfolded arrangement takes
 so its column count is not known, and signoff/pending holds the fold as
 plan:layout:rdx12t_detff6_1_fold. The cost of the unfolded layout shows in
 the extraction: ck, ckb, dn and x run across the cell, the effective clock
-capacitance more than doubles against the schematic, and the widths had to
-be raised again in the second sizing stage.
+capacitance of the first stage's widths grows 2.2 times against the
+schematic (typical corner), and the widths had to be raised again in the
+second sizing stage.
 
 ``signoff run signoff/rdx12t.toml`` (see Verification) found no DRC
 violation with the cell between taps, matched its 30 devices in lvs, found
@@ -587,8 +613,10 @@ Timing
 The Liberty of both corners comes from the register stage of
 :doc:`characterisation` on the extracted netlist. The table gives its
 clock-to-Q entries at a clock slew of 0.174 ns and a load of 0.039 pF, the
-point of the Verilog model's specify delays, as written by ``make`` at the
-commit that added this chapter. tplh is Q rising and tphl Q falling.
+point of the Verilog model's specify delays, from the Liberty committed at
+25867ef, which the rebuilt check of the run of .ci/run on a clean clone at
+that commit found equal to the one it built. tplh is Q rising and tphl Q
+falling.
 
 .. list-table::
    :header-rows: 1
@@ -626,7 +654,7 @@ and 585, 614, 634 and 600 ps at the slow corner, each within 1 ps of the
 table above.
 
 The same Liberty beside the kit's sg13g2_dfrbpq_1, at the same points, as
-printed by ``study/register_compare.py`` from lib/, from the kit register's
+printed by ``study/register_compare.py`` at commit 25867ef from lib/, from the kit register's
 Liberty written by the same register stage on its extracted layout
 (``make kitref``) and from the kit's own Liberty (typical corner; setup and
 hold at a data and clock slew of 0.51636 ns, in ps):
@@ -677,8 +705,9 @@ hold at a data and clock slew of 0.51636 ns, in ps):
 
 The register takes data at both edges, so at the same data rate its clock
 runs at half the frequency of the kit register's. Its clock-to-Q is 28 to
-43 % longer than the kit register's by the same stage, and its area 13 %
-larger, most of it the wiring and the width of the unfolded layout.
+40 % longer than the kit register's by the same stage, Q rising against Q
+rising and Q falling against Q falling at either edge, and its area 13 %
+larger. The unfolded layout's width and wiring account for most of both.
 
 Verification
 ------------

@@ -76,6 +76,9 @@ def storage(cell, group):
         words = row.replace(":", " ").split()
         if len(words) == 4 and words[0] in STATETABLE_EDGES and words[1] in ("L", "H") and words[2] == "-" \
                 and words[3] == words[1]:
+            # a reader that takes the first row that fits would hold on an edge listed after a level row
+            if kept:
+                raise VerilogError(f"{cell}: the statetable row {row.strip()!r} comes after a level row")
             stored.setdefault(STATETABLE_EDGES[words[0]], set()).add(words[1])
         elif len(words) == 4 and words[0] in ("L", "H") and words[1:] == ["-", "-", "N"]:
             kept.add(words[0])

@@ -49,6 +49,9 @@ PULSE_SLEW = 0.0186e-9
 PULSE_SETTLE = 1.5e-9
 GUESS = {"setup": 50e-12, "hold": 0.0, "pulse": 110e-12}
 
+# a netlist whose total nMOS or pMOS width differs by more than this share holds other widths
+WIDTH_SHARE = 0.005
+
 # width limits in um: two device rows a well half, and the output driver drawn as two fingers
 GRID_NM = 5
 LEAST = 0.15
@@ -904,6 +907,13 @@ def total_widths(sizes, kinds):
     return found
 
 
+def widths_differ(theirs, ours, share=WIDTH_SHARE):
+    """True where the total nMOS or pMOS width of a netlist lies more than share away from the candidate's."""
+    if set(theirs) != set(ours):
+        raise StudyError(f"device kinds {sorted(theirs)} and {sorted(ours)} differ")
+    return any(abs(theirs[kind] - ours[kind]) > share * ours[kind] for kind in ours)
+
+
 def check_netlist(jobs, netlist):
     """The chosen widths' figures on another netlist of the cell, beside the schematic's, and the rule."""
     source = Path(netlist).resolve()
@@ -933,7 +943,7 @@ def check_netlist(jobs, netlist):
     lines += legend() + rule_lines()
     lines.append(f"total device width, nMOS / pMOS: netlist {theirs['nmos']:.3f} / {theirs['pmos']:.3f} um, "
                  f"{CHOSEN} {ours['nmos']:.3f} / {ours['pmos']:.3f} um")
-    mismatch = any(abs(theirs[kind] - ours[kind]) > 0.005 * ours[kind] for kind in ours)
+    mismatch = widths_differ(theirs, ours)
     if mismatch:
         lines.append(f"the netlist's total widths differ from {CHOSEN}'s by more than 0.5 %")
     lines += ["", HEADER]

@@ -106,7 +106,7 @@ def test_effective_clock_bound_is_left_out():
     assert study.pick([("heavy", heavy)], INVERTER) == "heavy"
 
 
-@pytest.mark.parametrize("gap, eligible", [(39e-12, True), (41e-12, False), (-41e-12, False)])
+@pytest.mark.parametrize("gap, eligible", [(39e-12, True), (41e-12, False), (-39e-12, True), (-41e-12, False)])
 def test_gap_just_past_its_bound_keeps_a_faster_candidate_out(gap, eligible):
     results = [("slower", pair(worst=650e-12)), ("faster", pair(worst=550e-12, gap=gap))]
     assert study.pick(results, INVERTER) == ("faster" if eligible else "slower")
@@ -117,6 +117,34 @@ def test_q_transition_past_its_bound_keeps_a_candidate_out():
     results = [("slower", pair(worst=650e-12)),
                ("faster", pair(worst=550e-12, transitions=(slow["rise"] * 1.11, slow["fall"])))]
     assert study.pick(results, INVERTER) == "slower"
+
+
+@pytest.mark.parametrize("share, eligible", [(1.09, True), (1.11, False), (0.91, True), (0.89, False)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_q_transition_either_side_of_its_bound(share, eligible, edge):
+    slow = dict(INVERTER[SLOW])
+    slow[edge] *= share
+    results = [("slower", pair(worst=650e-12)),
+               ("faster", pair(worst=550e-12, transitions=(slow["rise"], slow["fall"])))]
+    assert study.pick(results, INVERTER) == ("faster" if eligible else "slower")
+
+
+def test_q_transition_at_the_typical_corner_counts():
+    typical = INVERTER[TYPICAL]
+    faster = pair(worst=550e-12)
+    faster[TYPICAL] = figures(TYPICAL, 550e-12 * 0.66, transitions=(typical["rise"] * 1.11, typical["fall"]))
+    assert study.pick([("slower", pair(worst=650e-12)), ("faster", faster)], INVERTER) == "slower"
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_energy_delay_takes_the_slow_delay_and_the_typical_clock(order):
+    # a is faster at the slow corner but slower at the typical one, and lighter on the clock only at the
+    # typical corner, so a swap of either corner changes the winner
+    a = {TYPICAL: figures(TYPICAL, 500e-12, ceff=18e-15), SLOW: figures(SLOW, 600e-12, ceff=30e-15)}
+    b = {TYPICAL: figures(TYPICAL, 400e-12, ceff=22e-15), SLOW: figures(SLOW, 640e-12, ceff=16e-15)}
+    assert study.energy_delay(a) == pytest.approx(600e-12 * a[TYPICAL].effective_clock())
+    candidates = {"a": a, "b": b}
+    assert study.pick([(name, candidates[name]) for name in order], INVERTER) == "a"
 
 
 def test_no_eligible_candidate_picks_none():

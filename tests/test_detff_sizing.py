@@ -418,3 +418,35 @@ def test_a_netlist_without_the_cell_or_its_ports_fails(tmp_path):
         study.Bench(tmp_path / "run", corner, netlist)
     with pytest.raises(Exception, match="missing"):
         study.Bench(tmp_path / "run", corner, tmp_path / "none.spice")
+
+
+# width check of another netlist
+
+OURS = {"nmos": 4.54, "pmos": 6.44}
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_widths_just_inside_the_share_agree(kind, sign):
+    theirs = dict(OURS, **{kind: OURS[kind] * (1 + sign * 0.0049)})
+    assert not study.widths_differ(theirs, OURS)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_widths_just_past_the_share_differ(kind, sign):
+    theirs = dict(OURS, **{kind: OURS[kind] * (1 + sign * 0.0051)})
+    assert study.widths_differ(theirs, OURS)
+
+
+def test_widths_of_other_device_kinds_fail():
+    with pytest.raises(study.StudyError, match="device kinds"):
+        study.widths_differ({"nmos": 4.54}, OURS)
+
+
+@pytest.mark.parametrize("line", ["XMN2 ck ckb VSS VSS sg13_lv_nmos w=0.4xu l=0.13u",
+                                  "XMN2 ck ckb VSS sg13_lv_nmos w=0.42u l=0.13u",
+                                  "XMN2 ck ckb VSS VSS sg13_lv_nmos l=0.13u"])
+def test_netlist_that_cannot_be_read_fails(line):
+    with pytest.raises(study.StudyError, match="cannot read device line"):
+        study.read_devices(SUBCIRCUIT.replace(".ends", line + "\n.ends"))

@@ -200,6 +200,8 @@ endmodule
     (lambda text: text.replace("R H : - : H", "R H : - : L"), "cannot model the statetable row 'R H : - : L'"),
     (lambda text: text.replace("F L : - : L", "F L : - : N"), "cannot model the statetable row"),
     (lambda text: text.replace("R L : - : L", "F L : - : L"), "does not store both levels"),
+    (lambda text: text.replace("R L : - : L", "@").replace("L - : - : N", "R L : - : L").replace("@", "L - : - : N"),
+     "comes after a level row"),
     (lambda text: text.replace("H - : - : N", "L - : - : N"), "does not store both levels"),
     (lambda text: text.replace('statetable ("CLK D", "IQ")', 'statetable ("CLK D Q", "IQ")'),
      "not a clock, a data pin and one node"),
