@@ -807,8 +807,8 @@ Building rdx12t_detff6_1 raised the cases below.
        swapped, since each value still lies within its tables' range.
      - minor
      - Pending row plan:tool:register_specify_edges. The model writer's test
-       compares every specify line of a register with entries of a Liberty
-       written by hand, edge by edge, and stands in.
+       compares every specify line of a register, edge by edge, with the
+       entries of a Liberty written for the test, and stands in.
      - tests/test_verilog.py, test_register_specify_of_each_clock_edge.
    * - 62
      - The register's pins are off the pin tracks

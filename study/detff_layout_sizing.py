@@ -379,21 +379,8 @@ def study(jobs, names):
         lines.append(stale)
     lines += sizing.failure_lines(tasks, failures)
 
-    text = "\n".join(lines) + "\n"
-    print(text, end="")
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "report.txt").write_text(text)
-    if failures:
-        print(f"detff_layout_sizing: {len(failures)} runs failed, {REPORT.name} is not written", file=sys.stderr)
-        return 1
-    if names == list(CANDIDATES):
-        REPORT.write_text(text)
-    else:
-        print(f"detff_layout_sizing: a subset of the candidates ran, {REPORT.name} is not written", file=sys.stderr)
-    if winner is None or stale:
-        print(f"detff_layout_sizing: {stale or 'no candidate meets the rule'}", file=sys.stderr)
-        return 1
-    return 0
+    return sizing.finish(lines, failures, names == list(CANDIDATES), winner, stale, OUT, REPORT,
+                         "detff_layout_sizing")
 
 
 def main(argv=None):

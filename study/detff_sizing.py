@@ -881,19 +881,24 @@ def study(jobs, names):
         lines.append(stale)
     lines += failure_lines(tasks, failures)
 
+    return finish(lines, failures, names == list(CANDIDATES), winner, stale, OUT, REPORT, "detff_sizing")
+
+
+def finish(lines, failures, complete, winner, stale, out, report, tool):
+    """Print the report and keep it in out; the committed report only from a complete run with no failure."""
     text = "\n".join(lines) + "\n"
     print(text, end="")
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "report.txt").write_text(text)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "report.txt").write_text(text)
     if failures:
-        print(f"detff_sizing: {len(failures)} runs failed, {REPORT.name} is not written", file=sys.stderr)
+        print(f"{tool}: {len(failures)} runs failed, {report.name} is not written", file=sys.stderr)
         return 1
-    if names == list(CANDIDATES):
-        REPORT.write_text(text)
+    if complete:
+        report.write_text(text)
     else:
-        print(f"detff_sizing: a subset of the candidates ran, {REPORT.name} is not written", file=sys.stderr)
+        print(f"{tool}: a subset of the candidates ran, {report.name} is not written", file=sys.stderr)
     if winner is None or stale:
-        print(f"detff_sizing: {stale or 'no candidate meets the rule'}", file=sys.stderr)
+        print(f"{tool}: {stale or 'no candidate meets the rule'}", file=sys.stderr)
         return 1
     return 0
 

@@ -450,3 +450,19 @@ def test_widths_of_other_device_kinds_fail():
 def test_netlist_that_cannot_be_read_fails(line):
     with pytest.raises(study.StudyError, match="cannot read device line"):
         study.read_devices(SUBCIRCUIT.replace(".ends", line + "\n.ends"))
+
+
+# the report
+
+@pytest.mark.parametrize("failures, complete, winner, stale, status, written", [
+    ([], True, "lean", None, 0, True),
+    (["run"], True, "lean", None, 1, False),
+    ([], False, "lean", None, 0, False),
+    ([], True, None, None, 1, True),
+    ([], True, "lean", "the rule picks lean, but CHOSEN names fast", 1, True),
+])
+def test_report_is_kept_only_from_a_complete_run(tmp_path, failures, complete, winner, stale, status, written):
+    report = tmp_path / "report.txt.committed"
+    assert study.finish(["line"], failures, complete, winner, stale, tmp_path / "out", report, "tool") == status
+    assert (tmp_path / "out" / "report.txt").read_text() == "line\n"
+    assert report.exists() == written
