@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rdx12t import liberty
+from rdx12t import characterise, corners, liberty, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -119,3 +119,44 @@ def test_register_setup_against_a_second_simulation(tmp_path):
     assert runs["ample"] is not None and runs["at"] is not None
     assert runs["at"] <= 1.10 * runs["ample"]
     assert runs["short"] is None or runs["short"] > 1.10 * runs["ample"]
+
+
+def power_groups(lib, cell_name, pin, related):
+    return [group for group in liberty.parse(lib.read_text()).one("cell", cell_name).one("pin", pin)
+            .find("internal_power") if group.attributes.get("related_pin") == related]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: CO's group and S's group each hold the whole cell "
+                   "energy of an edge that moves both outputs, so their sum is about twice the cell's")
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path, corner_name):
+    # B falls with A = 1 and CI = 0, so CO falls and S rises; both outputs carry 39 fF and the slew is 0.174 ns
+    corner = corners.corner(corner_name)
+    lib = ROOT / "lib" / f"rdx12t_{corner_name}.lib"
+    fa = netlist("rdx12t_fa_1")
+    assert characterise.subcircuit_ports(fa, "rdx12t_fa_1") == ["A", "B", "CI", "CO", "S", "VDD", "VSS"]
+    vdd, slew, load = corner.vdd, 0.174e-9, 0.039e-12
+    start, ramp, stop = 200e-12, slew / 0.6, 4e-9
+    text = ngspice(tmp_path, "fa_shared_edge_energy.cir", netlist=fa, model_lines="\n".join(corner.model_lines()),
+                   temp=f"{corner.temp:g}", vdd=f"{vdd:g}", a=f"{vdd:g}", ci="0", b_start=f"{vdd:g}", b_end="0",
+                   edge_before="150p", edge_start=f"{start:.12g}", edge_end=f"{start + ramp:.12g}",
+                   load_co=f"{load:g}", load_s=f"{load:g}", stop=f"{stop:g}")
+    assert measured(text, "co_start") > 0.99 * vdd and measured(text, "co_end") < 0.01 * vdd
+    assert measured(text, "s_start") < 0.01 * vdd and measured(text, "s_end") > 0.99 * vdd
+
+    # supply energy less leakage on either side of the input's midpoint and less S's C V dV
+    middle = start + ramp / 2
+    leakage = -measured(text, "leak_before") * (middle - start) - measured(text, "leak_after") * (stop - middle)
+    swing = measured(text, "s_end") - measured(text, "s_start")
+    cell_energy = vdd * (-measured(text, "charge") - leakage - load * swing) * 1e12
+
+    # what a power tool adds for this edge: CO's group on B, and the S group on B whose when holds
+    carry = power_groups(lib, "rdx12t_fa_1", "CO", "B")
+    sums = [group for group in power_groups(lib, "rdx12t_fa_1", "S", "B")
+            if logic.evaluate(logic.parse(group.attributes["when"]), {"A": 1, "CI": 0})]
+    assert len(carry) == 1 and len(sums) == 1
+    assert liberty.index(carry[0].one("fall_power"), 1)[1] == 0.174
+    assert liberty.index(carry[0].one("fall_power"), 2)[1] == 0.039
+    added = liberty.values(carry[0].one("fall_power"))[1][1] + liberty.values(sums[0].one("rise_power"))[1][1]
+    assert cell_energy > 0
+    assert added == pytest.approx(cell_energy, rel=0.05)
