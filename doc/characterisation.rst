@@ -103,14 +103,16 @@ Measurements
      - supply energy over the window, less the leakage of the state before the
        input's 50 % point and of the state after it, less the energy that the
        supply gave the load (load capacitance x output swing x supply voltage,
-       on a rising output only)
+       on a rising output only), with the cell's other outputs open
    * - Leakage
      - power from every source at each input state, from an operating point
 
 The energy of a falling output is charged to fall_power and can be negative
 at small loads: while the input rises, the Miller charge pushes the output
 above the supply, and current flows back into VDD. The sum of rise_power and
-fall_power is the energy of a full output cycle beyond the load's C V².
+fall_power is the energy of a full output cycle beyond the load's C V², or on
+input edges that also move another output, this output's share of it (see
+Liberty below).
 
 Liberty
 -------
@@ -132,7 +134,8 @@ the cells' own, and a path of lightly loaded cells needs a margin of its own.
    * - cell_rise, rise_transition, cell_fall, fall_transition
      - the greatest entry at each point over the side states of the group
    * - rise_power, fall_power
-     - the mean over the side states of the group
+     - the mean over the side states of the group, of each state's energy
+       less the share that the other outputs of its edge carry
    * - capacitance, rise_capacitance, fall_capacitance
      - the mean over every point of the input's rising or falling arcs, with
        the least and greatest as the range
@@ -172,6 +175,22 @@ written this way from synthetic measurements of rdx12t_xor2_1 and
 rdx12t_fa_1 with no warning, and listed both conditions of each arc in
 ``report_lib_cell``. OpenSTA 3.1.0 wrote an SDF of one rdx12t_fa_1 from it,
 with each ``sdf_cond`` as a COND, and read that SDF back with no warning.
+
+An input edge that moves several outputs is measured once in a session of
+each output, with the others open, so each of these sessions holds the energy
+of the whole edge. In rdx12t_fa_1 such an edge is any input's while the other
+two differ, and it moves CO and S. A power tool adds the groups of every
+output that switches on the edge, here CO's group and S's negative_unate
+group. For an edge that moves n outputs, the writer therefore keeps each
+session's energy less (n − 1)/n of its energy at 0.001 pF, which stands for
+the edge's energy with every output open, and the groups together count that
+energy once. An edge that moves one output keeps its whole energy.
+
+Each group still holds the mean of its side states, and the two states of
+CO's group on A differ by about a fifth. For A rising with B = 0 and CI = 1,
+CO's group and S's group add up to 11.37 fJ against the cell's 10.43 fJ at
+0.174 ns with 0.039 pF on each output, 9 % above it, in the second
+simulation under Checks. That case is a listed miss.
 
 rdx12t_tap and rdx12t_fill_1 are in the Liberty with their area and leakage,
 ``dont_use`` and ``dont_touch``, and rdx12t_fill_1 is marked
@@ -784,24 +803,29 @@ chosen settings.
 Checks
 ------
 
-The arcs check of ``signoff run`` simulates the delay and slew tables at
-grid points and bends, the pin capacitance, the leakage states and the sum of
-rise and fall energy of each arc again, and its liberty check reads the
-Liberty in OpenSTA and Yosys and compares it with the other views. The
-project writes no second check of those. The check does not simulate the tie
-cells, which have no arc, or rise_power apart from fall_power, so
-``tests/test_second_sim.py`` runs two decks written apart from the
-characteriser: the leakage of rdx12t_tiehi and rdx12t_tielo at the typical
-corner, against cell_leakage_power within 5 %, and the inverter's rise energy
-at 18.6 ps and 1 fF, against rise_power within 5 % and at least 50 % away
-from fall_power. For the register stage it runs the kit register's clock-to-Q
-energy with Q rising at 18.6 ps and 1 fF, at a 1 ps step and with edge times
-of its own, against rise_power of the kit register's typical Liberty within
-3 % and at least 5 % away from fall_power, which is 7 % above rise_power
-there. The arcs check simulates setup and hold at one grid point (0.51636 ns
-data slew, 0.0186 ns clock slew), where the rising and falling data edges'
-setups lie 3 ps apart, so a swap of the two would pass it. The same test file
-therefore runs the kit register at 0.0186 ns and 0.001 pF with a deck of its
-own: D rising captures 2 ps above setup_rising's rise_constraint with a
-clock-to-Q within 10 % of its value at 1.5 ns of margin, and at the
-fall_constraint, 23 ps shorter, it does not.
+The arcs check of ``signoff run`` simulates the delay and slew tables at grid
+points and bends, the pin capacitance, the leakage states and the sum of rise
+and fall energy of each arc again, and its liberty check reads the Liberty in
+OpenSTA and Yosys and compares it with the other views. The project writes no
+second check of those. The check does not simulate the tie cells, which have
+no arc, or rise_power apart from fall_power, so ``tests/test_second_sim.py``
+runs decks written apart from the characteriser: the leakage of rdx12t_tiehi
+and rdx12t_tielo at the typical corner, against cell_leakage_power within 5 %,
+and the inverter's rise energy at 18.6 ps and 1 fF, against rise_power within
+5 % and at least 50 % away from fall_power. For rdx12t_fa_1 it runs an input
+edge that moves CO and S, at 0.174 ns with 0.039 pF on each output, against
+the sum of CO's group and the S group whose ``when`` holds, within 5 %. For B
+falling with A = 1 and CI = 0 that sum is 29.50 fJ against the cell's 29.67 fJ
+at the typical corner and 23.65 fJ against 23.79 fJ at the slow one, and for A
+rising with B = 0 and CI = 1 at the typical corner it is the listed miss
+above. For the register stage it runs the kit register's clock-to-Q energy
+with Q rising at 18.6 ps and 1 fF, at a 1 ps step and with edge times of its
+own, against rise_power of the kit register's typical Liberty within 3 % and
+at least 5 % away from fall_power, which is 7 % above rise_power there. The
+arcs check simulates setup and hold at one grid point (0.51636 ns data slew,
+0.0186 ns clock slew), where the rising and falling data edges' setups lie 3
+ps apart, so a swap of the two would pass it. The same test file therefore
+runs the kit register at 0.0186 ns and 0.001 pF with a deck of its own: D
+rising captures 2 ps above setup_rising's rise_constraint with a clock-to-Q
+within 10 % of its value at 1.5 ns of margin, and at the fall_constraint, 23
+ps shorter, it does not.

@@ -846,3 +846,9 @@ Building rdx12t_detff6_1 raised the cases below.
        run`` works the cell at each bound and disturbs it 30 % short, and
        the least clock-to-Q at each clock slew exceeds the hold.
      - The arcs check; :doc:`detff`, Operation.
+   * - 65
+     - Both adder outputs' power groups held a shared edge's whole energy
+     - B falling, A = 1, CI = 0: the groups added 58.12 fJ, the cell 29.67 fJ.
+     - breaks a requirement
+     - Each group keeps its energy less half its 0.001 pF energy.
+     - tests/test_second_sim.py

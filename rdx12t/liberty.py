@@ -142,20 +142,51 @@ def timing_groups(cell, results):
 
 
 def side_tables(cell, related, output, items):
-    """Worst delay and transition and mean energy over the side states of one group."""
+    """Worst delay and transition and mean energy over the side states of one group, each state's energy
+    less the share that the other outputs of its edge carry."""
     sides = {job.arc.side for job, _ in items}
     tables = {}
     for edge in ("rise", "fall"):
-        chosen = {job.arc.side: result for job, result in items if job.edge == edge}
+        chosen = {job.arc.side: (job, result) for job, result in items if job.edge == edge}
         missing = sides - set(chosen)
         if missing:
             states = "; ".join(logic.when(side) or "no side state" for side in sorted(missing))
             raise LibertyError(f"{cell}: {related} to {output} has no {edge} session ({states})")
-        chosen = list(chosen.values())
-        tables[f"cell_{edge}"] = worst([check_table(result, "delay_ns") for result in chosen])
-        tables[f"{edge}_transition"] = worst([check_table(result, "transition_ns") for result in chosen])
-        tables[f"{edge}_power"] = mean([check_table(result, "energy_pj") for result in chosen])
+        results = [result for _, result in chosen.values()]
+        tables[f"cell_{edge}"] = worst([check_table(result, "delay_ns") for result in results])
+        tables[f"{edge}_transition"] = worst([check_table(result, "transition_ns") for result in results])
+        tables[f"{edge}_power"] = mean([shared_energy(cell, job, check_table(result, "energy_pj"))
+                                        for job, result in chosen.values()])
     return tables
+
+
+def moving_outputs(cell, job):
+    """The outputs that the session's input edge moves, with its side state and held inputs in place."""
+    input_rising, _ = characterise.edge_senses(job)
+    levels = dict(job.arc.side + job.held)
+    before = dict(levels, **{job.arc.related: 1 - int(input_rising)})
+    after = dict(levels, **{job.arc.related: int(input_rising)})
+    _, outputs = characterise.cell_pins(cell)
+    moving = []
+    for output in outputs:
+        tree = logic.parse(output.function)
+        if logic.evaluate(tree, before) != logic.evaluate(tree, after):
+            moving.append(output.name)
+    if job.arc.output not in moving:
+        raise LibertyError(f"{cell}: session {job.name} does not move its own output {job.arc.output}")
+    return moving
+
+
+def shared_energy(cell, job, table):
+    """The session's energy less the part that the groups of the edge's other moving outputs carry.
+
+    A session leaves the other outputs open, so on an edge that moves n outputs its energy at the least
+    load stands for the edge's energy with every output open. Each of the n groups keeps 1/n of that, so
+    a tool that adds them counts it once.
+    """
+    count = len(moving_outputs(cell, job))
+    least = LOADS_PF.index(min(LOADS_PF))
+    return [[value - (count - 1) / count * line[least] for value in line] for line in table]
 
 
 def when_of(sides):

@@ -1,3 +1,6 @@
+import json
+from dataclasses import replace
+
 import pytest
 
 from rdx12t import cells, characterise, liberty, logic
@@ -5,7 +8,7 @@ from rdx12t.cells import CellSpec, Pin
 from rdx12t.corners import LOADS_PF, SLEWS_NS
 from rdx12t.liberty import LibertyError
 
-from charcases import CORNER, PIN_STEP, arc_result, edit_arc, undrawn, write_results
+from charcases import CORNER, PIN_STEP, arc_result, edit_arc, result_path, undrawn, write_results
 
 
 @pytest.fixture
@@ -181,10 +184,92 @@ def test_split_group_takes_its_own_worst(tmp_path, monkeypatch, first, second):
         assert liberty.values(group.one("cell_rise")) == [[pytest.approx(expected[sense])] * 5] * 5
         assert liberty.values(group.one("rise_transition")) == [[pytest.approx(expected[sense] / 2)] * 5] * 5
 
-    # energy stays the mean of the group's own states
-    energy = {"!B&!CI | B&CI": (first + second) / 200, "!B&CI | B&!CI": (0.9 + 0.8) / 200}
+    # energy stays the mean of the group's own states; with B != CI the edge also moves CO, which carries
+    # half of a flat table
+    energy = {"!B&!CI | B&CI": (first + second) / 200, "!B&CI | B&!CI": (0.9 + 0.8) / 400}
     for group in groups(cell, "S", "A", "internal_power"):
         assert liberty.values(group.one("rise_power")) == [[pytest.approx(energy[group.attributes["when"]])] * 5] * 5
+
+
+# energy of an edge that moves both outputs
+
+def graded_energy(runs):
+    """Energy that grows with slew and load and differs by session, so a wrong column or session shows."""
+    for job in characterise.sessions(CORNER, "rdx12t_fa_1"):
+        if job.arc is None:
+            continue
+        path = result_path(runs, "rdx12t_fa_1", job.name)
+        result = json.loads(path.read_text())
+        base = 0.02 + 0.004 * PIN_STEP[job.arc.related] + (0.002 if job.arc.output == "S" else 0.0)
+        result["energy_pj"] = [[base + 0.0001 * i + 0.001 * j for j in range(len(LOADS_PF))]
+                               for i in range(len(SLEWS_NS))]
+        path.write_text(json.dumps(result))
+
+
+def graded(related, output, i, j):
+    return 0.02 + 0.004 * PIN_STEP[related] + (0.002 if output == "S" else 0.0) + 0.0001 * i + 0.001 * j
+
+
+@pytest.mark.parametrize("related, side, moving", [
+    ("A", (("B", 0), ("CI", 1)), ["CO", "S"]),
+    ("B", (("A", 1), ("CI", 0)), ["CO", "S"]),
+    ("A", (("B", 1), ("CI", 1)), ["S"]),
+    ("CI", (("A", 0), ("B", 0)), ["S"]),
+])
+def test_moving_outputs_of_an_adder_edge(related, side, moving):
+    found = [job for job in characterise.sessions(CORNER, "rdx12t_fa_1")
+             if job.arc and job.arc.related == related and job.arc.side == side and job.arc.output == "S"]
+    assert len(found) == 2
+    for job in found:
+        assert liberty.moving_outputs("rdx12t_fa_1", job) == moving
+
+
+def test_session_that_does_not_move_its_own_output_fails():
+    job = next(job for job in characterise.sessions(CORNER, "rdx12t_fa_1")
+               if job.arc and job.arc.output == "CO" and job.arc.related == "A")
+    stray = replace(job, arc=replace(job.arc, side=(("B", 1), ("CI", 1))))
+    with pytest.raises(LibertyError, match="does not move its own output CO"):
+        liberty.moving_outputs("rdx12t_fa_1", stray)
+
+
+def test_session_with_an_input_at_no_level_fails():
+    job = next(job for job in characterise.sessions(CORNER, "rdx12t_fa_1")
+               if job.arc and job.arc.output == "CO" and job.arc.related == "A")
+    with pytest.raises(logic.FunctionError, match="has no value"):
+        liberty.moving_outputs("rdx12t_fa_1", replace(job, arc=replace(job.arc, side=(("B", 1),))))
+
+
+def test_edge_that_moves_both_outputs_counts_its_open_output_energy_once(tmp_path, monkeypatch):
+    cell = adder_library(tmp_path, monkeypatch, graded_energy)
+    for related in ("A", "B", "CI"):
+        carry = groups(cell, "CO", related, "internal_power")
+        both = [group for group in groups(cell, "S", related, "internal_power")
+                if group.attributes["when"] in ("!B&CI | B&!CI", "!A&CI | A&!CI", "!A&B | A&!B")]
+        alone = [group for group in groups(cell, "S", related, "internal_power") if group not in both]
+        assert len(carry) == len(both) == len(alone) == 1
+        for edge in ("rise_power", "fall_power"):
+            co = liberty.values(carry[0].one(edge))
+            s = liberty.values(both[0].one(edge))
+            for i in range(len(SLEWS_NS)):
+                for j in range(len(LOADS_PF)):
+                    # the two groups add up to the two sessions less half of their least-load energy
+                    whole = graded(related, "CO", i, j) + graded(related, "S", i, j)
+                    least = graded(related, "CO", i, 0) + graded(related, "S", i, 0)
+                    assert co[i][j] + s[i][j] == pytest.approx(whole - least / 2)
+                    assert co[i][j] == pytest.approx(graded(related, "CO", i, j) - graded(related, "CO", i, 0) / 2)
+
+            # an edge that moves S alone keeps its whole energy
+            assert liberty.values(alone[0].one(edge)) == [
+                [pytest.approx(graded(related, "S", i, j)) for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+
+
+def test_edge_of_a_one_output_cell_keeps_its_energy(tmp_path):
+    runs = write_results(tmp_path / "char", "rdx12t_inv_1")
+    edit_arc(runs, "rdx12t_inv_1", "A", "Y", "rise", {}, energy_pj=0.0031)
+    path = liberty.write(CORNER, ["rdx12t_inv_1"], runs, tmp_path / "lib")
+    power = liberty.parse(path.read_text()).one("cell", "rdx12t_inv_1").one("pin", "Y").one("internal_power")
+    assert liberty.values(power.one("rise_power")) == [[pytest.approx(0.0031)] * 5] * 5
+    assert liberty.values(power.one("fall_power")) == [[pytest.approx(0.002)] * 5] * 5
 
 
 def test_split_arc_with_a_missing_session_fails(tmp_path, monkeypatch):

@@ -126,37 +126,59 @@ def power_groups(lib, cell_name, pin, related):
             .find("internal_power") if group.attributes.get("related_pin") == related]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: CO's group and S's group each hold the whole cell "
-                   "energy of an edge that moves both outputs, so their sum is about twice the cell's")
-@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_1p08V_125C"])
-def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path, corner_name):
-    # B falls with A = 1 and CI = 0, so CO falls and S rises; both outputs carry 39 fF and the slew is 0.174 ns
+SIDE_MEAN_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: CO's group on A is the mean of B=0,CI=1 and B=1,CI=0, whose energies differ by about 20 %, "
+    "so the sum for A rising with B=0, CI=1 lies about 9 % above the cell (signoff/pending, "
+    "plan:power:rdx12t_fa_1_side_states)"))
+
+
+@pytest.mark.parametrize("corner_name, moving, rising, levels", [
+    ("typ_1p20V_25C", "B", False, {"A": 1, "CI": 0}),
+    ("slow_1p08V_125C", "B", False, {"A": 1, "CI": 0}),
+    pytest.param("typ_1p20V_25C", "A", True, {"B": 0, "CI": 1}, marks=SIDE_MEAN_MISS),
+])
+def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path, corner_name, moving, rising,
+                                                                        levels):
+    # CO and S both move; each carries 39 fF, and the input's slew is 0.174 ns
     corner = corners.corner(corner_name)
     lib = ROOT / "lib" / f"rdx12t_{corner_name}.lib"
     fa = netlist("rdx12t_fa_1")
     assert characterise.subcircuit_ports(fa, "rdx12t_fa_1") == ["A", "B", "CI", "CO", "S", "VDD", "VSS"]
     vdd, slew, load = corner.vdd, 0.174e-9, 0.039e-12
     start, ramp, stop = 200e-12, slew / 0.6, 4e-9
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    sources = {pin.lower(): f"{vdd * level:g}" for pin, level in levels.items()}
+    sources[moving.lower()] = f"pwl(0 {low:g} {start:.12g} {low:g} {start + ramp:.12g} {high:g})"
     text = ngspice(tmp_path, "fa_shared_edge_energy.cir", netlist=fa, model_lines="\n".join(corner.model_lines()),
-                   temp=f"{corner.temp:g}", vdd=f"{vdd:g}", a=f"{vdd:g}", ci="0", b_start=f"{vdd:g}", b_end="0",
-                   edge_before="150p", edge_start=f"{start:.12g}", edge_end=f"{start + ramp:.12g}",
-                   load_co=f"{load:g}", load_s=f"{load:g}", stop=f"{stop:g}")
-    assert measured(text, "co_start") > 0.99 * vdd and measured(text, "co_end") < 0.01 * vdd
-    assert measured(text, "s_start") < 0.01 * vdd and measured(text, "s_end") > 0.99 * vdd
+                   temp=f"{corner.temp:g}", vdd=f"{vdd:g}", edge_before="150p", edge_start=f"{start:.12g}",
+                   load_co=f"{load:g}", load_s=f"{load:g}", end=f"{stop:g}", stop=f"{stop + 10e-12:g}", **sources)
 
-    # supply energy less leakage on either side of the input's midpoint and less S's C V dV
+    # both outputs reach the levels of the functions
+    before = dict(levels, **{moving: int(not rising)})
+    after = dict(levels, **{moving: int(rising)})
+    outputs = {"co": "A&B | A&CI | B&CI", "s": "A^B^CI"}
+    moved = {}
+    for name, function in outputs.items():
+        first, last = (logic.evaluate(logic.parse(function), state) for state in (before, after))
+        assert first != last
+        assert measured(text, f"{name}_start") == pytest.approx(first * vdd, abs=0.01 * vdd)
+        assert measured(text, f"{name}_end") == pytest.approx(last * vdd, abs=0.01 * vdd)
+        moved[name] = "rise_power" if last else "fall_power"
+
+    # supply energy less leakage on either side of the input's midpoint, less C V dV of each rising output
     middle = start + ramp / 2
     leakage = -measured(text, "leak_before") * (middle - start) - measured(text, "leak_after") * (stop - middle)
-    swing = measured(text, "s_end") - measured(text, "s_start")
-    cell_energy = vdd * (-measured(text, "charge") - leakage - load * swing) * 1e12
+    charged = sum(load * (measured(text, f"{name}_end") - measured(text, f"{name}_start"))
+                  for name, table in moved.items() if table == "rise_power")
+    cell_energy = vdd * (-measured(text, "charge") - leakage - charged) * 1e12
 
-    # what a power tool adds for this edge: CO's group on B, and the S group on B whose when holds
-    carry = power_groups(lib, "rdx12t_fa_1", "CO", "B")
-    sums = [group for group in power_groups(lib, "rdx12t_fa_1", "S", "B")
-            if logic.evaluate(logic.parse(group.attributes["when"]), {"A": 1, "CI": 0})]
+    # what a power tool adds for this edge: CO's group, and the S group whose when holds
+    carry = power_groups(lib, "rdx12t_fa_1", "CO", moving)
+    sums = [group for group in power_groups(lib, "rdx12t_fa_1", "S", moving)
+            if logic.evaluate(logic.parse(group.attributes["when"]), levels)]
     assert len(carry) == 1 and len(sums) == 1
-    assert liberty.index(carry[0].one("fall_power"), 1)[1] == 0.174
-    assert liberty.index(carry[0].one("fall_power"), 2)[1] == 0.039
-    added = liberty.values(carry[0].one("fall_power"))[1][1] + liberty.values(sums[0].one("rise_power"))[1][1]
+    assert liberty.index(carry[0].one(moved["co"]), 1)[1] == 0.174
+    assert liberty.index(carry[0].one(moved["co"]), 2)[1] == 0.039
+    added = (liberty.values(carry[0].one(moved["co"]))[1][1] + liberty.values(sums[0].one(moved["s"]))[1][1])
     assert cell_energy > 0
     assert added == pytest.approx(cell_energy, rel=0.05)

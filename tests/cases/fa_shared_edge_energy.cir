@@ -7,16 +7,16 @@ xdut a b ci co s vdd vss rdx12t_fa_1
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 va a 0 {a}
-vb b 0 pwl(0 {b_start} {edge_start} {b_start} {edge_end} {b_end})
+vb b 0 {b}
 vci ci 0 {ci}
 cco co 0 {load_co}
 cs s 0 {load_s}
 .tran 1p {stop} 0 2p
 .meas tran leak_before find i(vvdd) at={edge_before}
-.meas tran leak_after find i(vvdd) at={stop}
-.meas tran charge integ i(vvdd) from={edge_start} to={stop}
+.meas tran leak_after find i(vvdd) at={end}
+.meas tran charge integ i(vvdd) from={edge_start} to={end}
 .meas tran co_start find v(co) at={edge_start}
-.meas tran co_end find v(co) at={stop}
+.meas tran co_end find v(co) at={end}
 .meas tran s_start find v(s) at={edge_start}
-.meas tran s_end find v(s) at={stop}
+.meas tran s_end find v(s) at={end}
 .end
