@@ -182,3 +182,40 @@ def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path
     added = (liberty.values(carry[0].one(moved["co"]))[1][1] + liberty.values(sums[0].one(moved["s"]))[1][1])
     assert cell_energy > 0
     assert added == pytest.approx(cell_energy, rel=0.05)
+
+
+def held_capture(folder, corner, lead):
+    """Clock-to-Q in seconds of rdx12t_detff6_1 at the falling edge, with D rising lead before it after
+    holding 0 from power-up, or None where Q did not rise after that edge."""
+    mid = 4215.5e-12 - lead
+    text = ngspice(folder, "detff_held_setup.cir", netlist=netlist("rdx12t_detff6_1"),
+                   model_lines="\n".join(corner.model_lines()), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+                   half=f"{corner.vdd / 2:g}", lead=f"{lead * 1e12:g} ps", start=f"{(mid - 15.5e-12) * 1e12:.3f}p",
+                   end=f"{(mid + 15.5e-12) * 1e12:.3f}p")
+    assert measured(text, "qbefore") < 0.01 * corner.vdd
+    clock = measured(text, "tclk")
+    found = re.findall(r"^tq\s*=\s*(\S+)", text, flags=re.M | re.I)
+    return float(found[0]) - clock if found else None
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the register stage starts every transient from an operating "
+                   "point with the capturing latch at the new level, so setup_falling on D rising at the slow corner "
+                   "is short for a register that has held D low across earlier clock edges")
+def test_dual_edge_setup_after_a_held_level_against_a_second_simulation(tmp_path):
+    corner = corners.corner("slow_1p08V_125C")
+    lib = ROOT / "lib" / "rdx12t_slow_1p08V_125C.lib"
+    setup = [group for group in liberty.parse(lib.read_text()).one("cell", "rdx12t_detff6_1").one("pin", "D")
+             .find("timing") if group.attributes.get("timing_type") == "setup_falling"]
+    assert len(setup) == 1
+    table = setup[0].one("rise_constraint")
+    assert liberty.index(table, 1)[0] == 0.0186 and liberty.index(table, 2)[0] == 0.0186
+    bound = liberty.values(table)[0][0] * 1e-9
+
+    # at the table's setup clock-to-Q stays within 1.10 times its value at 1 ns of margin
+    runs = {}
+    for name, lead in (("ample", 1e-9), ("table", bound)):
+        folder = tmp_path / name
+        folder.mkdir()
+        runs[name] = held_capture(folder, corner, lead)
+    assert runs["ample"] is not None and runs["table"] is not None
+    assert runs["table"] <= 1.10 * runs["ample"]
