@@ -444,6 +444,20 @@ data ramp or the 0.2 ns after it. A transient lasts 3.2 ns at 0.0186 ns and
 0.001 pF and 21.3 ns at 2.5074 ns and 0.3 pF, of which 1.1 and 12.7 ns follow
 the start of the tested edge.
 
+A clock-to-Q or constraint session first runs a history: from the clock
+level at which its transients start, the clock makes two edges with D at the
+old level, each followed by 1 ns + 25 ns/pF x 0.001 pF. The history's last
+node voltages are the ``.nodeset`` of the session's circuit (``held.cir``),
+so the operating point of every later transient has each latch at the old
+level and the inner nodes of the clocked keepers at their held values, as in
+a register whose data has stayed at the old level across earlier clock edges
+or whose clock has stopped. An operating point without it can leave the
+capturing latch at the new level, so that the loading edge moves it and its
+keeper meets the tested edge as if the data had just changed, which needs
+less setup. Q must end the history within 1 % of the supply of the old
+level, or the session ends with an error. The history costs one transient a
+session.
+
 A transient is read in Python from its vectors, with every crossing bounded
 in time:
 
@@ -464,7 +478,8 @@ in time:
   process, so the session ends with status 3 and ``python -m rdx12t.register
   run`` starts it once more in a new process.
 - Each transient's ``alter`` lines are written to the session's log before
-  it runs, so any trial can be run again from the log and deck.cir.
+  it runs, so the history can be run again from the log and deck.cir, and any
+  trial from the log and held.cir.
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -575,6 +590,10 @@ group gives.
    * - Loading and idle edges
      - 0.0186 ns slew; the idle edge of a single-edge register 0.5 ns after
        the loading ramp
+   * - History
+     - two clock edges of 0.0186 ns slew with D at the old level, each
+       followed by 1 ns + 25 ns/pF x 0.001 pF; its last node voltages are the
+       ``.nodeset`` of every later transient
    * - Data slew of the clock-to-Q tables
      - 0.0186 ns
    * - Criterion

@@ -852,3 +852,10 @@ Building rdx12t_detff6_1 raised the cases below.
      - breaks a requirement
      - Each group keeps its energy less half its 0.001 pF energy.
      - tests/test_second_sim.py
+   * - 66
+     - Register setup tables missed a register that held its data
+     - Slow corner, setup_falling, D rising after D held 0: at the
+       table's 53.1 ps clock-to-Q grew 11.4 %.
+     - minor
+     - Each session starts from a two-edge history's node voltages.
+     - tests/test_second_sim.py

@@ -687,7 +687,7 @@ hold at a data and clock slew of 0.51636 ns, in ps):
      -
      -
    * - Setup, rising edge, D rise / fall
-     - 167.2 / 65.6
+     - 167.2 / 68.0
      - 240.6 / 209.4
      - 185.9 / 168.1
    * - Hold, rising edge, D rise / fall
@@ -717,8 +717,12 @@ drc, lvs, abutment, original, lef, pex, liberty, logic, arcs and rebuilt, and
 the routed block uses four of them, clocked from the block's ``clk`` port
 (:doc:`block`). Its arcs check simulates the constraints: at one grid point
 of each setup and hold table, at both clock edges and both corners, the cell
-works at the Liberty's bound and is disturbed 30 % short of it. That is the
-check of the constraints, and the project writes none of its own.
+works at the Liberty's bound and is disturbed 30 % short of it. A second
+simulation in ``tests/test_second_sim.py`` runs setup_falling on D rising at
+the slow corner (0.0186 ns slews, 0.001 pF) after D has held 0 from power-up
+and the clock has fallen 2 ns before the loading edge. At the table's 57.8 ps
+the clock-to-Q is 443.4 ps, within 1.10 times its 404.9 ps at 1 ns of
+margin.
 
 Three planted faults (``tests/faults/``, each a [[fault]] of
 signoff/rdx12t.toml) must each turn a passing item into a failing one:

@@ -186,6 +186,13 @@ class Session:
                     break
         raise RunError(f"{failure} ({attempt} runs)")
 
+    def load(self, name, deck):
+        """A deck of its own in place of the session's circuit; later transients run on it."""
+        path = self.folder / f"{name}.cir"
+        path.write_text(deck)
+        self.shared.command(f"source {path}")
+        self._checked(f"loading {path.name}")
+
     def operating_point(self, name, deck, names):
         """A deck of its own, loaded beside the session's circuit, and its operating point.
 

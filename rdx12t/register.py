@@ -222,6 +222,26 @@ def schedule(reg, edge, clock_slew, data_slew, load, old, mode, offset=None, str
                     data_edges, starts)
 
 
+def history(reg, edge, old):
+    """Two clock edges with the data at old, from the first clock level of the tested sequence back to it.
+
+    The operating point alone can leave a closed latch at the new level, so that the loading edge moves it
+    and its keeper meets the tested edge as if the data had just changed. Later transients start from the
+    last node voltages of this one, with every latch at old and each keeper's inner node at its held level.
+    """
+    level, _ = clock_sequence(reg, edge)
+    setting = ramp(SETTING_SLEW_NS * 1e-9)
+    load = CONSTRAINT_LOAD_PF * 1e-12
+    wait = settle(load)
+    first = EDGE_START
+    second = first + setting + wait
+    stop = second + setting + wait
+    clock = [(0.0, level), (first, level), (first + setting, 1 - level), (second, 1 - level),
+             (second + setting, level), (stop, level)]
+    return Stimulus(clock, [(0.0, old), (stop, old)], load, stop, second, second + setting, level == 0, old, old,
+                    [], [first, second])
+
+
 def pwl(levels, vdd):
     return "[ " + " ".join(f"{t:.12g} {v * vdd:.6g}" for t, v in levels) + " ]"
 
@@ -413,6 +433,17 @@ class Bench:
         wave = self.run(stim)
         return wave, measure_capture(wave, stim, self.vdd, self.clock_name, self.output_name)
 
+    def hold(self, edge, old):
+        """Run the history of a register that has held old, and start every later transient from its end."""
+        stim = history(self.reg, edge, old)
+        wave = self.run(stim, final=True)
+        q = value_at(wave.time, wave[self.output_name], stim.stop)
+        if abs(q - old * self.vdd) > SETTLE * self.vdd:
+            raise MeasureError(f"Q is at {q:.4g} V after the history with data at {old}, not at {old * self.vdd:g} V")
+        if not wave.final:
+            raise MeasureError("the history gave no node voltages to start from")
+        self.simulator.start_from(wave.final)
+
 
 def settled_point(bench, make):
     """A table point, run once more with twice the settle time when Q did not settle in its window."""
@@ -432,6 +463,7 @@ def clock_to_q(bench, job):
     """Delay, transition, energy and pin charges of one clock edge and Q edge over the 25 points."""
     reg, vdd = bench.reg, bench.vdd
     old = 0 if job.sense == "rise" else 1
+    bench.hold(job.edge, old)
     tables = {key: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
               for key in ("delay", "transition", "energy", "window")}
     charges = {"clock_rise": [], "clock_fall": [], "data": []}
@@ -495,6 +527,7 @@ def constraint(bench, job):
         old = 0 if job.sense == "rise" else 1
     else:
         old = 1 if job.sense == "rise" else 0
+    bench.hold(job.edge, old)
     size = len(CONSTRAINT_SLEWS_NS)
     bounds = [[None] * size for _ in range(size)]
     references = [[None] * size for _ in range(size)]
@@ -637,6 +670,9 @@ class Ngspice:
 
     def run(self, alters, stop, final=False):
         return self.session.run(alters, stop, final)
+
+    def start_from(self, nodes):
+        self.session.load("held", deck(self.reg, self.corner, self.ports, nodes=nodes))
 
     def operating_point(self, name, levels, nodes):
         text = deck(self.reg, self.corner, self.ports, levels, nodes)

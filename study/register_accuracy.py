@@ -135,6 +135,7 @@ def measure(run):
     if run.table == "clock_to_q":
         slew, load = CLOCK_TO_Q_POINTS[run.point]
         old = 0 if run.sense == "rise" else 1
+        bench.hold(edge, old)
         stim = register.schedule(reg, edge, slew * 1e-9, register.DATA_SLEW_NS * 1e-9, load * 1e-12, old, "table")
         _, capture = bench.capture(stim)
         register.table_point(capture)
@@ -147,6 +148,7 @@ def measure(run):
             old = 0 if run.sense == "rise" else 1
         else:
             old = 1 if run.sense == "rise" else 0
+        bench.hold(edge, old)
         ample = register.schedule(reg, edge, clock_slew * 1e-9, data_slew * 1e-9, load, old, "table")
         _, reference = bench.capture(ample)
         register.table_point(reference)

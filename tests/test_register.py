@@ -6,7 +6,7 @@ from collections import Counter
 import pytest
 
 from charcases import line_through
-from rdx12t import ngshared, register
+from rdx12t import corners, ngshared, register
 from rdx12t.measure import MeasureError, RunError, Wave, crossing, value_at
 from rdx12t.register import (AMPLE, CONSTRAINT_SLEWS_NS, FIRST_GUESS, GROWTH, HALF_WIDTH, RESOLUTION, WIDENINGS,
                              Bench, Capture, SearchError, Stimulus, measure_capture, passes, ramp, schedule, search,
@@ -502,9 +502,14 @@ class Flop:
         self.later = later or {}
         self.points = Counter()
         self.transients = 0
+        self.histories = 0
+        self.started = []
         self.reruns = 0
         self.simulated = 0.0
         self.time_points = 0
+
+    def start_from(self, nodes):
+        self.started.append((self.transients, nodes))
 
     def run(self, alters, stop, final=False):
         self.transients += 1
@@ -520,10 +525,15 @@ class Flop:
             assert all(early < late for early, late in zip(times, times[1:])), f"pwl times go back: {times}"
             assert times[-1] == pytest.approx(stop, rel=1e-12)
 
-        # the tested edge is the clock's last ramp; the ones before it take the setting slew
+        # the tested edge is the clock's last ramp; the ones before it take the setting slew. A history
+        # holds the data still and counts apart from the trials
         clock_ramp = clock[-2][0] - clock[-3][0]
-        data_ramp = data[2][0] - data[1][0]
-        self.points[round(data_ramp, 15), round(clock_ramp, 15)] += 1
+        if len(data) == 2:
+            data_ramp = None
+            self.histories += 1
+        else:
+            data_ramp = data[2][0] - data[1][0]
+            self.points[round(data_ramp, 15), round(clock_ramp, 15)] += 1
 
         def level(at):
             return int(line_through(data, at) > VDD / 2)
@@ -535,7 +545,10 @@ class Flop:
             if v0 == v1 or edge not in self.edges:
                 continue
             clock_mid = t0 + (VDD / 2 - v0) / (v1 - v0) * (t1 - t0)
-            taken = self.taken(level, clock_mid, edge, data_ramp, clock_ramp, data)
+            if data_ramp is None:
+                taken = level(clock_mid)
+            else:
+                taken = self.taken(level, clock_mid, edge, data_ramp, clock_ramp, data)
             if taken is not None and taken != q:
                 q_mid = clock_mid + self.delay
                 q_points += [(q_mid - self.q_ramp / 2, q * VDD), (q_mid + self.q_ramp / 2, taken * VDD)]
@@ -543,7 +556,10 @@ class Flop:
         q_points.append((stop, q * VDD))
         signals = {"v(clk)": clock, "v(d)": data, "v(q)": q_points}
         signals.update(self.currents(clock))
-        return wave_of(signals, stop)
+        wave = wave_of(signals, stop)
+        if final:
+            wave.final = {"q": q * VDD, "xdut.store": q * VDD}
+        return wave
 
     def taken(self, level, clock_mid, edge, data_ramp, clock_ramp, data):
         """The level that the edge stores, or None where the data moved inside its window."""
@@ -571,7 +587,9 @@ def check_constraint(result, rule, flop):
             assert result["reference_delay_ns"][i][j] == pytest.approx(0.15)
             key = round(ramp(data_slew * 1e-9), 15), round(ramp(clock_slew * 1e-9), 15)
             assert result["search_transients"][i][j] == flop.points[key]
-    assert sum(map(sum, result["search_transients"])) == flop.transients
+    assert sum(map(sum, result["search_transients"])) == flop.transients - flop.histories
+    # one history, before the first trial, and the trials start from its end
+    assert flop.histories == 1 and [after for after, _ in flop.started] == [1]
 
 
 def test_setup_session_finds_the_known_setup(tmp_path, monkeypatch):
@@ -606,7 +624,7 @@ def test_hold_bound_on_the_faster_data_slews(monkeypatch, sense):
         for j, clock_slew in enumerate(CONSTRAINT_SLEWS_NS[:2]):
             expected = hold_of(ramp(data_slew * 1e-9), ramp(clock_slew * 1e-9))
             assert expected - 1e-15 <= result["bound_ns"][i][j] * 1e-9 <= expected + RESOLUTION + 1e-15
-    assert sum(map(sum, result["search_transients"])) == flop.transients
+    assert sum(map(sum, result["search_transients"])) == flop.transients - flop.histories == flop.transients - 1
 
 
 def test_hold_bound_on_every_grid_point():
@@ -729,7 +747,8 @@ class LateFlop(Flop):
     def run(self, alters, stop, final=False):
         wave = super().run(alters, stop, final)
         clock = [float(text) for text in PWL.match(alters[0]).group(2).split()][0::2]
-        if stop - clock[-2] < 1.5 * register.settle(LOAD):
+        data = [float(text) for text in PWL.match(alters[1]).group(2).split()][0::2]
+        if len(data) > 2 and stop - clock[-2] < 1.5 * register.settle(LOAD):
             wave.columns["v(q)"][-1] = VDD / 2
         return wave
 
@@ -743,6 +762,72 @@ def test_search_trials_take_the_window_of_their_reference():
     for i in range(len(CONSTRAINT_SLEWS_NS)):
         for j in range(len(CONSTRAINT_SLEWS_NS)):
             assert expected[i][j] - 1e-15 <= result["bound_ns"][i][j] * 1e-9 <= expected[i][j] + RESOLUTION + 1e-15
+
+
+# history before the trials
+
+@pytest.mark.parametrize("reg, edge", [(FLOP, "rise"), (DETFF, "rise"), (DETFF, "fall")])
+@pytest.mark.parametrize("old", [0, 1])
+def test_history_returns_to_the_first_level_of_the_trials(reg, edge, old):
+    stim = register.history(reg, edge, old)
+    level, _ = register.clock_sequence(reg, edge)
+    setting = ramp(register.SETTING_SLEW_NS * 1e-9)
+    assert [value for _, value in stim.clock] == [level, level, 1 - level, 1 - level, level, level]
+    times = [time for time, _ in stim.clock]
+    assert times[2] - times[1] == pytest.approx(setting) and times[4] - times[3] == pytest.approx(setting)
+    assert times[3] - times[2] >= register.settle(LOAD) and stim.stop - times[4] >= register.settle(LOAD)
+    assert stim.data == [(0.0, old), (stim.stop, old)]
+    assert stim.clock[-1][0] == stim.stop
+
+
+@pytest.mark.parametrize("reg, edge", [(FLOP, "rise"), (DETFF, "rise"), (DETFF, "fall")])
+@pytest.mark.parametrize("old", [0, 1])
+def test_history_brings_q_powered_up_at_the_new_level_to_the_old(reg, edge, old):
+    flop = Flop(reg.edges, start=1 - old)
+    Bench(reg, VDD, flop).hold(edge, old)
+    assert flop.started == [(1, {"q": old * VDD, "xdut.store": old * VDD})]
+
+
+@pytest.mark.parametrize("old", [0, 1])
+def test_history_that_leaves_q_at_the_new_level_fails(old):
+    # a stand-in clocked on no edge keeps the level it powered up at
+    flop = Flop((), start=1 - old)
+    with pytest.raises(MeasureError, match=f"after the history with data at {old}"):
+        Bench(DETFF, VDD, flop).hold("fall", old)
+    assert flop.started == []
+
+
+def test_history_without_node_voltages_fails():
+    class Blank(Flop):
+        def run(self, alters, stop, final=False):
+            wave = super().run(alters, stop, final)
+            wave.final = {}
+            return wave
+
+    flop = Blank(DETFF.edges)
+    with pytest.raises(MeasureError, match="no node voltages"):
+        Bench(DETFF, VDD, flop).hold("rise", 0)
+    assert flop.started == []
+
+
+def test_trials_run_on_the_held_deck(tmp_path, monkeypatch):
+    session, shared = ngspice_session(tmp_path, monkeypatch, ["good", "good"])
+    session.run([], STOP)
+    session.load("held", "* held\n.nodeset v(xdut.af)=1.2\n.end\n")
+    session.run([], STOP)
+    session.close()
+    sources = [text for text in shared.commands if text.startswith("source ")]
+    assert sources == [f"source {tmp_path / 'session' / 'deck.cir'}", f"source {tmp_path / 'session' / 'held.cir'}"]
+    runs = [index for index, text in enumerate(shared.commands) if text.startswith("tran ")]
+    assert runs[0] < shared.commands.index(sources[1]) < runs[1]
+    assert ".nodeset v(xdut.af)=1.2" in (tmp_path / "session" / "held.cir").read_text()
+
+
+def test_held_deck_sets_every_node_but_the_driven_ones():
+    text = register.deck(DETFF, corners.corner(CORNER), ["CLK", "D", "Q", "VDD", "VSS"],
+                         nodes={"xdut.af": 1.2, "xdut.knf": 0.7, "q": 0.0, "clk": 1.2, "d": 0.0})
+    assert [line for line in text.splitlines() if line.startswith(".nodeset")] == [
+        ".nodeset v(q)=0", ".nodeset v(xdut.af)=1.2", ".nodeset v(xdut.knf)=0.7"]
 
 
 # the dual-edge register
@@ -796,8 +881,10 @@ class ChargedFlop(Flop):
                                        (FLOP, "CLK-Q-rise-rise")])
 def test_clock_to_q_reads_the_tested_edge_only(reg, name):
     job = register.session(CORNER, reg.cell, name)
-    result = register.clock_to_q(Bench(reg, VDD, ChargedFlop(reg.edges)), job)
+    flop = ChargedFlop(reg.edges)
+    result = register.clock_to_q(Bench(reg, VDD, flop), job)
     points = len(register.SLEWS_NS) * len(register.LOADS_PF)
+    assert flop.histories == 1 and [after for after, _ in flop.started] == [1]
     assert flat(result["delay_ns"]) == pytest.approx([0.15] * points)
 
     # a dual-edge register's loading edge is the other edge, and only the tested edge is counted
@@ -901,7 +988,7 @@ def test_dual_edge_capture_that_worsens_with_margin_fails(monkeypatch, edge):
     job = register.session(CORNER, DETFF.cell, f"setup-{edge}-Drise")
     with pytest.raises(SearchError, match="does not improve with margin"):
         register.constraint(Bench(DETFF, VDD, flop), job)
-    assert flop.transients == 3
+    assert flop.transients == 1 + 3
 
 
 @pytest.mark.parametrize("name", ["setup-fall-Drise", "hold-rise-Dfall", "CLK-Q-fall-rise"])
@@ -923,7 +1010,7 @@ def test_dual_edge_hold_that_no_trial_meets_fails(tmp_path, monkeypatch, name):
     flop = Flop(DETFF.edges, hold=constant(40e-9))
     with pytest.raises(SearchError, match=f"every trial fails .* after {WIDENINGS} widenings"):
         register.run(CORNER, DETFF.cell, name, simulator=flop)
-    assert flop.transients == 1 + 2 + WIDENINGS
+    assert flop.transients == 1 + 1 + 2 + WIDENINGS
     assert not (tmp_path / CORNER / DETFF.cell / name / "result.json").exists()
 
 

@@ -198,9 +198,6 @@ def held_capture(folder, corner, lead):
     return float(found[0]) - clock if found else None
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the register stage starts every transient from an operating "
-                   "point with the capturing latch at the new level, so setup_falling on D rising at the slow corner "
-                   "is short for a register that has held D low across earlier clock edges")
 def test_dual_edge_setup_after_a_held_level_against_a_second_simulation(tmp_path):
     corner = corners.corner("slow_1p08V_125C")
     lib = ROOT / "lib" / "rdx12t_slow_1p08V_125C.lib"

@@ -18,7 +18,7 @@ module rdx12t_detff6_1 (CLK, D, Q);
     (posedge CLK => (Q : D)) = (0.3868, 0.3994);
     (negedge CLK => (Q : D)) = (0.4214, 0.3924);
     $setuphold(posedge CLK, posedge D, 0.1672, -0.1242);
-    $setuphold(posedge CLK, negedge D, 0.0656, 0.0227);
+    $setuphold(posedge CLK, negedge D, 0.0680, 0.0227);
     $setuphold(negedge CLK, posedge D, 0.0258, 0.0539);
     $setuphold(negedge CLK, negedge D, 0.2203, -0.1555);
   endspecify
