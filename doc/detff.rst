@@ -654,7 +654,7 @@ and 585, 614, 634 and 600 ps at the slow corner, each within 1 ps of the
 table above.
 
 The same Liberty beside the kit's sg13g2_dfrbpq_1, at the same points, as
-printed by ``study/register_compare.py`` at commit 25867ef from lib/, from the kit register's
+printed by ``study/register_compare.py`` at commit 0772324 from lib/, from the kit register's
 Liberty written by the same register stage on its extracted layout
 (``make kitref``) and from the kit's own Liberty (typical corner; setup and
 hold at a data and clock slew of 0.51636 ns, in ps):
