@@ -186,11 +186,12 @@ session's energy less (n − 1)/n of its energy at 0.001 pF, which stands for
 the edge's energy with every output open, and the groups together count that
 energy once. An edge that moves one output keeps its whole energy.
 
-Each group still holds the mean of its side states, and the two states of
-CO's group on A differ by about a fifth. For A rising with B = 0 and CI = 1,
-CO's group and S's group add up to 11.37 fJ against the cell's 10.43 fJ at
-0.174 ns with 0.039 pF on each output, 9 % above it, in the second
-simulation under Checks. That case is a listed miss.
+Each group still holds the mean of its side states, and on a rising A or CI
+the two states of a group differ by up to a fifth. At 0.174 ns with 0.039 pF
+on each output, CO's group and S's group then add up to 5.1 to 9.1 % above or
+below the cell for 7 of the 24 such edges of both corners, and within 4.5 %
+for the others (the second simulations under Checks). Those 7 are listed
+misses.
 
 rdx12t_tap and rdx12t_fill_1 are in the Liberty with their area and leakage,
 ``dont_use`` and ``dont_touch``, and rdx12t_fill_1 is marked
@@ -444,19 +445,19 @@ data ramp or the 0.2 ns after it. A transient lasts 3.2 ns at 0.0186 ns and
 0.001 pF and 21.3 ns at 2.5074 ns and 0.3 pF, of which 1.1 and 12.7 ns follow
 the start of the tested edge.
 
-A clock-to-Q or constraint session first runs a history: from the clock
-level at which its transients start, the clock makes two edges with D at the
-old level, each followed by 1 ns + 25 ns/pF x 0.001 pF. The history's last
-node voltages are the ``.nodeset`` of the session's circuit (``held.cir``),
-so the operating point of every later transient has each latch at the old
-level and the inner nodes of the clocked keepers at their held values, as in
-a register whose data has stayed at the old level across earlier clock edges
-or whose clock has stopped. An operating point without it can leave the
-capturing latch at the new level, so that the loading edge moves it and its
-keeper meets the tested edge as if the data had just changed, which needs
-less setup. Q must end the history within 1 % of the supply of the old
-level, or the session ends with an error. The history costs one transient a
-session.
+A clock-to-Q or constraint session first runs a history: from the clock level
+at which its transients start, the clock makes two edges with D at the old
+level, each followed by 1 ns + 25 ns/pF x 0.001 pF. The history's last node
+voltages are the ``.nodeset`` of the session's circuit (``held.cir``), so the
+operating point of every later transient has each latch at the old level and
+the floating inner nodes of the clocked keepers at their DC levels, as in a
+register whose data has stayed at the old level across earlier clock edges and
+whose clock has then stopped for long. An operating point without it can leave
+the capturing latch at the new level, so that the loading edge moves it and
+its keeper meets the tested edge as if the data had just changed, which needs
+less setup. Q must end the history within 1 % of the supply of the old level,
+and start every later transient there, or the session ends with an error. The
+history costs one transient a session.
 
 A transient is read in Python from its vectors, with every crossing bounded
 in time:
@@ -832,19 +833,21 @@ runs decks written apart from the characteriser: the leakage of rdx12t_tiehi
 and rdx12t_tielo at the typical corner, against cell_leakage_power within 5 %,
 and the inverter's rise energy at 18.6 ps and 1 fF, against rise_power within
 5 % and at least 50 % away from fall_power. For rdx12t_fa_1 it runs an input
-edge that moves CO and S, at 0.174 ns with 0.039 pF on each output, against
-the sum of CO's group and the S group whose ``when`` holds, within 5 %. For B
-falling with A = 1 and CI = 0 that sum is 29.50 fJ against the cell's 29.67 fJ
-at the typical corner and 23.65 fJ against 23.79 fJ at the slow one, and for A
-rising with B = 0 and CI = 1 at the typical corner it is the listed miss
-above. For the register stage it runs the kit register's clock-to-Q energy
-with Q rising at 18.6 ps and 1 fF, at a 1 ps step and with edge times of its
-own, against rise_power of the kit register's typical Liberty within 3 % and
-at least 5 % away from fall_power, which is 7 % above rise_power there. The
-arcs check simulates setup and hold at one grid point (0.51636 ns data slew,
-0.0186 ns clock slew), where the rising and falling data edges' setups lie 3
-ps apart, so a swap of the two would pass it. The same test file therefore
-runs the kit register at 0.0186 ns and 0.001 pF with a deck of its own: D
-rising captures 2 ps above setup_rising's rise_constraint with a clock-to-Q
-within 10 % of its value at 1.5 ns of margin, and at the fall_constraint, 23
-ps shorter, it does not.
+edge that moves CO and S (each input, both directions and both side states, at
+both corners), at 0.174 ns with 0.039 pF on each output, against the sum of
+CO's group and the S group whose ``when`` holds, within 5 %, and one with
+0.108 pF on S. For B falling with A = 1 and CI = 0 that sum is 29.50 fJ
+against the cell's 29.67 fJ at the typical corner and 23.65 fJ against 23.79
+fJ at the slow one. For the register stage it runs the kit register's
+clock-to-Q energy with Q rising at 18.6 ps and 1 fF, at a 1 ps step and with
+edge times of its own, against rise_power of the kit register's typical
+Liberty within 3 % and at least 5 % away from fall_power, which is 7 % above
+rise_power there. The arcs check simulates setup and hold at one grid point
+(0.51636 ns data slew, 0.0186 ns clock slew), where the rising and falling
+data edges' setups lie 3 ps apart, so a swap of the two would pass it. The
+same test file therefore runs the kit register at 0.0186 ns and 0.001 pF with
+a deck of its own: D rising captures 2 ps above setup_rising's rise_constraint
+with a clock-to-Q within 10 % of its value at 1.5 ns of margin, and at the
+fall_constraint, 23 ps shorter, it does not. The second simulations of the
+dual-edge register's setup after a held level are in :doc:`detff`,
+Verification.

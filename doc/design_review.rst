@@ -856,6 +856,6 @@ Building rdx12t_detff6_1 raised the cases below.
      - Register setup tables missed a register that held its data
      - Slow corner, setup_falling, D rising after D held 0: at the
        table's 53.1 ps clock-to-Q grew 11.4 %.
-     - minor
+     - breaks a requirement
      - Each session starts from a two-edge history's node voltages.
-     - tests/test_second_sim.py
+     - tests/test_second_sim.py, both moved setup tables

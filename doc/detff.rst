@@ -717,12 +717,28 @@ drc, lvs, abutment, original, lef, pex, liberty, logic, arcs and rebuilt, and
 the routed block uses four of them, clocked from the block's ``clk`` port
 (:doc:`block`). Its arcs check simulates the constraints: at one grid point
 of each setup and hold table, at both clock edges and both corners, the cell
-works at the Liberty's bound and is disturbed 30 % short of it. A second
-simulation in ``tests/test_second_sim.py`` runs setup_falling on D rising at
-the slow corner (0.0186 ns slews, 0.001 pF) after D has held 0 from power-up
-and the clock has fallen 2 ns before the loading edge. At the table's 57.8 ps
-the clock-to-Q is 443.4 ps, within 1.10 times its 404.9 ps at 1 ns of
-margin.
+works at the Liberty's bound and is disturbed 30 % short of it.
+``tests/test_second_sim.py`` runs two setups again with decks of its own, at
+0.0186 ns slews and 0.001 pF, after D has held the old level from power-up
+and the clock has made an edge 2 ns before the loading edge. Each must keep
+clock-to-Q within 1.10 times its value at 1 ns of margin at the table's
+setup, and exceed that 3 ps short of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Corner
+     - Setup, ps
+     - Clock-to-Q with 1 ns of margin / at the setup / 3 ps short, ps
+   * - setup_falling, D rising
+     - slow_1p08V_125C
+     - 57.8
+     - 404.9 / 443.4 / 448.0
+   * - setup_rising, D falling
+     - typ_1p20V_25C
+     - 78.1
+     - 239.0 / 261.2 / 265.1
 
 Three planted faults (``tests/faults/``, each a [[fault]] of
 signoff/rdx12t.toml) must each turn a passing item into a failing one:

@@ -226,8 +226,9 @@ def history(reg, edge, old):
     """Two clock edges with the data at old, from the first clock level of the tested sequence back to it.
 
     The operating point alone can leave a closed latch at the new level, so that the loading edge moves it
-    and its keeper meets the tested edge as if the data had just changed. Later transients start from the
-    last node voltages of this one, with every latch at old and each keeper's inner node at its held level.
+    and its keeper meets the tested edge as if the data had just changed. Later operating points start from
+    the last node voltages of this one, so every latch holds old and the keepers' floating inner nodes take
+    their DC levels, as after a long hold.
     """
     level, _ = clock_sequence(reg, edge)
     setting = ramp(SETTING_SLEW_NS * 1e-9)
@@ -417,6 +418,7 @@ class Bench:
         self.simulator = simulator
         self.clock_name = f"v({reg.clock.lower()})"
         self.output_name = f"v({reg.output.lower()})"
+        self.held = None
 
     def run(self, stim, held=None, final=False):
         """One transient; held pins keep their level unless held gives them levels over time."""
@@ -431,6 +433,14 @@ class Bench:
 
     def capture(self, stim):
         wave = self.run(stim)
+
+        # at the first clock level Q shows the capturing latch, so a held operating point that lost its
+        # state shows at time 0
+        if self.held is not None:
+            start = wave[self.output_name][0]
+            if abs(start - self.held * self.vdd) > SETTLE * self.vdd:
+                raise MeasureError(f"Q starts at {start:.4g} V, not at the held level {self.held}: the operating "
+                                   "point lost the history's state")
         return wave, measure_capture(wave, stim, self.vdd, self.clock_name, self.output_name)
 
     def hold(self, edge, old):
@@ -443,6 +453,7 @@ class Bench:
         if not wave.final:
             raise MeasureError("the history gave no node voltages to start from")
         self.simulator.start_from(wave.final)
+        self.held = old
 
 
 def settled_point(bench, make):

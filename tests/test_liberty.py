@@ -194,20 +194,21 @@ def test_split_group_takes_its_own_worst(tmp_path, monkeypatch, first, second):
 # energy of an edge that moves both outputs
 
 def graded_energy(runs):
-    """Energy that grows with slew and load and differs by session, so a wrong column or session shows."""
+    """Energy that differs by session and slew, and grows with load but for the last slew, where it falls,
+    so a wrong column or session or the least entry of a row in place of the least load's shows."""
     for job in characterise.sessions(CORNER, "rdx12t_fa_1"):
         if job.arc is None:
             continue
         path = result_path(runs, "rdx12t_fa_1", job.name)
         result = json.loads(path.read_text())
-        base = 0.02 + 0.004 * PIN_STEP[job.arc.related] + (0.002 if job.arc.output == "S" else 0.0)
-        result["energy_pj"] = [[base + 0.0001 * i + 0.001 * j for j in range(len(LOADS_PF))]
+        result["energy_pj"] = [[graded(job.arc.related, job.arc.output, i, j) for j in range(len(LOADS_PF))]
                                for i in range(len(SLEWS_NS))]
         path.write_text(json.dumps(result))
 
 
 def graded(related, output, i, j):
-    return 0.02 + 0.004 * PIN_STEP[related] + (0.002 if output == "S" else 0.0) + 0.0001 * i + 0.001 * j
+    slope = -0.001 if i == len(SLEWS_NS) - 1 else 0.001
+    return 0.02 + 0.004 * PIN_STEP[related] + (0.002 if output == "S" else 0.0) + 0.0001 * i + slope * j
 
 
 @pytest.mark.parametrize("related, side, moving", [

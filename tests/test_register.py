@@ -770,7 +770,9 @@ def test_search_trials_take_the_window_of_their_reference():
 @pytest.mark.parametrize("old", [0, 1])
 def test_history_returns_to_the_first_level_of_the_trials(reg, edge, old):
     stim = register.history(reg, edge, old)
-    level, _ = register.clock_sequence(reg, edge)
+    trial = schedule(reg, edge, CLOCK_SLEW, DATA_SLEW, LOAD, old, "setup", 80e-12)
+    level = trial.clock[0][1]
+    assert trial.data[0][1] == old
     setting = ramp(register.SETTING_SLEW_NS * 1e-9)
     assert [value for _, value in stim.clock] == [level, level, 1 - level, 1 - level, level, level]
     times = [time for time, _ in stim.clock]
@@ -795,6 +797,54 @@ def test_history_that_leaves_q_at_the_new_level_fails(old):
     with pytest.raises(MeasureError, match=f"after the history with data at {old}"):
         Bench(DETFF, VDD, flop).hold("fall", old)
     assert flop.started == []
+
+
+class Drifting(Flop):
+    """Q ends a run off its level by a share of the supply, away from the other rail."""
+
+    def __init__(self, edges, share):
+        super().__init__(edges)
+        self.share = share
+
+    def run(self, alters, stop, final=False):
+        wave = super().run(alters, stop, final)
+        end = wave.columns["v(q)"][-1]
+        wave.columns["v(q)"][-1] = end + self.share * VDD if end < VDD / 2 else end - self.share * VDD
+        return wave
+
+
+@pytest.mark.parametrize("old", [0, 1])
+@pytest.mark.parametrize("share, passing", [(0.009, True), (0.011, False)])
+def test_history_q_limit(old, share, passing):
+    flop = Drifting(DETFF.edges, share)
+    bench = Bench(DETFF, VDD, flop)
+    if passing:
+        bench.hold("rise", old)
+        assert len(flop.started) == 1
+    else:
+        with pytest.raises(MeasureError, match="after the history"):
+            bench.hold("rise", old)
+        assert flop.started == []
+
+
+class Forgetful(Flop):
+    """Runs the history, then ignores its node voltages, so every later run powers up at the new level."""
+
+    def start_from(self, nodes):
+        super().start_from(nodes)
+        self.start = 1 - self.start
+
+
+@pytest.mark.parametrize("reg, name", [(DETFF, "setup-fall-Drise"), (DETFF, "hold-rise-Drise"),
+                                       (DETFF, "CLK-Q-rise-fall"), (FLOP, "setup-rise-Dfall")])
+def test_operating_point_that_loses_the_history_fails(reg, name):
+    job = register.session(CORNER, reg.cell, name)
+    old = (0 if job.sense == "rise" else 1) if job.kind != "hold" else (1 if job.sense == "rise" else 0)
+    flop = Forgetful(reg.edges, start=old)
+    run = register.clock_to_q if job.kind == "clock_to_q" else register.constraint
+    with pytest.raises(MeasureError, match="lost the history's state"):
+        run(Bench(reg, VDD, flop), job)
+    assert flop.transients == 1 + 2
 
 
 def test_history_without_node_voltages_fails():

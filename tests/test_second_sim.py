@@ -126,32 +126,23 @@ def power_groups(lib, cell_name, pin, related):
             .find("internal_power") if group.attributes.get("related_pin") == related]
 
 
-SIDE_MEAN_MISS = pytest.mark.xfail(strict=True, reason=(
-    "listed miss: CO's group on A is the mean of B=0,CI=1 and B=1,CI=0, whose energies differ by about 20 %, "
-    "so the sum for A rising with B=0, CI=1 lies about 9 % above the cell (signoff/pending, "
-    "plan:power:rdx12t_fa_1_side_states)"))
-
-
-@pytest.mark.parametrize("corner_name, moving, rising, levels", [
-    ("typ_1p20V_25C", "B", False, {"A": 1, "CI": 0}),
-    ("slow_1p08V_125C", "B", False, {"A": 1, "CI": 0}),
-    pytest.param("typ_1p20V_25C", "A", True, {"B": 0, "CI": 1}, marks=SIDE_MEAN_MISS),
-])
-def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path, corner_name, moving, rising,
-                                                                        levels):
-    # CO and S both move; each carries 39 fF, and the input's slew is 0.174 ns
+def shared_edge(folder, corner_name, moving, rising, levels, load_co, load_s):
+    """The internal power groups that a tool adds for an adder edge that moves CO and S, and the cell's own
+    energy in ngspice, both in pJ, at 0.174 ns and the loads given in pF."""
     corner = corners.corner(corner_name)
     lib = ROOT / "lib" / f"rdx12t_{corner_name}.lib"
     fa = netlist("rdx12t_fa_1")
     assert characterise.subcircuit_ports(fa, "rdx12t_fa_1") == ["A", "B", "CI", "CO", "S", "VDD", "VSS"]
-    vdd, slew, load = corner.vdd, 0.174e-9, 0.039e-12
+    vdd, slew = corner.vdd, 0.174e-9
+    loads = {"co": load_co * 1e-12, "s": load_s * 1e-12}
     start, ramp, stop = 200e-12, slew / 0.6, 4e-9
     low, high = (0.0, vdd) if rising else (vdd, 0.0)
     sources = {pin.lower(): f"{vdd * level:g}" for pin, level in levels.items()}
     sources[moving.lower()] = f"pwl(0 {low:g} {start:.12g} {low:g} {start + ramp:.12g} {high:g})"
-    text = ngspice(tmp_path, "fa_shared_edge_energy.cir", netlist=fa, model_lines="\n".join(corner.model_lines()),
+    text = ngspice(folder, "fa_shared_edge_energy.cir", netlist=fa, model_lines="\n".join(corner.model_lines()),
                    temp=f"{corner.temp:g}", vdd=f"{vdd:g}", edge_before="150p", edge_start=f"{start:.12g}",
-                   load_co=f"{load:g}", load_s=f"{load:g}", end=f"{stop:g}", stop=f"{stop + 10e-12:g}", **sources)
+                   load_co=f"{loads['co']:g}", load_s=f"{loads['s']:g}", end=f"{stop:g}", stop=f"{stop + 10e-12:g}",
+                   **sources)
 
     # both outputs reach the levels of the functions
     before = dict(levels, **{moving: int(not rising)})
@@ -168,7 +159,7 @@ def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path
     # supply energy less leakage on either side of the input's midpoint, less C V dV of each rising output
     middle = start + ramp / 2
     leakage = -measured(text, "leak_before") * (middle - start) - measured(text, "leak_after") * (stop - middle)
-    charged = sum(load * (measured(text, f"{name}_end") - measured(text, f"{name}_start"))
+    charged = sum(loads[name] * (measured(text, f"{name}_end") - measured(text, f"{name}_start"))
                   for name, table in moved.items() if table == "rise_power")
     cell_energy = vdd * (-measured(text, "charge") - leakage - charged) * 1e12
 
@@ -177,42 +168,95 @@ def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path
     sums = [group for group in power_groups(lib, "rdx12t_fa_1", "S", moving)
             if logic.evaluate(logic.parse(group.attributes["when"]), levels)]
     assert len(carry) == 1 and len(sums) == 1
-    assert liberty.index(carry[0].one(moved["co"]), 1)[1] == 0.174
-    assert liberty.index(carry[0].one(moved["co"]), 2)[1] == 0.039
-    added = (liberty.values(carry[0].one(moved["co"]))[1][1] + liberty.values(sums[0].one(moved["s"]))[1][1])
+    added = 0.0
+    for name, group, load in (("co", carry[0], load_co), ("s", sums[0], load_s)):
+        table = group.one(moved[name])
+        assert liberty.index(table, 1)[1] == 0.174
+        column = liberty.index(table, 2).index(load)
+        added += liberty.values(table)[1][column]
+    return added, cell_energy
+
+
+SHARED_EDGES = [(moving, rising, dict(zip([pin for pin in ("A", "B", "CI") if pin != moving], others)))
+                for moving in ("A", "B", "CI") for others in ((0, 1), (1, 0)) for rising in (True, False)]
+
+# an internal power group holds the mean of its side states, and these states lie more than 5 % from it
+SIDE_MEAN_MISSES = {
+    ("typ_1p20V_25C", "A", True, (("B", 0), ("CI", 1))): "the groups add up 9.0 % above the cell",
+    ("typ_1p20V_25C", "A", True, (("B", 1), ("CI", 0))): "the groups add up 7.7 % below the cell",
+    ("typ_1p20V_25C", "CI", True, (("A", 0), ("B", 1))): "the groups add up 5.1 % below the cell",
+    ("typ_1p20V_25C", "CI", True, (("A", 1), ("B", 0))): "the groups add up 6.3 % above the cell",
+    ("slow_1p08V_125C", "A", True, (("B", 0), ("CI", 1))): "the groups add up 9.1 % above the cell",
+    ("slow_1p08V_125C", "A", True, (("B", 1), ("CI", 0))): "the groups add up 6.9 % below the cell",
+    ("slow_1p08V_125C", "CI", True, (("A", 1), ("B", 0))): "the groups add up 6.8 % above the cell",
+}
+
+
+def shared_cases():
+    for corner_name in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        for moving, rising, levels in SHARED_EDGES:
+            key = (corner_name, moving, rising, tuple(sorted(levels.items())))
+            marks = []
+            if key in SIDE_MEAN_MISSES:
+                marks = [pytest.mark.xfail(strict=True, reason=f"listed miss: {SIDE_MEAN_MISSES[key]} "
+                                           "(signoff/pending, plan:power:rdx12t_fa_1_side_states)")]
+            name = f"{corner_name}-{moving}{'rise' if rising else 'fall'}-" + "".join(
+                f"{pin}{level}" for pin, level in levels.items())
+            yield pytest.param(corner_name, moving, rising, levels, marks=marks, id=name)
+
+
+@pytest.mark.parametrize("corner_name, moving, rising, levels", shared_cases())
+def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path, corner_name, moving, rising,
+                                                                        levels):
+    # CO and S each carry 39 fF
+    added, cell_energy = shared_edge(tmp_path, corner_name, moving, rising, levels, 0.039, 0.039)
     assert cell_energy > 0
     assert added == pytest.approx(cell_energy, rel=0.05)
 
 
-def held_capture(folder, corner, lead):
-    """Clock-to-Q in seconds of rdx12t_detff6_1 at the falling edge, with D rising lead before it after
-    holding 0 from power-up, or None where Q did not rise after that edge."""
+def test_adder_edge_with_unequal_loads_against_a_second_simulation(tmp_path):
+    # the two groups are read at their own loads
+    added, cell_energy = shared_edge(tmp_path, "typ_1p20V_25C", "B", False, {"A": 1, "CI": 0}, 0.039, 0.108)
+    assert added == pytest.approx(cell_energy, rel=0.05)
+
+
+def held_capture(folder, corner, edge, old, lead):
+    """Clock-to-Q in seconds of rdx12t_detff6_1 at its tested clock edge, with D moving from old lead before
+    it after holding old from power-up, or None where Q did not move after that edge."""
     mid = 4215.5e-12 - lead
+    vdd = corner.vdd
+    first, second = (vdd, 0.0) if edge == "fall" else (0.0, vdd)
     text = ngspice(folder, "detff_held_setup.cir", netlist=netlist("rdx12t_detff6_1"),
-                   model_lines="\n".join(corner.model_lines()), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
-                   half=f"{corner.vdd / 2:g}", lead=f"{lead * 1e12:g} ps", start=f"{(mid - 15.5e-12) * 1e12:.3f}p",
+                   model_lines="\n".join(corner.model_lines()), temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
+                   half=f"{vdd / 2:g}", first=f"{first:g}", second=f"{second:g}", old=f"{old * vdd:g}",
+                   new=f"{(1 - old) * vdd:g}", clock_edge=edge, q_edge="rise" if old == 0 else "fall",
+                   lead=f"{lead * 1e12:g} ps", start=f"{(mid - 15.5e-12) * 1e12:.3f}p",
                    end=f"{(mid + 15.5e-12) * 1e12:.3f}p")
-    assert measured(text, "qbefore") < 0.01 * corner.vdd
+    assert measured(text, "qbefore") == pytest.approx(old * vdd, abs=0.01 * vdd)
     clock = measured(text, "tclk")
     found = re.findall(r"^tq\s*=\s*(\S+)", text, flags=re.M | re.I)
     return float(found[0]) - clock if found else None
 
 
-def test_dual_edge_setup_after_a_held_level_against_a_second_simulation(tmp_path):
-    corner = corners.corner("slow_1p08V_125C")
-    lib = ROOT / "lib" / "rdx12t_slow_1p08V_125C.lib"
+@pytest.mark.parametrize("corner_name, edge, old", [("slow_1p08V_125C", "fall", 0), ("typ_1p20V_25C", "rise", 1)])
+def test_dual_edge_setup_after_a_held_level_against_a_second_simulation(tmp_path, corner_name, edge, old):
+    corner = corners.corner(corner_name)
+    lib = ROOT / "lib" / f"rdx12t_{corner_name}.lib"
+    kind = "setup_rising" if edge == "rise" else "setup_falling"
     setup = [group for group in liberty.parse(lib.read_text()).one("cell", "rdx12t_detff6_1").one("pin", "D")
-             .find("timing") if group.attributes.get("timing_type") == "setup_falling"]
+             .find("timing") if group.attributes.get("timing_type") == kind]
     assert len(setup) == 1
-    table = setup[0].one("rise_constraint")
+    table = setup[0].one("rise_constraint" if old == 0 else "fall_constraint")
     assert liberty.index(table, 1)[0] == 0.0186 and liberty.index(table, 2)[0] == 0.0186
     bound = liberty.values(table)[0][0] * 1e-9
 
-    # at the table's setup clock-to-Q stays within 1.10 times its value at 1 ns of margin
+    # at the table's setup clock-to-Q stays within 1.10 times its value at 1 ns of margin, and 3 ps short of it
+    # the capture is slower or missed
     runs = {}
-    for name, lead in (("ample", 1e-9), ("table", bound)):
+    for name, lead in (("ample", 1e-9), ("table", bound), ("short", bound - 3e-12)):
         folder = tmp_path / name
         folder.mkdir()
-        runs[name] = held_capture(folder, corner, lead)
+        runs[name] = held_capture(folder, corner, edge, old, lead)
     assert runs["ample"] is not None and runs["table"] is not None
     assert runs["table"] <= 1.10 * runs["ample"]
+    assert runs["short"] is None or runs["short"] > 1.10 * runs["ample"]
