@@ -122,9 +122,9 @@ slew, time in ns, capacitance in pF, leakage in pW, energy in pJ) on
 5 x 5 tables at the points above, which are a subset of the kit's index, so
 a project entry and a kit entry compare point for point. The tables match
 ngspice at their points. Between the first two slews and loads (0.0186 to
-0.174 ns, 0.001 to 0.039 pF) delay bends with load, so the delays that a
-timer interpolates there for rdx12t_inv_1 and rdx12t_xor2_1 are shorter than
-the cells' own, and a path of lightly loaded cells needs a margin of its own.
+0.174 ns, 0.001 to 0.039 pF) delay bends, so the delays that a timer
+interpolates there for rdx12t_inv_1 and rdx12t_xor2_1 are shorter than the
+cells' own, and a path of lightly loaded cells needs a margin of its own.
 
 .. list-table::
    :header-rows: 1
