@@ -198,12 +198,9 @@ class Session:
 
         The deck becomes ngspice's current circuit, so every transient comes before the first of these.
         """
-        path = self.folder / f"{name}.cir"
-        path.write_text(deck)
-        self.shared.command(f"source {path}")
-        self._checked(f"loading {path.name}")
+        self.load(name, deck)
         self.shared.command("op")
-        self._checked(f"operating point of {path.name}")
+        self._checked(f"operating point of {name}.cir")
         found = {}
         for vector in names:
             values = self.shared.vector(vector)

@@ -125,6 +125,14 @@ def session(corner, cell, name):
 
 # stimulus
 
+def old_level(kind, sense):
+    """The data's level before the session's tested edge; a hold session's data edge is its move back."""
+    if kind == "hold":
+        return 1 if sense == "rise" else 0
+    return 0 if sense == "rise" else 1
+
+
+
 def ramp(slew):
     return round(slew / (SLEW_HIGH - SLEW_LOW), 15)
 
@@ -473,7 +481,7 @@ def settled_point(bench, make):
 def clock_to_q(bench, job):
     """Delay, transition, energy and pin charges of one clock edge and Q edge over the 25 points."""
     reg, vdd = bench.reg, bench.vdd
-    old = 0 if job.sense == "rise" else 1
+    old = old_level(job.kind, job.sense)
     bench.hold(job.edge, old)
     tables = {key: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
               for key in ("delay", "transition", "energy", "window")}
@@ -533,11 +541,7 @@ def constraint(bench, job):
     """Setup or hold on the 3 x 3 grid, each bound searched to 1 ps against clock-to-Q at ample margin."""
     reg = bench.reg
     load = CONSTRAINT_LOAD_PF * 1e-12
-    # the session's data edge is the constrained one: for hold it is the move back after the clock
-    if job.kind == "setup":
-        old = 0 if job.sense == "rise" else 1
-    else:
-        old = 1 if job.sense == "rise" else 0
+    old = old_level(job.kind, job.sense)
     bench.hold(job.edge, old)
     size = len(CONSTRAINT_SLEWS_NS)
     bounds = [[None] * size for _ in range(size)]

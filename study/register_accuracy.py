@@ -134,7 +134,7 @@ def measure(run):
 
     if run.table == "clock_to_q":
         slew, load = CLOCK_TO_Q_POINTS[run.point]
-        old = 0 if run.sense == "rise" else 1
+        old = register.old_level(run.table, run.sense)
         bench.hold(edge, old)
         stim = register.schedule(reg, edge, slew * 1e-9, register.DATA_SLEW_NS * 1e-9, load * 1e-12, old, "table")
         _, capture = bench.capture(stim)
@@ -143,11 +143,7 @@ def measure(run):
     else:
         data_slew, clock_slew = CONSTRAINT_POINTS[run.point]
         load = register.CONSTRAINT_LOAD_PF * 1e-12
-        # for hold the constrained data edge is the move back after the clock
-        if run.table == "setup":
-            old = 0 if run.sense == "rise" else 1
-        else:
-            old = 1 if run.sense == "rise" else 0
+        old = register.old_level(run.table, run.sense)
         bench.hold(edge, old)
         ample = register.schedule(reg, edge, clock_slew * 1e-9, data_slew * 1e-9, load, old, "table")
         _, reference = bench.capture(ample)

@@ -766,6 +766,14 @@ def test_search_trials_take_the_window_of_their_reference():
 
 # history before the trials
 
+@pytest.mark.parametrize("kind, sense, old", [("clock_to_q", "rise", 0), ("clock_to_q", "fall", 1),
+                                              ("setup", "rise", 0), ("setup", "fall", 1),
+                                              ("hold", "rise", 1), ("hold", "fall", 0)])
+def test_old_level_of_each_session(kind, sense, old):
+    assert register.old_level(kind, sense) == old
+
+
+
 @pytest.mark.parametrize("reg, edge", [(FLOP, "rise"), (DETFF, "rise"), (DETFF, "fall")])
 @pytest.mark.parametrize("old", [0, 1])
 def test_history_returns_to_the_first_level_of_the_trials(reg, edge, old):
@@ -839,7 +847,7 @@ class Forgetful(Flop):
                                        (DETFF, "CLK-Q-rise-fall"), (FLOP, "setup-rise-Dfall")])
 def test_operating_point_that_loses_the_history_fails(reg, name):
     job = register.session(CORNER, reg.cell, name)
-    old = (0 if job.sense == "rise" else 1) if job.kind != "hold" else (1 if job.sense == "rise" else 0)
+    old = register.old_level(job.kind, job.sense)
     flop = Forgetful(reg.edges, start=old)
     run = register.clock_to_q if job.kind == "clock_to_q" else register.constraint
     with pytest.raises(MeasureError, match="lost the history's state"):

@@ -89,14 +89,19 @@ def test_register_rise_energy_against_a_second_simulation(tmp_path):
     assert abs(fall - second) > 0.05 * second
 
 
+def clock_to_q(text):
+    """tq less tclk in seconds, or None where ngspice found no tq."""
+    clock = measured(text, "tclk")
+    found = re.findall(r"^tq\s*=\s*(\S+)", text, flags=re.M | re.I)
+    return float(found[0]) - clock if found else None
+
+
 def register_capture(folder, lead):
     """Clock-to-Q in seconds with D rising lead before the clock, or None where Q did not rise after it."""
     mid = 3015.5e-12 - lead
     text = ngspice(folder, "dfrbpq_setup.cir", netlist=netlist("sg13g2_dfrbpq_1"), lead=f"{lead * 1e12:g} ps",
                    start=f"{(mid - 15.5e-12) * 1e12:.3f}p", end=f"{(mid + 15.5e-12) * 1e12:.3f}p")
-    clock = measured(text, "tclk")
-    found = re.findall(r"^tq\s*=\s*(\S+)", text, flags=re.M | re.I)
-    return float(found[0]) - clock if found else None
+    return clock_to_q(text)
 
 
 def test_register_setup_against_a_second_simulation(tmp_path):
@@ -233,9 +238,7 @@ def held_capture(folder, corner, edge, old, lead):
                    lead=f"{lead * 1e12:g} ps", start=f"{(mid - 15.5e-12) * 1e12:.3f}p",
                    end=f"{(mid + 15.5e-12) * 1e12:.3f}p")
     assert measured(text, "qbefore") == pytest.approx(old * vdd, abs=0.01 * vdd)
-    clock = measured(text, "tclk")
-    found = re.findall(r"^tq\s*=\s*(\S+)", text, flags=re.M | re.I)
-    return float(found[0]) - clock if found else None
+    return clock_to_q(text)
 
 
 @pytest.mark.parametrize("corner_name, edge, old", [("slow_1p08V_125C", "fall", 0), ("typ_1p20V_25C", "rise", 1)])
