@@ -60,13 +60,6 @@ def worst(tables):
     return [[max(table[i][j] for table in tables) for j in range(columns)] for i in range(rows)]
 
 
-def mean(tables):
-    if not tables:
-        raise LibertyError("no table to take the mean of")
-    rows, columns = shape(tables)
-    return [[sum(table[i][j] for table in tables) / len(tables) for j in range(columns)] for i in range(rows)]
-
-
 def shape(tables):
     found = {(len(table),) + tuple(len(line) for line in table) for table in tables}
     if len(found) != 1 or len(set(next(iter(found))[1:])) != 1:
@@ -123,7 +116,7 @@ def timing_groups(cell, results):
                       for sense in ("positive_unate", "negative_unate")]
 
         for sense, sides, items in splits:
-            tables = side_tables(cell, related, output, items)
+            tables, energies = side_tables(cell, related, output, items)
             pad = " " * 6
             lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";']
             if sides:
@@ -131,21 +124,26 @@ def timing_groups(cell, results):
             lines += [f"{pad}  timing_sense : {sense};", f"{pad}  timing_type : combinational;"]
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += table_group(key, "delay_5x5", tables[key], 8)
-            lines += [f"{pad}}}", f"{pad}internal_power () {{", f'{pad}  related_pin : "{related}";']
-            if sides:
-                lines.append(f'{pad}  when : "{when_of(sides)}";')
-            for key in ("rise_power", "fall_power"):
-                lines += table_group(key, "energy_5x5", tables[key], 8)
             lines.append(f"{pad}}}")
+            # one power group for each side state, so that a tool adds the energy of the state it is in; a
+            # group with no when stands for the one state of a unate arc
+            for side in sorted(energies):
+                lines += [f"{pad}internal_power () {{", f'{pad}  related_pin : "{related}";']
+                if sides or len(energies) > 1:
+                    lines.append(f'{pad}  when : "{when_of([side])}";')
+                for key in ("rise_power", "fall_power"):
+                    lines += table_group(key, "energy_5x5", energies[side][key], 8)
+                lines.append(f"{pad}}}")
             groups.setdefault(output, []).extend(lines)
     return groups
 
 
 def side_tables(cell, related, output, items):
-    """Worst delay and transition and mean energy over the side states of one group, each state's energy
-    less the share that the other outputs of its edge carry."""
+    """Worst delay and transition over the side states of one group, and each state's energy less the share
+    that the other outputs of its edge carry."""
     sides = {job.arc.side for job, _ in items}
     tables = {}
+    energies = {side: {} for side in sides}
     for edge in ("rise", "fall"):
         chosen = {job.arc.side: (job, result) for job, result in items if job.edge == edge}
         missing = sides - set(chosen)
@@ -155,9 +153,9 @@ def side_tables(cell, related, output, items):
         results = [result for _, result in chosen.values()]
         tables[f"cell_{edge}"] = worst([check_table(result, "delay_ns") for result in results])
         tables[f"{edge}_transition"] = worst([check_table(result, "transition_ns") for result in results])
-        tables[f"{edge}_power"] = mean([shared_energy(cell, job, check_table(result, "energy_pj"))
-                                        for job, result in chosen.values()])
-    return tables
+        for side, (job, result) in chosen.items():
+            energies[side][f"{edge}_power"] = shared_energy(cell, job, check_table(result, "energy_pj"))
+    return tables, energies
 
 
 def moving_outputs(cell, job):

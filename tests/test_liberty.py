@@ -42,15 +42,9 @@ def test_worst_of_nothing_fails():
         liberty.worst([])
 
 
-@pytest.mark.parametrize("pick", [liberty.worst, liberty.mean])
-def test_ragged_table_fails(pick):
+def test_ragged_table_fails():
     with pytest.raises(LibertyError, match="ragged"):
-        pick([[[1.0, 2.0], [3.0]], [[1.0, 2.0], [3.0]]])
-
-
-def test_mean_of_nothing_fails():
-    with pytest.raises(LibertyError):
-        liberty.mean([])
+        liberty.worst([[[1.0, 2.0], [3.0]], [[1.0, 2.0], [3.0]]])
 
 
 # reading results
@@ -160,8 +154,6 @@ def test_split_groups_carry_when_and_sdf_cond(tmp_path, monkeypatch):
     assert found["positive_unate"].attributes["when"] == "!B&!CI | B&CI"
     assert found["positive_unate"].attributes["sdf_cond"] == "(B == 1'b0 && CI == 1'b0) || (B == 1'b1 && CI == 1'b1)"
     assert found["negative_unate"].attributes["when"] == "!B&CI | B&!CI"
-    powers = groups(cell, "S", "A", "internal_power")
-    assert sorted(group.attributes["when"] for group in powers) == ["!B&!CI | B&CI", "!B&CI | B&!CI"]
 
     # the carry is unate, so one group with no condition
     for related in ("A", "B", "CI"):
@@ -184,11 +176,62 @@ def test_split_group_takes_its_own_worst(tmp_path, monkeypatch, first, second):
         assert liberty.values(group.one("cell_rise")) == [[pytest.approx(expected[sense])] * 5] * 5
         assert liberty.values(group.one("rise_transition")) == [[pytest.approx(expected[sense] / 2)] * 5] * 5
 
-    # energy stays the mean of the group's own states; with B != CI the edge also moves CO, which carries
-    # half of a flat table
-    energy = {"!B&!CI | B&CI": (first + second) / 200, "!B&CI | B&!CI": (0.9 + 0.8) / 400}
-    for group in groups(cell, "S", "A", "internal_power"):
+    # each state has a power group of its own, and with B != CI the edge also moves CO, which carries half
+    # of a flat table
+    energy = {"!B&!CI": first / 100, "B&CI": second / 100, "!B&CI": 0.9 / 200, "B&!CI": 0.8 / 200}
+    powers = groups(cell, "S", "A", "internal_power")
+    assert sorted(group.attributes["when"] for group in powers) == sorted(energy)
+    for group in powers:
         assert liberty.values(group.one("rise_power")) == [[pytest.approx(energy[group.attributes["when"]])] * 5] * 5
+
+
+# internal power groups, one for each side state
+
+CARRY_STATES = ({"B": 0, "CI": 1}, {"B": 1, "CI": 0})
+
+
+@pytest.mark.parametrize("low, high", [CARRY_STATES, CARRY_STATES[::-1]])
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_each_side_state_has_a_power_group_with_its_own_energy(tmp_path, monkeypatch, low, high, edge, other):
+    # states 1 % apart still have a group each
+    def edit(runs):
+        edit_arc(runs, "rdx12t_fa_1", "A", "CO", edge, low, energy_pj=0.01)
+        edit_arc(runs, "rdx12t_fa_1", "A", "CO", edge, high, energy_pj=0.0101)
+
+    cell = adder_library(tmp_path, monkeypatch, edit)
+    found = {group.attributes["when"]: group for group in groups(cell, "CO", "A", "internal_power")}
+    assert sorted(found) == ["!B&CI", "B&!CI"] and len(groups(cell, "CO", "A", "internal_power")) == 2
+
+    # the edge moves CO and S, so CO's groups keep half of a flat table
+    for state, energy in ((low, 0.005), (high, 0.00505)):
+        group = found[logic.when(state.items())]
+        assert liberty.values(group.one(f"{edge}_power")) == [[pytest.approx(energy)] * 5] * 5
+        assert liberty.values(group.one(f"{other}_power")) == [[pytest.approx(0.001)] * 5] * 5
+
+    # the timing group stays one, with no condition
+    timing = groups(cell, "CO", "A")
+    assert len(timing) == 1 and "when" not in timing[0].attributes
+
+
+def test_power_groups_of_a_non_unate_arc_follow_the_states_of_each_sense(tmp_path, monkeypatch):
+    cell = adder_library(tmp_path, monkeypatch)
+    senses = {group.attributes["timing_sense"]: logic.parse(group.attributes["when"])
+              for group in groups(cell, "S", "A")}
+    powers = groups(cell, "S", "A", "internal_power")
+    assert sorted(group.attributes["when"] for group in powers) == ["!B&!CI", "!B&CI", "B&!CI", "B&CI"]
+    for group in powers:
+        state = dict(zip(("B", "CI"), (int(not term.startswith("!")) for term in group.attributes["when"].split("&"))))
+        assert sum(logic.evaluate(tree, state) for tree in senses.values()) == 1
+
+
+def test_power_group_of_a_single_state_has_no_when(tmp_path):
+    runs = write_results(tmp_path / "char", "rdx12t_xor2_1")
+    path = liberty.write(CORNER, ["rdx12t_xor2_1"], runs, tmp_path / "lib")
+    cell = liberty.parse(path.read_text()).one("cell", "rdx12t_xor2_1")
+    for related, whens in (("A", ["!B", "B"]), ("B", ["!A", "A"])):
+        powers = groups(cell, "Y", related, "internal_power")
+        # one group for each sense, whose when is that of the timing group of its sense
+        assert sorted(group.attributes["when"] for group in powers) == whens
 
 
 # energy of an edge that moves both outputs
@@ -243,25 +286,28 @@ def test_session_with_an_input_at_no_level_fails():
 def test_edge_that_moves_both_outputs_counts_its_open_output_energy_once(tmp_path, monkeypatch):
     cell = adder_library(tmp_path, monkeypatch, graded_energy)
     for related in ("A", "B", "CI"):
-        carry = groups(cell, "CO", related, "internal_power")
-        both = [group for group in groups(cell, "S", related, "internal_power")
-                if group.attributes["when"] in ("!B&CI | B&!CI", "!A&CI | A&!CI", "!A&B | A&!B")]
-        alone = [group for group in groups(cell, "S", related, "internal_power") if group not in both]
-        assert len(carry) == len(both) == len(alone) == 1
-        for edge in ("rise_power", "fall_power"):
-            co = liberty.values(carry[0].one(edge))
-            s = liberty.values(both[0].one(edge))
-            for i in range(len(SLEWS_NS)):
-                for j in range(len(LOADS_PF)):
-                    # the two groups add up to the two sessions less half of their least-load energy
-                    whole = graded(related, "CO", i, j) + graded(related, "S", i, j)
-                    least = graded(related, "CO", i, 0) + graded(related, "S", i, 0)
-                    assert co[i][j] + s[i][j] == pytest.approx(whole - least / 2)
-                    assert co[i][j] == pytest.approx(graded(related, "CO", i, j) - graded(related, "CO", i, 0) / 2)
-
-            # an edge that moves S alone keeps its whole energy
-            assert liberty.values(alone[0].one(edge)) == [
-                [pytest.approx(graded(related, "S", i, j)) for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+        others = [pin for pin in ("A", "B", "CI") if pin != related]
+        for levels in ((0, 1), (1, 0), (0, 0), (1, 1)):
+            when = logic.when(zip(others, levels))
+            carry = [group for group in groups(cell, "CO", related, "internal_power")
+                     if group.attributes["when"] == when]
+            sums = [group for group in groups(cell, "S", related, "internal_power")
+                    if group.attributes["when"] == when]
+            assert len(sums) == 1 and len(carry) == (1 if levels[0] != levels[1] else 0)
+            for edge in ("rise_power", "fall_power"):
+                s = liberty.values(sums[0].one(edge))
+                for i in range(len(SLEWS_NS)):
+                    for j in range(len(LOADS_PF)):
+                        if not carry:
+                            # an edge that moves S alone keeps its whole energy
+                            assert s[i][j] == pytest.approx(graded(related, "S", i, j))
+                            continue
+                        # the two groups add up to the two sessions less half of their least-load energy
+                        co = liberty.values(carry[0].one(edge))
+                        whole = graded(related, "CO", i, j) + graded(related, "S", i, j)
+                        least = graded(related, "CO", i, 0) + graded(related, "S", i, 0)
+                        assert co[i][j] + s[i][j] == pytest.approx(whole - least / 2)
+                        assert co[i][j] == pytest.approx(graded(related, "CO", i, j) - graded(related, "CO", i, 0) / 2)
 
 
 def test_edge_of_a_one_output_cell_keeps_its_energy(tmp_path):

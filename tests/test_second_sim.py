@@ -131,23 +131,26 @@ def power_groups(lib, cell_name, pin, related):
             .find("internal_power") if group.attributes.get("related_pin") == related]
 
 
-def shared_edge(folder, corner_name, moving, rising, levels, load_co, load_s):
+def shared_edge(folder, corner_name, moving, rising, levels, slew, load_co, load_s):
     """The internal power groups that a tool adds for an adder edge that moves CO and S, and the cell's own
-    energy in ngspice, both in pJ, at 0.174 ns and the loads given in pF."""
+    energy in ngspice, both in pJ, at the slew in ns and the loads in pF given."""
     corner = corners.corner(corner_name)
     lib = ROOT / "lib" / f"rdx12t_{corner_name}.lib"
     fa = netlist("rdx12t_fa_1")
     assert characterise.subcircuit_ports(fa, "rdx12t_fa_1") == ["A", "B", "CI", "CO", "S", "VDD", "VSS"]
-    vdd, slew = corner.vdd, 0.174e-9
+    vdd = corner.vdd
     loads = {"co": load_co * 1e-12, "s": load_s * 1e-12}
-    start, ramp, stop = 200e-12, slew / 0.6, 4e-9
+    # the window ends 3 ns plus 40 ns/pF of the greater load after the ramp, where the supply current has
+    # fallen to the leakage of the new state (checked below)
+    start, ramp = 200e-12, slew * 1e-9 / 0.6
+    stop = start + ramp + 3e-9 + 40e-9 * max(load_co, load_s)
     low, high = (0.0, vdd) if rising else (vdd, 0.0)
     sources = {pin.lower(): f"{vdd * level:g}" for pin, level in levels.items()}
     sources[moving.lower()] = f"pwl(0 {low:g} {start:.12g} {low:g} {start + ramp:.12g} {high:g})"
     text = ngspice(folder, "fa_shared_edge_energy.cir", netlist=fa, model_lines="\n".join(corner.model_lines()),
                    temp=f"{corner.temp:g}", vdd=f"{vdd:g}", edge_before="150p", edge_start=f"{start:.12g}",
-                   load_co=f"{loads['co']:g}", load_s=f"{loads['s']:g}", end=f"{stop:g}", stop=f"{stop + 10e-12:g}",
-                   **sources)
+                   load_co=f"{loads['co']:g}", load_s=f"{loads['s']:g}", settle=f"{stop - 1e-9:g}", end=f"{stop:g}",
+                   stop=f"{stop + 10e-12:g}", **sources)
 
     # both outputs reach the levels of the functions
     before = dict(levels, **{moving: int(not rising)})
@@ -168,60 +171,51 @@ def shared_edge(folder, corner_name, moving, rising, levels, load_co, load_s):
                   for name, table in moved.items() if table == "rise_power")
     cell_energy = vdd * (-measured(text, "charge") - leakage - charged) * 1e12
 
-    # what a power tool adds for this edge: CO's group, and the S group whose when holds
-    carry = power_groups(lib, "rdx12t_fa_1", "CO", moving)
-    sums = [group for group in power_groups(lib, "rdx12t_fa_1", "S", moving)
-            if logic.evaluate(logic.parse(group.attributes["when"]), levels)]
-    assert len(carry) == 1 and len(sums) == 1
+    # the current still moving in the window's last ns would move the leakage by less than 1 % of the energy
+    drift = abs(measured(text, "leak_after") - measured(text, "leak_settle")) * (stop - middle)
+    assert vdd * drift * 1e12 < 0.01 * cell_energy
+
+    # what a power tool adds for this edge: the group of each output whose when holds or that has none
     added = 0.0
-    for name, group, load in (("co", carry[0], load_co), ("s", sums[0], load_s)):
-        table = group.one(moved[name])
-        assert liberty.index(table, 1)[1] == 0.174
+    for name, load in (("co", load_co), ("s", load_s)):
+        chosen = [group for group in power_groups(lib, "rdx12t_fa_1", name.upper(), moving)
+                  if "when" not in group.attributes
+                  or logic.evaluate(logic.parse(group.attributes["when"]), levels)]
+        assert len(chosen) == 1
+        table = chosen[0].one(moved[name])
+        row = liberty.index(table, 1).index(slew)
         column = liberty.index(table, 2).index(load)
-        added += liberty.values(table)[1][column]
+        added += liberty.values(table)[row][column]
     return added, cell_energy
 
 
 SHARED_EDGES = [(moving, rising, dict(zip([pin for pin in ("A", "B", "CI") if pin != moving], others)))
                 for moving in ("A", "B", "CI") for others in ((0, 1), (1, 0)) for rising in (True, False)]
 
-# an internal power group holds the mean of its side states, and these states lie more than 5 % from it
-SIDE_MEAN_MISSES = {
-    ("typ_1p20V_25C", "A", True, (("B", 0), ("CI", 1))): "the groups add up 9.0 % above the cell",
-    ("typ_1p20V_25C", "A", True, (("B", 1), ("CI", 0))): "the groups add up 7.7 % below the cell",
-    ("typ_1p20V_25C", "CI", True, (("A", 0), ("B", 1))): "the groups add up 5.1 % below the cell",
-    ("typ_1p20V_25C", "CI", True, (("A", 1), ("B", 0))): "the groups add up 6.3 % above the cell",
-    ("slow_1p08V_125C", "A", True, (("B", 0), ("CI", 1))): "the groups add up 9.1 % above the cell",
-    ("slow_1p08V_125C", "A", True, (("B", 1), ("CI", 0))): "the groups add up 6.9 % below the cell",
-    ("slow_1p08V_125C", "CI", True, (("A", 1), ("B", 0))): "the groups add up 6.8 % above the cell",
-}
+# the input slew in ns and the loads on CO and S in pF of each tested table point
+SHARED_POINTS = [(0.0186, 0.001, 0.001), (0.174, 0.039, 0.039), (0.174, 0.039, 0.18), (0.6408, 0.108, 0.108)]
 
 
 def shared_cases():
     for corner_name in ("typ_1p20V_25C", "slow_1p08V_125C"):
-        for moving, rising, levels in SHARED_EDGES:
-            key = (corner_name, moving, rising, tuple(sorted(levels.items())))
-            marks = []
-            if key in SIDE_MEAN_MISSES:
-                marks = [pytest.mark.xfail(strict=True, reason=f"listed miss: {SIDE_MEAN_MISSES[key]} "
-                                           "(signoff/pending, plan:power:rdx12t_fa_1_side_states)")]
-            name = f"{corner_name}-{moving}{'rise' if rising else 'fall'}-" + "".join(
-                f"{pin}{level}" for pin, level in levels.items())
-            yield pytest.param(corner_name, moving, rising, levels, marks=marks, id=name)
+        for slew, load_co, load_s in SHARED_POINTS:
+            for moving, rising, levels in SHARED_EDGES:
+                name = f"{corner_name}-{slew}ns-{load_co}-{load_s}pF-{moving}{'rise' if rising else 'fall'}-" + "".join(
+                    f"{pin}{level}" for pin, level in levels.items())
+                yield pytest.param(corner_name, moving, rising, levels, slew, load_co, load_s, id=name)
 
 
-@pytest.mark.parametrize("corner_name, moving, rising, levels", shared_cases())
+@pytest.mark.parametrize("corner_name, moving, rising, levels, slew, load_co, load_s", shared_cases())
 def test_adder_edge_that_moves_both_outputs_against_a_second_simulation(tmp_path, corner_name, moving, rising,
-                                                                        levels):
-    # CO and S each carry 39 fF
-    added, cell_energy = shared_edge(tmp_path, corner_name, moving, rising, levels, 0.039, 0.039)
+                                                                        levels, slew, load_co, load_s):
+    added, cell_energy = shared_edge(tmp_path, corner_name, moving, rising, levels, slew, load_co, load_s)
     assert cell_energy > 0
     assert added == pytest.approx(cell_energy, rel=0.05)
 
 
 def test_adder_edge_with_unequal_loads_against_a_second_simulation(tmp_path):
     # the two groups are read at their own loads
-    added, cell_energy = shared_edge(tmp_path, "typ_1p20V_25C", "B", False, {"A": 1, "CI": 0}, 0.039, 0.108)
+    added, cell_energy = shared_edge(tmp_path, "typ_1p20V_25C", "B", False, {"A": 1, "CI": 0}, 0.174, 0.039, 0.108)
     assert added == pytest.approx(cell_energy, rel=0.05)
 
 

@@ -13,6 +13,7 @@ cco co 0 {load_co}
 cs s 0 {load_s}
 .tran 1p {stop} 0 2p
 .meas tran leak_before find i(vvdd) at={edge_before}
+.meas tran leak_settle find i(vvdd) at={settle}
 .meas tran leak_after find i(vvdd) at={end}
 .meas tran charge integ i(vvdd) from={edge_start} to={end}
 .meas tran co_start find v(co) at={edge_start}
