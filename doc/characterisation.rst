@@ -134,8 +134,8 @@ cells' own, and a path of lightly loaded cells needs a margin of its own.
    * - cell_rise, rise_transition, cell_fall, fall_transition
      - the greatest entry at each point over the side states of the group
    * - rise_power, fall_power
-     - the mean over the side states of the group, of each state's energy
-       less the share that the other outputs of its edge carry
+     - each side state's energy less the share that the other outputs of
+       its edge carry, in a group of the state's own
    * - capacitance, rise_capacitance, fall_capacitance
      - the mean over every point of the input's rising or falling arcs, with
        the least and greatest as the range
@@ -146,11 +146,11 @@ cells' own, and a path of lightly loaded cells needs a margin of its own.
    * - max_transition, max_capacitance
      - 2.5074 ns and 0.3 pF, the table's ends
 
-A unate arc has one timing group and one internal_power group, with no
-``when``, over all its sensitising side states. An input that moves an output
-both ways (A to S of rdx12t_fa_1, for example) has exactly two of each, one
-positive_unate and one negative_unate. The ``when`` of each is the sum of the
-side states of its sense, and ``sdf_cond`` says the same in SDF syntax.
+A unate arc has one timing group, with no ``when``, over all its sensitising
+side states. An input that moves an output both ways (A to S of rdx12t_fa_1,
+for example) has exactly two, one positive_unate and one negative_unate. The
+``when`` of each is the sum of the side states of its sense, and ``sdf_cond``
+says the same in SDF syntax.
 
 .. list-table::
    :header-rows: 1
@@ -176,22 +176,26 @@ rdx12t_fa_1 with no warning, and listed both conditions of each arc in
 ``report_lib_cell``. OpenSTA 3.1.0 wrote an SDF of one rdx12t_fa_1 from it,
 with each ``sdf_cond`` as a COND, and read that SDF back with no warning.
 
+Each side state of an arc has an internal_power group of its own, whose
+``when`` is that state, so a power tool adds the energy of the state that the
+cell is in. A unate arc with one side state has one group with no ``when``.
+A group that held the mean of its states would miss each of them: on a
+rising A at the typical corner, at 0.174 ns with 0.039 pF on each output,
+the cell takes 10.44 fJ with B = 0 and CI = 1 and 12.33 fJ with B = 1 and
+CI = 0 (the second simulation under Checks). OpenSTA 3.1.0
+(``sta -no_init -threads 1``) read both Liberty files with no warning and
+reported the internal power of one rdx12t_fa_1 with its inputs at a duty of
+0.5.
+
 An input edge that moves several outputs is measured once in a session of
 each output, with the others open, so each of these sessions holds the energy
 of the whole edge. In rdx12t_fa_1 such an edge is any input's while the other
 two differ, and it moves CO and S. A power tool adds the groups of every
-output that switches on the edge, here CO's group and S's negative_unate
-group. For an edge that moves n outputs, the writer therefore keeps each
+output that switches on the edge, here the CO group and the S group of the
+edge's side state. For an edge that moves n outputs, the writer therefore keeps each
 session's energy less (n − 1)/n of its energy at 0.001 pF, which stands for
 the edge's energy with every output open, and the groups together count that
 energy once. An edge that moves one output keeps its whole energy.
-
-Each group still holds the mean of its side states, and on a rising A or CI
-the two states of a group differ by up to a fifth. At 0.174 ns with 0.039 pF
-on each output, CO's group and S's group then add up to 5.1 to 9.1 % above or
-below the cell for 7 of the 24 such edges of both corners, and within 4.5 %
-for the others (the second simulations under Checks). Those 7 are listed
-misses.
 
 rdx12t_tap and rdx12t_fill_1 are in the Liberty with their area and leakage,
 ``dont_use`` and ``dont_touch``, and rdx12t_fill_1 is marked
@@ -834,11 +838,18 @@ and rdx12t_tielo at the typical corner, against cell_leakage_power within 5 %,
 and the inverter's rise energy at 18.6 ps and 1 fF, against rise_power within
 5 % and at least 50 % away from fall_power. For rdx12t_fa_1 it runs an input
 edge that moves CO and S (each input, both directions and both side states, at
-both corners), at 0.174 ns with 0.039 pF on each output, against the sum of
-CO's group and the S group whose ``when`` holds, within 5 %, and one with
-0.108 pF on S. For B falling with A = 1 and CI = 0 that sum is 29.50 fJ
-against the cell's 29.67 fJ at the typical corner and 23.65 fJ against 23.79
-fJ at the slow one. For the register stage it runs the kit register's
+both corners) at four table points: 0.0186 ns with 0.001 pF on each output,
+0.174 ns with 0.039 pF on each and with 0.18 pF on S, and 0.6408 ns with
+0.108 pF on each. It compares the cell's energy with the sum of the CO group
+and the S group whose ``when`` holds, within 5 %, and runs one more edge with
+0.108 pF on S. Its window ends 3 ns plus 40 ns/pF of the greater load after
+the ramp, and a case fails where the supply current still moving in the
+window's last ns would shift the leakage by 1 % of the energy. A probe that
+called the test's bench for all 96 cases on the Liberty of 0eef15d put the sums
+within 1.0 % of the cell at the typical corner and 2.2 % at the slow one. For
+B falling with A = 1 and CI = 0 at 0.174 ns and 0.039 pF, the sum is 29.74 fJ
+against the cell's 29.69 fJ (typical) and 23.92 fJ against 23.81 fJ (slow).
+For the register stage it runs the kit register's
 clock-to-Q energy with Q rising at 18.6 ps and 1 fF, at a 1 ps step and with
 edge times of its own, against rise_power of the kit register's typical
 Liberty within 3 % and at least 5 % away from fall_power, which is 7 % above

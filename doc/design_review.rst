@@ -859,3 +859,10 @@ Building rdx12t_detff6_1 raised the cases below.
      - breaks a requirement
      - Each session starts from a two-edge history's node voltages.
      - tests/test_second_sim.py, both moved setup tables
+   * - 67
+     - Adder power groups held the mean of two side states
+     - Typical corner, A rising, B = 0, CI = 1, 0.6408 ns, 0.108 pF on
+       each output: the groups added 11.87 fJ, the cell 10.69 fJ.
+     - breaks a requirement
+     - One internal_power group for each side state, with its ``when``.
+     - tests/test_second_sim.py, 96 shared edges
