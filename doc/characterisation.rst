@@ -183,19 +183,19 @@ A group that held the mean of its states would miss each of them: on a
 rising A at the typical corner, at 0.174 ns with 0.039 pF on each output,
 the cell takes 10.44 fJ with B = 0 and CI = 1 and 12.33 fJ with B = 1 and
 CI = 0 (the second simulation under Checks). OpenSTA 3.1.0
-(``sta -no_init -threads 1``) read both Liberty files with no warning and
-reported the internal power of one rdx12t_fa_1 with its inputs at a duty of
-0.5.
+(``sta -no_init -threads 1``) read both Liberty files of 0eef15d with no
+warning and reported the internal power of one rdx12t_fa_1 with its inputs at
+a duty of 0.5.
 
 An input edge that moves several outputs is measured once in a session of
 each output, with the others open, so each of these sessions holds the energy
 of the whole edge. In rdx12t_fa_1 such an edge is any input's while the other
 two differ, and it moves CO and S. A power tool adds the groups of every
 output that switches on the edge, here the CO group and the S group of the
-edge's side state. For an edge that moves n outputs, the writer therefore keeps each
-session's energy less (n − 1)/n of its energy at 0.001 pF, which stands for
-the edge's energy with every output open, and the groups together count that
-energy once. An edge that moves one output keeps its whole energy.
+edge's side state. For an edge that moves n outputs, the writer therefore
+keeps each session's energy less (n − 1)/n of its energy at 0.001 pF, which
+stands for the edge's energy with every output open, and the groups together
+count that energy once. An edge that moves one output keeps its whole energy.
 
 rdx12t_tap and rdx12t_fill_1 are in the Liberty with their area and leakage,
 ``dont_use`` and ``dont_touch``, and rdx12t_fill_1 is marked

@@ -865,4 +865,4 @@ Building rdx12t_detff6_1 raised the cases below.
        each output: the groups added 11.87 fJ, the cell 10.69 fJ.
      - breaks a requirement
      - One internal_power group for each side state, with its ``when``.
-     - tests/test_second_sim.py, 96 shared edges
+     - tests/test_second_sim.py, 96 shared-edge cases
