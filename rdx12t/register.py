@@ -132,7 +132,6 @@ def old_level(kind, sense):
     return 0 if sense == "rise" else 1
 
 
-
 def ramp(slew):
     return round(slew / (SLEW_HIGH - SLEW_LOW), 15)
 

@@ -218,19 +218,22 @@ def test_power_groups_of_a_non_unate_arc_follow_the_states_of_each_sense(tmp_pat
     senses = {group.attributes["timing_sense"]: logic.parse(group.attributes["when"])
               for group in groups(cell, "S", "A")}
     powers = groups(cell, "S", "A", "internal_power")
-    assert sorted(group.attributes["when"] for group in powers) == ["!B&!CI", "!B&CI", "B&!CI", "B&CI"]
-    for group in powers:
-        state = dict(zip(("B", "CI"), (int(not term.startswith("!")) for term in group.attributes["when"].split("&"))))
-        assert sum(logic.evaluate(tree, state) for tree in senses.values()) == 1
+    assert len(powers) == len(S_FROM_A)
+
+    # in each state exactly one power group holds, and the timing group of its sense holds too
+    for (b, ci), sense in S_FROM_A.items():
+        state = {"B": b, "CI": ci}
+        holding = [group for group in powers if logic.evaluate(logic.parse(group.attributes["when"]), state)]
+        assert len(holding) == 1 and holding[0].attributes["when"] == logic.when(state.items())
+        assert logic.evaluate(senses[sense], state)
 
 
-def test_power_group_of_a_single_state_has_no_when(tmp_path):
+def test_power_group_of_a_non_unate_arc_with_one_state_a_sense_carries_its_when(tmp_path):
     runs = write_results(tmp_path / "char", "rdx12t_xor2_1")
     path = liberty.write(CORNER, ["rdx12t_xor2_1"], runs, tmp_path / "lib")
     cell = liberty.parse(path.read_text()).one("cell", "rdx12t_xor2_1")
     for related, whens in (("A", ["!B", "B"]), ("B", ["!A", "A"])):
         powers = groups(cell, "Y", related, "internal_power")
-        # one group for each sense, whose when is that of the timing group of its sense
         assert sorted(group.attributes["when"] for group in powers) == whens
 
 
@@ -315,6 +318,9 @@ def test_edge_of_a_one_output_cell_keeps_its_energy(tmp_path):
     edit_arc(runs, "rdx12t_inv_1", "A", "Y", "rise", {}, energy_pj=0.0031)
     path = liberty.write(CORNER, ["rdx12t_inv_1"], runs, tmp_path / "lib")
     power = liberty.parse(path.read_text()).one("cell", "rdx12t_inv_1").one("pin", "Y").one("internal_power")
+
+    # a unate arc with one side state has one group, with no condition
+    assert "when" not in power.attributes
     assert liberty.values(power.one("rise_power")) == [[pytest.approx(0.0031)] * 5] * 5
     assert liberty.values(power.one("fall_power")) == [[pytest.approx(0.002)] * 5] * 5
 
